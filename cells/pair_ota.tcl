@@ -1,0 +1,9 @@
+# OTA input pair
+set primitive diff_pair
+set params {
+    device nfet_01v8_lvt
+    w 4
+    l 0.15
+    fingers 4
+    pattern ABBA
+}

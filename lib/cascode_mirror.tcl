@@ -1,0 +1,118 @@
+# Cascode mirror primitive
+
+namespace eval ::rechold::cascode_mirror {
+    variable defaults {
+        device required
+        w required
+        l required
+        cascode_device ""
+        cascode_w ""
+        cascode_l ""
+        unit_fingers 1
+        input_units 1
+        ratio required
+        outputs 1
+        dummies 1
+        guard auto
+        ring_width 0.34
+        pitch 0.38
+    }
+}
+
+# Spread unit labels so that each group's centroid sits near the middle
+proc ::rechold::interleave {labels counts} {
+    set halves {}
+    set middle {}
+    foreach label $labels count $counts {
+        lappend halves [expr {$count / 2}]
+        if {$count % 2} {
+            lappend middle $label
+        }
+    }
+    set total [tcl::mathop::+ {*}$halves]
+    set placed [lrepeat [llength $labels] 0]
+    set left {}
+    for {set position 1} {$position <= $total} {incr position} {
+        set best -1
+        set best_lag -1e9
+        foreach count $halves done $placed index [lsearch -all $labels *] {
+            if {$done >= $count} {
+                continue
+            }
+            set lag [expr {double($count) * $position / $total - $done}]
+            if {$lag > $best_lag + 1e-9} {
+                set best $index
+                set best_lag $lag
+            }
+        }
+        lappend left [lindex $labels $best]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+proc ::rechold::cascode_mirror::plan {cell params} {
+    variable defaults
+    set params [::rechold::merge_params cascode_mirror $defaults $params]
+    ::rechold::require_name [dict create cell $cell] cell
+    set unit [::rechold::check_fingers $params]
+    set device [dict get $params device]
+    foreach {key base} {cascode_device device cascode_w w cascode_l l} {
+        if {[dict get $params $key] eq ""} {
+            dict set params $key [dict get $params $base]
+        }
+    }
+    set cascode [dict get $params cascode_device]
+    ::rechold::device_info $cascode
+    if {[::rechold::device_info $cascode polarity] ne [::rechold::device_info $device polarity]} {
+        error "cascode_device: $cascode and $device are of opposite polarity"
+    }
+    set cw [::rechold::require_number $params cascode_w 0]
+    set cl [::rechold::require_number $params cascode_l 0]
+    ::rechold::check_size $cascode cascode_w $cw cascode_l $cl
+    if {$unit > 1 && $cl < 0.26} {
+        error "unit_fingers: fingers shorter than 0.26 um are drawn one to a device, not $unit"
+    }
+    set input [::rechold::require_count $params input_units 1 64]
+    set ratio [::rechold::require_count $params ratio 1 64]
+    set outputs [::rechold::require_count $params outputs 1 8]
+    set guard [::rechold::choose_guard $params]
+
+    # Interleave the input and output units
+    set labels I
+    set counts $input
+    for {set k 1} {$k <= $outputs} {incr k} {
+        lappend labels $k
+        lappend counts [expr {$ratio * $input}]
+    }
+    set sequence [::rechold::interleave $labels $counts]
+
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set mirror {}
+    set upper {}
+    foreach label $sequence {
+        if {$label eq "I"} {
+            set inner X0
+            set drain IN
+        } else {
+            set inner X$label
+            set drain OUT$label
+        }
+        lappend mirror [::rechold::make_slot $params $device $w $l $unit IN S $inner]
+        lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit CASC $inner $drain]
+    }
+    set rows [list \
+        [::rechold::dummy_row $params $device $w $l bottom $mirror B] \
+        [::rechold::dummy_row $params $cascode $cw $cl top $upper B]]
+
+    set ports IN
+    for {set k 1} {$k <= $outputs} {incr k} {
+        lappend ports OUT$k
+    }
+    lappend ports CASC S B
+    return [dict create cell $cell primitive cascode_mirror params $params \
+        ports $ports bulk B rows $rows \
+        guard [dict create type $guard width [dict get $params ring_width] \
+            pitch [dict get $params pitch] net B]]
+}
