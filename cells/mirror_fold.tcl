@@ -5,6 +5,6 @@ set params {
     w 10
     l 0.5
     unit_fingers 2
-    ratio 2
+    ratio 8
     outputs 2
 }

@@ -1,0 +1,38 @@
+# Rechold build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LOCK ?= ../shared/lock
+
+CELLS := $(basename $(notdir $(filter-out cells/build.tcl,$(wildcard cells/*.tcl))))
+LIBRARY := $(wildcard lib/*.tcl)
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+
+.PHONY: all test own-tests signoff lock clean
+
+all: $(GDS)
+
+# Draw one cell and write its subcircuit
+build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
+	@mkdir -p build/log
+	CELLS=$* $(MAGIC) cells/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+	@grep '^rechold:' build/log/$*.log
+
+own-tests: all
+	tclsh tests/run.tcl
+
+test: own-tests
+	signoff run signoff/primitives.toml
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+# Refresh the locked specification copy; CI never runs this
+lock:
+	rsync -rl --exclude pending $(LOCK)/ .
+	signoff lock
+
+clean:
+	rm -rf build spec
