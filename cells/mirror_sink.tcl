@@ -2,9 +2,11 @@
 set primitive cascode_mirror
 set params {
     device nfet_01v8
-    w 5
-    l 0.5
+    w 10
+    l 1
     unit_fingers 2
-    ratio 2
+    cascode_w 15
+    cascode_l 0.5
+    ratio 6
     outputs 2
 }

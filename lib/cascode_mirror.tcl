@@ -16,6 +16,7 @@ namespace eval ::rechold::cascode_mirror {
         guard auto
         ring_width 0.34
         pitch 0.38
+        rail_width 2.5
     }
 }
 
@@ -89,16 +90,16 @@ proc ::rechold::cascode_mirror::plan {cell params} {
 
     set w [dict get $params w]
     set l [dict get $params l]
+    # Give each unit column its own inner node, numbered within its branch, so that every unit sees the same strap
     set mirror {}
     set upper {}
+    set locals {}
+    set seen {}
     foreach label $sequence {
-        if {$label eq "I"} {
-            set inner X0
-            set drain IN
-        } else {
-            set inner X$label
-            set drain OUT$label
-        }
+        dict incr seen $label
+        set inner [expr {$label eq "I" ? "X0" : "X$label"}]_[dict get $seen $label]
+        set drain [expr {$label eq "I" ? "IN" : "OUT$label"}]
+        lappend locals $inner
         lappend mirror [::rechold::make_slot $params $device $w $l $unit IN S $inner]
         lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit CASC $inner $drain]
     }
@@ -112,7 +113,7 @@ proc ::rechold::cascode_mirror::plan {cell params} {
     }
     lappend ports CASC S B
     return [dict create cell $cell primitive cascode_mirror params $params \
-        ports $ports bulk B rows $rows \
+        ports $ports bulk B rows $rows rails [::rechold::source_rail $params] locals $locals \
         guard [dict create type $guard width [dict get $params ring_width] \
             pitch [dict get $params pitch] net B]]
 }

@@ -12,6 +12,7 @@ namespace eval ::rechold::diff_pair {
         guard auto
         ring_width 0.34
         pitch 0.38
+        rail_width 2.5
     }
 }
 
@@ -48,6 +49,18 @@ proc ::rechold::choose_guard {params} {
             ring_width [dict get $params ring_width] pitch [dict get $params pitch]]
     }
     return $guard
+}
+
+# Widen the source track, which carries the group's whole current
+proc ::rechold::source_rail {params} {
+    set width [::rechold::require_number $params rail_width]
+    if {$width < 0.36} {
+        error "rail_width: $width um is under the 0.36 um of a plain track"
+    }
+    if {abs($width * 100 - round($width * 100)) > 1e-6} {
+        error "rail_width: $width um is off the 10 nm grid"
+    }
+    return [dict create S $width]
 }
 
 proc ::rechold::make_slot {params device w l nf gate source drain {dummy 0}} {
@@ -107,7 +120,7 @@ proc ::rechold::diff_pair::plan {cell params} {
         lappend rows [::rechold::dummy_row $params $device $w $l top $slots B]
     }
     return [dict create cell $cell primitive diff_pair params $params \
-        ports {DA DB GA GB S B} bulk B rows $rows \
+        ports {DA DB GA GB S B} bulk B rows $rows rails [::rechold::source_rail $params] \
         guard [dict create type $guard width [dict get $params ring_width] \
             pitch [dict get $params pitch] net B]]
 }

@@ -41,7 +41,7 @@ proc ::rechold::guard_ring::plan {cell params} {
     ::rechold::check_size $device w $w l $l
     set probe [::rechold::make_slot $params $device $w $l 1 G S D]
     return [dict create cell $cell primitive guard_ring params $params \
-        ports {D G S B} bulk B rows [list [dict create gate top slots [list $probe]]] \
+        ports {D G S B} bulk B rails {} rows [list [dict create gate top slots [list $probe]]] \
         guard [dict create type $type width [dict get $params ring_width] \
             pitch [dict get $params pitch] net B]]
 }

@@ -42,6 +42,21 @@ proc ::rechold::draw_ring {type box width pitch} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
+# Draw a contacted tap strip on li, joining the ring on both sides
+proc ::rechold::draw_strip {type x1 x2 y width pitch} {
+    set half [expr {[units_of $width] / 2}]
+    set step [units_of $pitch]
+    set tap [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    set cut [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    foreach layer [list $tap locali] {
+        paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+    set start [expr {$x1 + 2 * $half + 50}]
+    for {set x $start} {$x <= $x2 - 2 * $half - 50} {incr x $step} {
+        paint_rect $cut [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+}
+
 # Return the vertical extents of a row's features, from its bounding box corner
 proc ::rechold::row_edges {info gate} {
     lassign [dict get $info bbox] bx1 by1
@@ -53,6 +68,44 @@ proc ::rechold::row_edges {info gate} {
     return [list [expr {[lindex $pads 1] - $by1}] [expr {[lindex $stripes 3] - $by1}]]
 }
 
+# Return each net's track centre offset from the row edge, with wide rails pushed outward
+proc ::rechold::track_offsets {nets widths} {
+    variable track_half
+    variable track_pitch
+    variable clearance
+    set gap [expr {$track_pitch - 2 * $track_half}]
+    set offsets {}
+    set offset $clearance
+    set previous ""
+    foreach net $nets {
+        set half [track_half_of $net $widths]
+        if {$previous ne ""} {
+            set offset [expr {$offset + $previous + $gap + $half}]
+        } elseif {$half > $track_half} {
+            set offset [expr {$offset + $half - $track_half}]
+        }
+        dict set offsets $net $offset
+        set previous $half
+    }
+    return $offsets
+}
+
+proc ::rechold::rail_halves {plan} {
+    set halves {}
+    dict for {net width} [dict get $plan rails] {
+        dict set halves $net [expr {[units_of $width] / 2}]
+    }
+    return $halves
+}
+
+proc ::rechold::track_half_of {net widths} {
+    variable track_half
+    if {[dict exists $widths $net]} {
+        return [dict get $widths $net]
+    }
+    return $track_half
+}
+
 proc ::rechold::add_net {list net} {
     if {$net ni $list} {
         lappend list $net
@@ -60,38 +113,78 @@ proc ::rechold::add_net {list net} {
     return $list
 }
 
+# Map a net to its track level, where every local strap shares one level
+proc ::rechold::level_of {net locals} {
+    if {$net in $locals} {
+        return @local
+    }
+    return $net
+}
+
 # Draw every row of a plan with its tracks, jumpers and ring
 proc ::rechold::draw_plan {plan} {
     variable track_half
     variable track_pitch
-    variable clearance
     variable device_gap
-    variable jumper_pitch
-    variable ring_margin
     variable via_cut
-    variable via_long
 
     set bulk [dict get $plan bulk]
+    set widths [rail_halves $plan]
+    set locals [expr {[dict exists $plan locals] ? [dict get $plan locals] : {}}]
+    set rows [dict get $plan rows]
+
+    # Make every device cell and size the columns shared by the rows
+    set cells {}
+    set columns {}
+    foreach row $rows {
+        set infos {}
+        set index 0
+        foreach slot [dict get $row slots] {
+            set info [device_cell [dict get $slot device] [dict get $slot w] \
+                [dict get $slot l] [dict get $slot nf] [dict get $row gate]]
+            lappend infos $info
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            set width [expr {$bx2 - $bx1}]
+            if {$index < [llength $columns]} {
+                lset columns $index [expr {max([lindex $columns $index], $width)}]
+            } else {
+                lappend columns $width
+            }
+            incr index
+        }
+        lappend cells $infos
+    }
+
     set tracks {}
     set boxes {}
+    set strips {}
     set previous ""
+    set previous_local ""
     set count 0
-    foreach row [dict get $plan rows] {
+    foreach row $rows infos $cells {
         set gate [dict get $row gate]
         set slots [dict get $row slots]
-        set infos {}
-        foreach slot $slots {
-            lappend infos [device_cell [dict get $slot device] [dict get $slot w] \
-                [dict get $slot l] [dict get $slot nf] $gate]
-        }
 
-        # Sort the row's nets onto the two sides
+        # Sort the row's nets onto the two sides, local straps farthest out
         set gate_nets [list $bulk]
         set stripe_nets [list $bulk]
         foreach slot $slots {
             set gate_nets [add_net $gate_nets [dict get $slot gate]]
-            set stripe_nets [add_net $stripe_nets [dict get $slot source]]
-            set stripe_nets [add_net $stripe_nets [dict get $slot drain]]
+            foreach end {source drain} {
+                set net [dict get $slot $end]
+                if {$net ni $locals} {
+                    set stripe_nets [add_net $stripe_nets $net]
+                }
+            }
+        }
+        set has_local 0
+        foreach slot $slots {
+            if {[dict get $slot source] in $locals || [dict get $slot drain] in $locals} {
+                set has_local 1
+            }
+        }
+        if {$has_local} {
+            lappend stripe_nets @local
         }
         if {$gate eq "top"} {
             set below $stripe_nets
@@ -101,21 +194,34 @@ proc ::rechold::draw_plan {plan} {
             set above $stripe_nets
         }
 
-        # Stack the row over the previous one
+        # Stack the row over the previous one, sharing the strap level where both rows have one
+        set below_at [track_offsets $below $widths]
+        set above_at [track_offsets $above $widths]
+        set last [lindex $below end]
         lassign [row_edges [lindex $infos 0] $gate] low_edge high_edge
-        set lowest [expr {$low_edge - $clearance - ([llength $below] - 1) * $track_pitch}]
-        set y [expr {$previous eq "" ? 0 : $previous + $track_pitch - $lowest}]
+        set lowest [expr {$low_edge - [dict get $below_at $last] - [track_half_of $last $widths]}]
+        if {$previous eq ""} {
+            set y 0
+        } elseif {$last eq "@local" && $previous_local ne ""} {
+            set y [expr {$previous_local - $low_edge + [dict get $below_at @local]}]
+        } else {
+            set y [expr {$previous + $track_pitch - 2 * $track_half - $lowest}]
+        }
         set bottom [expr {$y + $low_edge}]
         set top [expr {$y + $high_edge}]
+        if {$previous ne ""} {
+            lappend strips [expr {($previous + $y + $lowest) / 2}]
+        }
 
-        # Place the devices and route their terminals
+        # Place each device centred in its column and route its terminals
         set x 0
-        foreach slot $slots info $infos {
+        foreach slot $slots info $infos column $columns {
             incr count
-            lassign [place_device $info $x $y D$count] dx dy
-            lassign [shift [dict get $info bbox] $dx $dy] bx1 by1 bx2 by2
-            lappend boxes [list $bx1 $by1 $bx2 $by2]
-            set x [expr {$bx2 + $device_gap}]
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            set offset [expr {($column - ($bx2 - $bx1)) / 2}]
+            lassign [place_device $info [expr {$x + $offset}] $y D$count] dx dy
+            lappend boxes [shift [dict get $info bbox] $dx $dy]
+            set x [expr {$x + $column + $device_gap}]
 
             set pads {}
             foreach pad [dict get $info pads] {
@@ -126,10 +232,10 @@ proc ::rechold::draw_plan {plan} {
             set gx [expr {($gx1 + $gx2) / 2}]
             set net [dict get $slot gate]
             if {$gate eq "top"} {
-                set ty [expr {$top + $clearance + [lsearch $above $net] * $track_pitch}]
+                set ty [expr {$top + [dict get $above_at $net]}]
                 paint_rect metal1 [expr {$gx - $via_cut}] $gy2 [expr {$gx + $via_cut}] $ty
             } else {
-                set ty [expr {$bottom - $clearance - [lsearch $below $net] * $track_pitch}]
+                set ty [expr {$bottom - [dict get $below_at $net]}]
                 paint_rect metal1 [expr {$gx - $via_cut}] $ty [expr {$gx + $via_cut}] $gy1
             }
             via1 $gx $ty
@@ -139,14 +245,14 @@ proc ::rechold::draw_plan {plan} {
             foreach stripe [dict get $info stripes] {
                 lappend stripes [shift $stripe $dx $dy]
             }
-            set sides [expr {$gate eq "top" ? $below : $above}]
+            set sides [expr {$gate eq "top" ? $below_at : $above_at}]
             set edge [expr {$gate eq "top" ? $bottom : $top}]
             set sense [expr {$gate eq "top" ? -1 : 1}]
             if {[dict get $slot dummy]} {
                 # Tie a dummy's stripes with one block down to its track, since separate pads would sit too close
                 lassign [bounds $stripes] sx1 sy1 sx2 sy2
                 set sx [expr {($sx1 + $sx2) / 2}]
-                set ty [expr {$edge + $sense * ($clearance + [lsearch $sides $bulk] * $track_pitch)}]
+                set ty [expr {$edge + $sense * [dict get $sides $bulk]}]
                 paint_rect metal1 $sx1 $edge $sx2 [expr {$ty - $sense * $via_cut}]
                 via1 $sx $ty
                 dict lappend tracks [list $bulk $ty] $sx
@@ -158,19 +264,21 @@ proc ::rechold::draw_plan {plan} {
                 set net [dict get $slot [expr {$index % 2 ? "drain" : "source"}]]
                 incr index
                 set sx [expr {($sx1 + $sx2) / 2}]
-                set ty [expr {$edge + $sense * ($clearance + [lsearch $sides $net] * $track_pitch)}]
+                set ty [expr {$edge + $sense * [dict get $sides [level_of $net $locals]]}]
                 paint_rect metal1 $sx1 $edge $sx2 $ty
                 via1 $sx $ty
                 dict lappend tracks [list $net $ty] $sx
             }
         }
-        set previous [expr {$top + $clearance + ([llength $above] - 1) * $track_pitch}]
+        set last [lindex $above end]
+        set previous [expr {$top + [dict get $above_at $last] + [track_half_of $last $widths]}]
+        set previous_local [expr {$last eq "@local" ? $top + [dict get $above_at @local] : ""}]
     }
-    return [finish_plan $plan $tracks $boxes]
+    return [finish_plan $plan $tracks $boxes $strips]
 }
 
 # Join each net's tracks, draw the ring and label the ports
-proc ::rechold::finish_plan {plan tracks boxes} {
+proc ::rechold::finish_plan {plan tracks boxes strips} {
     variable track_half
     variable clearance
     variable jumper_pitch
@@ -179,6 +287,8 @@ proc ::rechold::finish_plan {plan tracks boxes} {
     variable via_long
 
     set bulk [dict get $plan bulk]
+    set widths [rail_halves $plan]
+    set locals [expr {[dict exists $plan locals] ? [dict get $plan locals] : {}}]
     lassign [bounds $boxes] left low right high
 
     # Give each net with several tracks a jumper column
@@ -186,7 +296,7 @@ proc ::rechold::finish_plan {plan tracks boxes} {
     set column [expr {$right + $clearance}]
     dict for {key xs} $tracks {
         set net [lindex $key 0]
-        if {$net eq $bulk || [dict exists $jumpers $net]} {
+        if {$net eq $bulk || $net in $locals || [dict exists $jumpers $net]} {
             continue
         }
         set count [llength [lsearch -all -index 0 [dict keys $tracks] $net]]
@@ -197,9 +307,10 @@ proc ::rechold::finish_plan {plan tracks boxes} {
     }
     set far [expr {[dict size $jumpers] ? $column - $jumper_pitch + $via_long : $right}]
     foreach key [dict keys $tracks] {
-        set y [lindex $key 1]
-        set low [expr {min($low, $y - $track_half)}]
-        set high [expr {max($high, $y + $track_half)}]
+        lassign $key net y
+        set half [track_half_of $net $widths]
+        set low [expr {min($low, $y - $half)}]
+        set high [expr {max($high, $y + $half)}]
     }
     set inner [list [expr {$left - $ring_margin}] [expr {$low - $ring_margin}] \
         [expr {$far + $ring_margin}] [expr {$high + $ring_margin}]]
@@ -210,12 +321,26 @@ proc ::rechold::finish_plan {plan tracks boxes} {
     if {[dict get $guard type] ne "none"} {
         set outline [draw_ring [dict get $guard type] $inner [dict get $guard width] [dict get $guard pitch]]
         set ring_x [expr {([lindex $outline 0] + [lindex $inner 0]) / 2}]
+
+        # Run a tap strip between rows, so that no device sits beyond the latch-up tap distance
+        foreach y $strips {
+            draw_strip [dict get $guard type] [lindex $outline 0] [lindex $outline 2] $y \
+                [dict get $guard width] [dict get $guard pitch]
+        }
     }
 
     # Paint the tracks
     set starts {}
     dict for {key xs} $tracks {
         lassign $key net y
+        if {$net in $locals} {
+            # Keep a local strap to its own column, with a metal1 bar that merges close pads
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via_long}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via_long}]
+            paint_rect metal1 $x1 [expr {$y - $via_cut}] $x2 [expr {$y + $via_cut}]
+            paint_rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+            continue
+        }
         set x1 [expr {min($left, [tcl::mathfunc::min {*}$xs] - $via_long)}]
         set x2 [expr {max($right, [tcl::mathfunc::max {*}$xs] + $via_long)}]
         if {$net eq $bulk && $ring_x ne ""} {
@@ -226,7 +351,8 @@ proc ::rechold::finish_plan {plan tracks boxes} {
             set x2 [expr {[dict get $jumpers $net] + $via_long}]
             via1 [dict get $jumpers $net] $y
         }
-        paint_rect metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+        set half [track_half_of $net $widths]
+        paint_rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {![dict exists $starts $net]} {
             dict set starts $net [list $x1 $y]
         }
