@@ -25,9 +25,11 @@ own-tests: all
 
 test: own-tests
 	signoff run signoff/primitives.toml
+	signoff run signoff/sample_hold.toml
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/sample_hold.toml
 
 # Refresh the locked specification copy; CI never runs this
 lock:
