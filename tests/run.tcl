@@ -244,12 +244,12 @@ case "ratio error of a dead mirror is a failing figure" {
     expect_equal [figures::ratio_error_pct 0.0 {800e-6} 8] 1e6
 }
 case "run records that are missing or garbled" {
-    set values [figures::read_log tests/cases/mirror_run.log]
+    set values [figures::read_log tests/cases/mirror_run.txt]
     expect_equal [figures::take $values {i_in i_out2}] {1.0000000000e-04 8.000000000e-04}
     expect_error "figure i_out3 is missing*" {figures::take $values i_out3}
-    expect_error "no readable run record*" {figures::read_log tests/cases/none.log}
+    expect_error "no readable run record*" {figures::read_log tests/cases/none.txt}
     expect_error "figure i_out1 reads 'nan'*" {
-        figures::take [figures::read_log tests/cases/mirror_garbled.log] i_out1
+        figures::take [figures::read_log tests/cases/mirror_garbled.txt] i_out1
     }
 }
 
@@ -273,12 +273,12 @@ proc post_step {log cell} {
     return $output
 }
 case "mirror post step prints the worst error" {
-    expect_equal [post_step tests/cases/mirror_run.log mirror_case] "ratio_error_pct = 1.0125"
+    expect_equal [post_step tests/cases/mirror_run.txt mirror_case] "ratio_error_pct = 1.0125"
 }
 case "mirror post step fails on a missing or garbled record" {
     expect_error "*no readable run record*" {post_step "" mirror_case}
-    expect_error "*reads 'nan'*" {post_step tests/cases/mirror_garbled.log mirror_case}
-    expect_error "*no cell script*" {post_step tests/cases/mirror_run.log mirror_none}
+    expect_error "*reads 'nan'*" {post_step tests/cases/mirror_garbled.txt mirror_case}
+    expect_error "*no cell script*" {post_step tests/cases/mirror_run.txt mirror_none}
 }
 
 puts "offset measurement against a planted offset"
