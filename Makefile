@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(filter-out cells/build.tcl,$(wildcard cells/*.tcl
 LIBRARY := $(wildcard lib/*.tcl)
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: all test own-tests signoff lock clean
+.PHONY: all test own-tests signoff sizing lock clean
 
 all: $(GDS)
 
@@ -30,6 +30,10 @@ test: own-tests
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/sample_hold.toml
+
+# Recompute the design equations and write doc/sizing.md
+sizing:
+	tclsh sizing/sizing.tcl
 
 # Refresh the locked specification copy; CI never runs this
 lock:

@@ -313,6 +313,92 @@ case "offset bench reads a planted 2 mV with its sign" {
     expect_near [expr {$planted - $base}] -2.0 0.05
 }
 
+puts "sizing equations"
+source [file join $root sizing sizing.tcl]
+case "kT/C bound by hand" {
+    # 12 kT 4^10 / 1.6^2 at 300 K is 20.4 fF, and 36.2 fF for 1.2 V
+    expect_near [expr {1e15 * [sizing::ktc_bound 10 1.6 300]}] 20.35 0.05
+    expect_near [expr {1e15 * [sizing::ktc_bound 10 1.2 300]}] 36.18 0.05
+}
+case "gain asked of the OTA is 2^11 over beta" {
+    # 2048 / 0.87 is 2354, or 67.44 dB
+    expect_near [sizing::gain_needed_db 10 0.87] 67.44 0.01
+}
+case "bits and full scale of zero or less" {
+    expect_error "bits: '0' must be*" {sizing::ktc_bound 0 1.6 300}
+    expect_error "bits: '-1' must be*" {sizing::gain_needed_db -1 0.87}
+    expect_error "full_scale: 0 must be above zero" {sizing::ktc_bound 10 0 300}
+    expect_error "full_scale: -1.6 must be above zero" {sizing::ktc_bound 10 -1.6 300}
+    expect_error "full_scale: 'x' is not a number" {sizing::ktc_bound 10 x 300}
+}
+case "noise terms by hand" {
+    # At 398 K, beta 0.87, Cs 3 pF, F 3.8, CLeff 4 pF, R4 100 ohm and 176.5 MHz
+    lassign [sizing::noise_terms 398 0.87 3e-12 3.8 4e-12 100 176.5e6] sampled ota switch
+    expect_near [expr {1e6 * sqrt($sampled)}] 64.9 0.1
+    expect_near [expr {1e6 * sqrt($ota)}] 109.5 0.1
+    expect_near [expr {1e6 * sqrt($switch)}] 34.9 0.1
+}
+case "noise factor by hand" {
+    # 1.6 + (0.92 x 10 + 2.14 x 6) / 5 is 1.6 + 22.04 / 5, or 6.008
+    expect_near [sizing::excess_factor 1.6 5e-3 0.92 10e-3 2.14 6e-3] 6.008 1e-9
+}
+case "settling with slewing at half the tail, by hand" {
+    # 0.5 mA into 4 pF slews at 125 V/us; 0.2875 V of slewing is 2.3 ns, then 0.9 ln(562.5) is 5.699 ns
+    lassign [sizing::settle_time 0.4 1e-3 4e-12 0.9e-9 5e-4] slew total
+    expect_near [expr {$slew * 1e9}] 2.3 1e-6
+    expect_near [expr {$total * 1e9}] 7.999 0.001
+    lassign [sizing::settle_time 0.05 1e-3 4e-12 0.9e-9 5e-4] slew total
+    expect_near $slew 0.0 1e-15
+    expect_near [expr {$total * 1e9}] 6.841 0.001
+}
+case "paper's hold time constant agrees with CLeff over beta gm" {
+    set b [sizing::beta 3e-12 0.45e-12]
+    set cleff [expr {1e-12 + 3e-12 * (1 - $b)}]
+    expect_near [sizing::hold_tau_paper 1e-12 0.45e-12 3e-12 5e-3] [expr {$cleff / ($b * 5e-3)}] 1e-15
+}
+case "halved cascode drop by hand" {
+    # Equal halves, one halved: (0.5 + 1) / (2 x 0.5) is 1.5, or 3.52 dB
+    expect_near [sizing::halved_drop_db 1e6 1e6 88 44] 3.52 0.01
+}
+case "worst corner in either order" {
+    expect_equal [sizing::worst {a 1 b 2} max] {b 2}
+    expect_equal [sizing::worst {a 2 b 1} max] {a 2}
+    expect_equal [sizing::worst {a 1 b 2} min] {a 1}
+    expect_equal [sizing::worst {a 2 b 1} min] {b 1}
+}
+case "budgets just past their limits are misses" {
+    expect_equal [sizing::status 150.1 max 150] miss
+    expect_equal [sizing::status 150 max 150] met
+    expect_equal [sizing::status 1.24 min 1.25] miss
+    # 2.5 + 0.3 + 0.15 + 0.65 + 0.4 is 4.00 mA, and 0.66 mA of bias makes 4.01
+    set plan {source 1.25e-3 boosters 0.3e-3 cmfb 0.15e-3 bias 0.65e-3 clock 0.4e-3}
+    expect_equal [sizing::status [sizing::current_budget $plan] max 4e-3] met
+    dict set plan bias 0.66e-3
+    expect_equal [sizing::status [sizing::current_budget $plan] max 4e-3] miss
+}
+case "missing parameter stops with its name" {
+    expect_error "parameter cmfb is missing*" {sizing::current_budget {source 1e-3 boosters 0 bias 0 clock 0}}
+}
+case "device records that are missing or garbled" {
+    set params {devices {input {device nfet_01v8_lvt w 4 l 0.15 fingers 10 role in}}}
+    set result [sizing::read_run tests/cases/sizing_run.txt $params]
+    expect_equal [dict get $result input gm] 7.692368e-04
+    expect_error "*gave gm_input as 'nan'" {sizing::read_run tests/cases/sizing_garbled.txt $params}
+    expect_error "no ngspice log*" {sizing::read_run tests/cases/none.txt $params}
+    set params {devices {other {device nfet_01v8 w 1 l 1 fingers 1 role in}}}
+    expect_error "*printed no id_other" {sizing::read_run tests/cases/sizing_run.txt $params}
+}
+case "corners from the locked limits" {
+    set corners [sizing::read_corners signoff/sample_hold.limits.toml]
+    expect_equal [lmap c $corners {dict get $c name}] {tt ss_cold ss_hot ff_cold ff_hot}
+    expect_equal [dict get [lindex $corners 3] cap] low
+    expect_error "no corners in*" {sizing::read_corners tests/cases/corners_none.toml}
+}
+case "MIM corner factor from the kit" {
+    # (2.0 - 0.22) / 2.0 fF/um2
+    expect_near [sizing::mim_factor low] 0.89 1e-9
+}
+
 puts ""
 if {[llength $missed]} {
     puts "listed misses: [llength $missed] ([join $missed {, }])"

@@ -1,0 +1,237 @@
+Design review
+=============
+
+This table lists the findings of the design review of the sample-and-hold
+plan (O, L and B, from its sections Ordinary operation, Limits and mode
+changes and Budgets) and of a second review (R), each with its fix and the
+test or run that covers it. Where that test or run comes with a part that is
+not built yet, the last column says so and gives you the pending row key that
+holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 29 29
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix (or the reason for none)
+     - Covered by
+   * - O1
+     - high
+     - A five-transistor booster with an nfet pair can't pull the pfet
+       cascode gate low enough, so its input devices fall into triode and
+       the gain stays near 64 dB.
+     - The pfet cascodes get folded-cascode boosters with an nfet input
+       pair, or they become pfet_01v8_lvt devices, whichever the ota_op
+       bench shows in saturation with 50 mV to spare at every corner.
+     - The saturation margin of the ota_op bench at all five corners and the
+       gain of the ota_ac bench. Neither bench is built yet, because the OTA
+       is not drawn. They wait under sample_hold:spec:sat_margin and
+       sample_hold:spec:ota_gain.
+   * - O2
+     - high
+     - With folding sources weaker than the tail, a full slew cuts off one
+       cascode at each hold edge, and the slow recovery of its booster
+       leaves about 5% error.
+     - Each folding source carries at least 1.25 times the tail current
+       (1.25 mA against a 1.0 mA tail in the architecture's planned split),
+       and each booster's output swing is clamped.
+     - The settle bench at tt, ss_cold and ff_hot, printing the least
+       cascode current and the booster excursion. It is not built yet and
+       waits under sample_hold:spec:settling. The mirrors that set these
+       currents are held to a 1% ratio error by the primitive rows
+       mirror_fold_ratio and mirror_sink_ratio.
+   * - O3
+     - high
+     - The noise budget took kT/Cs and a noise factor of 1, while the
+       planned bias gives about 154 uV against the 150 uV limit.
+     - The sampled term is counted as 2kT/(beta Cs), Cs rose to 3 pF and the
+       sources and sinks sit near 0.2 V of Vdsat. The rest of the budget now
+       follows B1, and the sizing script computes the noise factor.
+     - .noise on the static hold case at ss_hot and ff_hot with each
+       device's share, compared with the sizing script. The noise bench is
+       not built yet and waits under sample_hold:spec:noise. The sizing
+       script's noise table, from `make sizing`, is what it will be compared
+       with.
+   * - O4
+     - medium
+     - A noise figure from 100 trnoise cycles scatters by about 7%, so a
+       design with real margin would still fail some runs at random.
+     - The noise row reads the deterministic .noise result, and trnoise is
+       only its cross-check, on 400 samples.
+     - The noise bench run 20 times at tt on one netlist, printing the
+       spread of both figures. It comes with the noise bench, which is not
+       built yet and waits under sample_hold:spec:noise_model.
+   * - O5
+     - medium
+     - The CMFB senses the outputs inside the ota cell, so no probe at the
+       outputs can break the common-mode loop.
+     - CMSP and CMSN are ports of the ota cell, tied to the outputs one level
+       up, and the sense pairs run at more than 0.3 V of overdrive.
+     - The loop bench probing the sense path at 0 V and at plus and minus
+       0.4 V, and the CM error of the ota_op bench. Neither is built yet.
+       They wait under sample_hold:spec:cm_phase_margin and
+       sample_hold:spec:cm_error.
+   * - L1
+     - high
+     - At ss_cold a standard transmission gate reaches 2 kOhm at 0.9 V and
+       over 11 kOhm at 1.0 V, which costs the hold loop phase and slows
+       sampling.
+     - S2, S3 and S4 are lvt devices. S2 and S3 stay under 400 Ohm from
+       0.5 V to 1.3 V at every corner, and S4 under 100 Ohm after B3.
+     - The Ron bench of the transmission gate at five corners, and the loop
+       bench at plus and minus 0.4 V output. The transmission gate is not
+       drawn yet and waits under todo:primitive:transmission_gate. The loop
+       bench waits under sample_hold:spec:phase_margin.
+   * - L2
+     - high
+     - The booster of the pfet cascodes can't reach the gate voltage they
+       need at any corner, so the gain row fails everywhere. This is O1
+       found again.
+     - As for O1. An lvt cascode keeps L at 0.7 um or more, so a halved L
+       still has a model.
+     - As for O1, under sample_hold:spec:sat_margin and
+       sample_hold:spec:ota_gain. The library's parameter checks already
+       refuse a pfet_01v8_lvt shorter than 0.35 um, and the project's own
+       tests try that limit just past it.
+   * - L3
+     - high
+     - The plan's own current split and Vdsat put the noise at 166 to
+       214 uV. This is O3 found again.
+     - As for O3 and B1.
+     - As for O3, under sample_hold:spec:noise and the sizing script's noise
+       table.
+   * - L4
+     - high
+     - The rows as first written needed about 6,360 cycles, at several
+       times the CPU a cycle that 35 minutes on 2 cores allows.
+     - Transients run at reltol 1e-4 with breakpoints and start from an
+       operating point. The tight-tolerance check runs once at tt outside
+       CI. The check and mismatch FFTs use 64-sample records, and the
+       architecture budgets about 4,500 cycles. A conflict with the
+       60 minutes is reported, and no row is dropped.
+     - A timed 20-cycle supply run, recorded beside the cycle budget. It is
+       covered only once the sample_hold cell exists, because the per-cycle
+       cost is measured on its first extraction. It waits under
+       todo:cell:sample_hold and sample_hold:spec:supply_current. The
+       tight-tolerance reruns wait under todo:make:accuracy.
+   * - L5
+     - medium
+     - Halving a cascode's L may leave a well-boosted design above 70 dB,
+       and a planted fault might crash a run instead of failing its row.
+     - The sizing script predicts the gain drop, and if the margin is larger
+       the fault is listed as a miss from the start. The design is never
+       weakened to catch it. An lvt cascode keeps L at 0.7 um or more.
+       Post-processors fail only on a missing or unreadable record and
+       print failing figures otherwise.
+     - Both patched copies must show a failing figure in the signoff report,
+       not an error. Neither fault is planted yet. They wait under
+       todo:fault:cascode_l_halved and todo:fault:bootstrap_plate_open. The
+       sizing script's table prints the predicted drop and its verdict, and
+       its own tests check the drop against a hand calculation. The mirror
+       post step already follows the rule, and the project's own tests
+       check that a dead mirror gives a failing figure and that a missing
+       or garbled record fails.
+   * - B1
+     - high
+     - The OTA's real excess noise factor is near 4, not 1.33, which puts
+       the total noise at 171 to 204 uV.
+     - A 1.2 pF MIM capacitor Cd across the outputs raises the effective
+       load to about 4 pF, with Cs at 3 pF, gm of at least 5.1 mS and a
+       1.0 mA tail. The block then takes about 3.5 mA of the 4 mA. The
+       sizing script takes gamma and gm/Id from one-device runs and must
+       show one point that meets noise, settling and current before the OTA
+       is drawn.
+     - The F table of the sizing script, from `make sizing`. It reads F near
+       5 rather than 4, so Cd went from 1.2 pF to 1.5 pF there. Then .noise on the static hold case at ff_hot and
+       ss_hot against the budget, which waits under
+       sample_hold:spec:noise, and the current under
+       sample_hold:spec:supply_current.
+   * - B2
+     - high
+     - The lowest saturated output of the booster's nfet pair sits 0.30 to
+       0.46 V above the gate voltage the pfet cascode needs. This is O1
+       found a third time.
+     - As for O1, with 40 to 60 uA more for each folded-cascode booster.
+     - As for O1, under sample_hold:spec:sat_margin and
+       sample_hold:spec:ota_gain. The extra current counts against
+       sample_hold:spec:supply_current.
+   * - B3
+     - high
+     - With standard devices the flip switch S4 costs at least 27 degrees
+       of phase at any width and adds about 90 uV of noise that the budget
+       left out.
+     - S4 is an lvt transmission gate of at most 100 Ohm, and its
+       resistance is carried in both the phase margin and the noise budget
+       (38 uV at 100 Ohm).
+     - The Ron sweep from 0.5 V to 1.3 V at all corners in the bench of the
+       transmission gate, which waits under
+       todo:primitive:transmission_gate. The loop bench at ss_cold waits
+       under sample_hold:spec:phase_margin, and the noise share under
+       sample_hold:spec:noise.
+   * - B4
+     - high
+     - The review's stand-in runs put the rows at about 84 minutes on
+       2 cores, and a netlist of the block's real size would exceed
+       signoff's 30-minute limit for a single run.
+     - The shorter records and cycle budget of L4, a target of 0.3 s a
+       cycle, fewer and wider fingers, and the project's own extraction
+       with merged fingers if signoff's is too slow.
+     - A timed fft run at tt on the extracted netlist, multiplied by the
+       cycle table, then one whole signoff run on 2 cores. It is covered
+       only once the sample_hold cell exists, because the per-cycle cost is
+       measured on the first extracted ota and sample_hold. It waits under
+       todo:cell:ota, todo:cell:sample_hold and sample_hold:spec:sfdr.
+   * - B5
+     - medium
+     - With 100 samples a true 160 uV passes one run in five and a true
+       134 uV sometimes fails, so the row would flip on unrelated edits.
+       This is O4 found again.
+     - As for O4.
+     - A post-processor test that feeds Gaussian records of known sigma, at
+       100 and 1000 samples, and checks the reported spread. It comes with
+       the post-processor of the noise bench, which is not written yet and
+       waits under sample_hold:spec:noise_model.
+   * - R1
+     - high
+     - The slewing budget gave each output the whole tail current, but each
+       side gets only about half, so a full step takes about 10 ns where
+       9 ns are allowed.
+     - The sizing script takes half the tail current for each side and
+       models slewing followed by linear settling. The architecture's
+       sizing basis still gives the older 1.5 ns slewing figure.
+     - The sizing script's tests and its table, from `make sizing`. The
+       settle bench
+       later measures the result under sample_hold:spec:settling.
+   * - R2
+     - medium
+     - Nothing fixes where the hold edge is, so settling could be counted
+       from phi2 rising, about 1 ns later than from CLK falling.
+     - The hold edge is CLK falling through half of VDD (0.9 V) at the
+       sample_hold port. The sizing script subtracts a budget for the delay
+       from CLK to S4 from the 9 ns.
+     - The settle bench, which is not built yet. Its pending row
+       sample_hold:spec:settling says it counts the 9 ns from CLK falling.
+       The sizing script takes a 1 ns delay budget.
+   * - R3
+     - high
+     - Without the OTA, the flip switch in the stress bench shares the plate
+       charge with the reset outputs, so the bench would read about 1.7 V
+       where the worst case is estimated at about 1.9 V.
+     - The boot bench holds the OTA as well and alternates the input
+       between both full-scale ends. The 1.8 V limit stays.
+     - The boot bench, which is not built yet. It waits under
+       sample_hold:spec:switch_stress, whose pending row says it will hold
+       the OTA too. Nothing has been simulated for this case yet.
+   * - R4
+     - high
+     - The helper nfets on the boosted node have their bulk at VSS, so their
+       drain and gate sit near 3 V from their bulk by construction.
+     - Every nfet on the boosted node gets an isolated p-well, checked on
+       the schematic first.
+     - The bootstrap_switch primitive, which is not built yet. It waits
+       under todo:primitive:bootstrap_switch, whose pending row carries the
+       isolated p-well rule. The switch_stress row
+       (sample_hold:spec:switch_stress) then reads every terminal pair of
+       these devices on the extracted netlist.

@@ -1,0 +1,3 @@
+# A limits file with no corners
+kind = "analog"
+kit = "nokit"

@@ -87,9 +87,25 @@ set params {
 
 `signoff/sample_hold.toml` holds the sample-and-hold's specification, with every row written from the start. Rows without a bench or a layout yet stand in `signoff/pending`, each with its reason.
 
+## Sizing
+
+`make sizing` recomputes the design equations of the sample-and-hold for 10 bits at 1.8 V and 50 MS/s, from `sizing/params.tcl` and one-device ngspice runs of every OTA device at each corner of the specification. It prints one table, with the paper's figures beside ours as a comparison only, and writes `doc/sizing.md`, which is generated and committed with its generator. The runs go to `build/sizing/` and take a few seconds.
+
+| Figure | How the script gets it |
+|---|---|
+| kT/C bound | 12 kT 2^(2N) / V_FS^2 at 300 K and 398 K |
+| beta and the gain asked | Cs / (Cs + Cin + Cp), and 2^(N+1) / beta |
+| noise factor F | gamma_in + (gamma_source gm_source + gamma_sink gm_sink) / gm_in, with each gamma from .noise |
+| total noise | 2kT / (beta Cs) sampled, 2kT F / (beta CLeff) from the OTA, and 4kT R4 for both flip switches over pi/2 times the closed-loop bandwidth |
+| settling | slewing at half the tail current a side, then linear settling to 0.05%, against 9 ns less the delay from CLK to S4 |
+| current | twice the folding source plus boosters, CMFB, bias and clock, against 4 mA |
+| halved cascode | the gain drop from the nfet cascode's gm/gds at L and L/2, against the worst gain margin |
+
+Settling counts from CLK's falling edge through half of VDD at the port. The MIM corners scale Cs and Cd by the kit's own area capacitance at each corner.
+
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against hand-written files in `tests/cases/`, the unit interleaving, and each figure that a bench post step computes, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign. The runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against hand-written files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign. The runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
@@ -98,5 +114,7 @@ set params {
 | lib/ | the primitive procedures and their helpers, a Tcl package |
 | cells/ | one script a built cell, with its parameters |
 | benches/ | ngspice decks and their Tcl post steps |
+| sizing/ | the sizing script and its parameters |
+| doc/ | the generated sizing page and the design review table |
 | signoff/ | configurations, the locked limit copies and the pending list |
 | tests/ | the runner, its own inputs in cases/ and files taken from elsewhere in fixtures/ |
