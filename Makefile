@@ -23,7 +23,7 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
 own-tests: all
 	tclsh tests/run.tcl
 
-test: own-tests
+test: own-tests build/sizing/sizing.md
 	signoff run signoff/primitives.toml
 	signoff run signoff/sample_hold.toml
 
@@ -31,8 +31,11 @@ signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/sample_hold.toml
 
-# Recompute the design equations and write doc/sizing.md
-sizing:
+# Recompute the design equations and refresh doc/sizing.md
+sizing: build/sizing/sizing.md
+	cp build/sizing/sizing.md doc/sizing.md
+
+build/sizing/sizing.md: sizing/sizing.tcl sizing/equations.tcl sizing/devices.tcl sizing/params.tcl
 	tclsh sizing/sizing.tcl
 
 # Refresh the locked specification copy; CI never runs this

@@ -89,7 +89,7 @@ set params {
 
 ## Sizing
 
-`make sizing` recomputes the design equations of the sample-and-hold for 10 bits at 1.8 V and 50 MS/s, from `sizing/params.tcl` and one-device ngspice runs of every OTA device at each corner of the specification. It prints one table, with the paper's figures beside ours as a comparison only, and writes `doc/sizing.md`, which is generated and committed with its generator. The runs go to `build/sizing/` and take a few seconds.
+`make sizing` recomputes the design equations of the sample-and-hold for 10 bits at 1.8 V and 50 MS/s, from `sizing/params.tcl` and one-device ngspice runs of every OTA device at each corner of the specification. It prints one table, with the paper's figures beside ours as a comparison only, and refreshes `doc/sizing.md`, which is generated and committed with its generator. The runs go to `build/sizing/` and take a few seconds. `make test` runs the script again, and the sign-off of the sample-and-hold fails if the committed page differs from the new one.
 
 | Figure | How the script gets it |
 |---|---|
