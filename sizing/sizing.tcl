@@ -82,7 +82,32 @@ proc ::sizing::corner_figures {params corner devices} {
     set tau_paper [hold_tau_paper [expr {$load + 2.0 * $cd_c + $wiring}] $cin $cs_c $gm(input)]
     lassign [settle_time $swing $tail $cleff $tau $settle_error] slew settle
     set available [expr {$hold_time - $clock_delay}]
-    set gm_needed [expr {$cleff * log(1.0 / $settle_error) / ($b * ($available - $slew))}]
+    # Find the least gm at this tail, and the least tail at this gm, that settle in the time left
+    set low [expr {$gm(input) / 100.0}]
+    set high [expr {$gm(input) * 100.0}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set trial [expr {$cleff / ($b * $middle)}]
+        if {[lindex [settle_time $swing $tail $cleff $trial $settle_error] 1] > $available} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set gm_needed $high
+    set low [expr {$tail / 100.0}]
+    set high [expr {$tail * 100.0}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [settle_time $swing $middle $cleff $tau $settle_error] 1] > $available} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set r_sample [param $params r_sample]
+    set tau_sample [expr {$r_sample * $cs_c}]
+    set hold_tau_max [param $params tau_sample_max]
 
     return [dict create \
         kelvin $kelvin cs $cs_c cd $cd_c cin $cin beta $b cleff $cleff \
@@ -94,7 +119,10 @@ proc ::sizing::corner_figures {params corner devices} {
         cascode_gain $gain(ncascode) halved_gain $gain(nhalved) drop $drop \
         tau $tau tau_paper $tau_paper seven_tau [expr {7.0 * $tau}] \
         linear_settle [expr {log(1.0 / $settle_error) * $tau}] slew $slew settle $settle \
-        available $available gm_needed $gm_needed]
+        available $available gm_needed $gm_needed tail_needed $high \
+        gm_per_id [expr {[dict get $devices input gm] / [dict get $devices input id]}] \
+        tau_sample $tau_sample r_sample_allowed [expr {$hold_tau_max / $cs_c}] \
+        row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}]]
 }
 
 # Sum the planned supply current
@@ -127,6 +155,9 @@ proc ::sizing::table {params figures} {
         "beta" beta min 1 3 "" ""
         "CLeff (pF)" cleff max 1e12 2 "" ""
         "gain that 2^(N+1)/beta asks (dB)" gain_needed max 1 1 "" ""
+        "70 dB row above what 2^(N+1)/beta asks (dB)" row_margin min 1 1 "" ""
+        "sampling time constant (Ron1 + Ron2) Cs (ns)" tau_sample max 1e9 3 0.9 ""
+        "Ron1 + Ron2 that 0.9 ns allows (ohm)" r_sample_allowed min 1 0 "" ""
         "estimated boosted DC gain (dB)" a0 min 1 1 70 "78"
         "F, nfet_01v8_lvt input" factor max 1 2 "" ""
         "F, pfet_01v8 input" factor_p max 1 2 "" ""
@@ -140,8 +171,10 @@ proc ::sizing::table {params figures} {
         "ln(2000) tau (ns)" linear_settle max 1e9 2 "" ""
         "slewing at half the tail a side (ns)" slew max 1e9 2 "" ""
         "settling to 0.05% (ns)" settle max 1e9 2 available ""
-        "gm needed for each input device (mS)" gm_needed max 1e3 2 "" ""
+        "least gm that settles in time (mS)" gm_needed max 1e3 2 "" ""
         "gm of each input device (mS)" gm_input min 1e3 2 "" ""
+        "gm/Id of the input devices (1/V)" gm_per_id min 1 1 "" ""
+        "least tail that settles in time (mA)" tail_needed max 1e3 2 "" ""
         "closed-loop bandwidth (MHz)" unity min 1e-6 0 "" "390 GBW"
         "halved nfet cascode, gain drop (dB)" drop min 1 1 "" ""
     } {
@@ -187,6 +220,11 @@ proc ::sizing::table {params figures} {
     lappend rows [list "supply current (mA)" [format %.2f [expr {$current * 1e3}]] "plan" "at most [expr {$limit * 1e3}]" [status $current max $limit] "6.5 mW at 1.2 V"]
     set ratio [expr {[param $params source] / double([param $params tail])}]
     lappend rows [list "folding source over tail" [format %.2f $ratio] "plan" "at least [param $params fold_ratio_min]" [status $ratio min [param $params fold_ratio_min]] ""]
+
+    # Choose the input pair by its worst noise factor
+    set nfet [lindex [worst [dict map {c f} $figures {dict get $f factor}] max] 1]
+    set pfet [lindex [worst [dict map {c f} $figures {dict get $f factor_p}] max] 1]
+    lappend rows [list "input pair chosen" [expr {$nfet <= $pfet ? "nfet_01v8_lvt" : "pfet_01v8"}] "lower worst F" "" "" ""]
     return $rows
 }
 
@@ -219,6 +257,7 @@ proc ::sizing::main {} {
         "gamma, pfet source" gamma_source 1 2 "gamma, nfet sink" gamma_sink 1 2
         "F, nfet input" factor 1 2 "F, pfet input" factor_p 1 2
         "source Vdsat (V)" vdsat_source 1 3 "sink Vdsat (V)" vdsat_sink 1 3
+        "input gm/Id (1/V)" gm_per_id 1 1
         "total noise (uVrms)" total 1e6 1 "settling (ns)" settle 1e9 2
     } {
         set row [list $label]

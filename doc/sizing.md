@@ -12,6 +12,9 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | beta | 0.938 | ff_cold |  |  |  |
 | CLeff (pF) | 4.61 | ss_cold |  |  |  |
 | gain that 2^(N+1)/beta asks (dB) | 66.8 | ff_cold |  |  |  |
+| 70 dB row above what 2^(N+1)/beta asks (dB) | 3.2 | ff_cold |  |  |  |
+| sampling time constant (Ron1 + Ron2) Cs (ns) | 0.870 | ss_cold | at most 0.9 | met |  |
+| Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
 | estimated boosted DC gain (dB) | 78.9 | ff_hot | at least 70 | met | 78 |
 | F, nfet_01v8_lvt input | 5.23 | ss_hot |  |  |  |
 | F, pfet_01v8 input | 8.06 | ff_hot |  |  |  |
@@ -25,14 +28,17 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | ln(2000) tau (ns) | 5.95 | ss_hot |  |  |  |
 | slewing at half the tail a side (ns) | 3.13 | ss_cold |  |  |  |
 | settling to 0.05% (ns) | 7.64 | ss_hot | at most 8.00 | met |  |
-| gm needed for each input device (mS) | 7.58 | ss_cold |  |  |  |
+| least gm that settles in time (mS) | 5.77 | ss_cold |  |  |  |
 | gm of each input device (mS) | 6.20 | ss_hot |  |  |  |
+| gm/Id of the input devices (1/V) | 12.4 | ss_hot |  |  |  |
+| least tail that settles in time (mA) | 0.89 | ss_hot |  |  |  |
 | closed-loop bandwidth (MHz) | 203 | ss_hot |  |  | 390 GBW |
 | halved nfet cascode, gain drop (dB) | 1.1 | ss_cold |  |  |  |
 | worst gain margin over 70 dB (dB) | 8.9 | ff_hot |  |  |  |
 | halved cascode fault on ota_gain | not caught, a listed miss |  |  |  |  |
 | supply current (mA) | 3.50 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
 | folding source over tail | 1.25 | plan | at least 1.25 | met |  |
+| input pair chosen | nfet_01v8_lvt | lower worst F |  |  |  |
 
 ## At each corner
 
@@ -48,5 +54,6 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 | F, pfet input | 7.35 | 7.31 | 7.02 | 7.98 | 8.06 |
 | source Vdsat (V) | 0.199 | 0.176 | 0.231 | 0.173 | 0.226 |
 | sink Vdsat (V) | 0.202 | 0.162 | 0.262 | 0.160 | 0.258 |
+| input gm/Id (1/V) | 15.4 | 17.4 | 12.4 | 18.1 | 12.9 |
 | total noise (uVrms) | 120.6 | 101.9 | 134.1 | 111.4 | 146.6 |
 | settling (ns) | 6.26 | 6.33 | 7.64 | 5.32 | 6.42 |
