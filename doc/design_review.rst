@@ -199,11 +199,14 @@ holds it.
        side gets only about half, so a full step takes about 10 ns where
        9 ns are allowed.
      - The sizing script takes half the tail current for each side and
-       models slewing followed by linear settling. The architecture's
-       sizing basis still gives the older 1.5 ns slewing figure.
+       models slewing followed by linear settling, which ends where the
+       pair turns linear. At the chosen point it gives 3.1 ns of slewing
+       and 7.64 ns in all at ss_hot, within the 8 ns that the clock delay
+       leaves. The architecture's sizing basis still gives the older
+       1.5 ns slewing figure.
      - The sizing script's tests and its table, from `make sizing`. The
-       settle bench
-       later measures the result under sample_hold:spec:settling.
+       settle bench later measures the result under
+       sample_hold:spec:settling.
    * - R2
      - medium
      - Nothing fixes where the hold edge is, so settling could be counted
