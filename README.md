@@ -34,7 +34,7 @@ make test        # build, run the project's tests and both sign-off runs
 | `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B |
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
 
-Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it.
+Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
 
 A guard ring built as a cell of its own encloses one probe device, so that LVS can see that the ring taps the device's bulk. The pair and mirror draw their rings with the same procedure.
 
@@ -53,6 +53,7 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | guard | diff_pair, cascode_mirror | auto, ptap, nwell or none | auto |
 | type | guard_ring | ptap or nwell | required |
 | ring_width, pitch | all | ring width and contact pitch in um | 0.34, 0.38 |
+| rail_width | diff_pair, cascode_mirror | width of the source rail in um | 2.5 |
 
 A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
 
