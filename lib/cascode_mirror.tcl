@@ -71,6 +71,7 @@ proc ::rechold::cascode_mirror::plan {cell params} {
     set cw [::rechold::require_number $params cascode_w 0]
     set cl [::rechold::require_number $params cascode_l 0]
     ::rechold::check_size $cascode cascode_w $cw cascode_l $cl
+    ::rechold::check_latchup cascode_w $cw
     if {$unit > 1 && $cl < 0.26} {
         error "unit_fingers: fingers shorter than 0.26 um are drawn one to a device, not $unit"
     }

@@ -41,3 +41,10 @@ proc ::rechold::check_size {device wname w lname l} {
         }
     }
 }
+
+# Keep every finger's middle within the 15 um latch-up distance of the ring or a strip
+proc ::rechold::check_latchup {wname w} {
+    if {$w > 20 + 1e-9} {
+        error "$wname: fingers over 20 um put the middle of a row beyond the latch-up tap distance, not $w um"
+    }
+}

@@ -24,6 +24,7 @@ proc ::rechold::check_fingers {params} {
     set l [::rechold::require_number $params l 0]
     set w [::rechold::require_number $params w 0]
     ::rechold::check_size $device w $w l $l
+    ::rechold::check_latchup w $w
     if {$unit > 1 && $l < 0.26} {
         error "unit_fingers: fingers shorter than 0.26 um are drawn one to a device, not $unit"
     }

@@ -39,6 +39,7 @@ proc ::rechold::guard_ring::plan {cell params} {
     set w [::rechold::require_number $params w 0]
     set l [::rechold::require_number $params l 0]
     ::rechold::check_size $device w $w l $l
+    ::rechold::check_latchup w $w
     set probe [::rechold::make_slot $params $device $w $l 1 G S D]
     return [dict create cell $cell primitive guard_ring params $params \
         ports {D G S B} bulk B rails {} rows [list [dict create gate top slots [list $probe]]] \

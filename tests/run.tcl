@@ -89,6 +89,15 @@ case "finger width just under the kit minimum" {
         rechold::diff_pair::plan p [dict merge $pair {w 0.415}]
     }
 }
+case "finger width just past the latch-up distance" {
+    rechold::diff_pair::plan p [dict merge $pair {w 20}]
+    expect_error "w: fingers over 20 um*" {
+        rechold::diff_pair::plan p [dict merge $pair {w 20.05}]
+    }
+    expect_error "cascode_w: fingers over 20 um*" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {cascode_w 20.05}]
+    }
+}
 case "pfet_01v8_lvt length just under its model" {
     rechold::diff_pair::plan p [dict merge $pair {device pfet_01v8_lvt l 0.35}]
     expect_error "l: 0.345 um has no model for pfet_01v8_lvt*" {
