@@ -55,7 +55,7 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | ring_width, pitch | all | ring width and contact pitch in um | 0.34, 0.38 |
 | rail_width | diff_pair, cascode_mirror | width of the source rail in um | 2.5 |
 
-A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
+A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Fingers are at most 20 um wide, so that the middle of every row stays within the latch-up distance of a tap. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
 
 ### Building a primitive at your own parameters
 
