@@ -107,7 +107,7 @@ proc ::sizing::corner_figures {params corner devices} {
     }
     set r_sample [param $params r_sample]
     set tau_sample [expr {$r_sample * $cs_c}]
-    set hold_tau_max [param $params tau_sample_max]
+    set sample_tau_max [param $params tau_sample_max]
 
     return [dict create \
         kelvin $kelvin cs $cs_c cd $cd_c cin $cin beta $b cleff $cleff \
@@ -121,7 +121,7 @@ proc ::sizing::corner_figures {params corner devices} {
         linear_settle [expr {log(1.0 / $settle_error) * $tau}] slew $slew settle $settle \
         available $available gm_needed $gm_needed tail_needed $high \
         gm_per_id [expr {[dict get $devices input gm] / [dict get $devices input id]}] \
-        tau_sample $tau_sample r_sample_allowed [expr {$hold_tau_max / $cs_c}] \
+        tau_sample $tau_sample r_sample_allowed [expr {$sample_tau_max / $cs_c}] \
         row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}]]
 }
 
