@@ -18,7 +18,11 @@ proc ::rechold::build {primitive cell params {outdir build}} {
     snap internal
     load $cell -silent
     cellname filepath $cell $magdir
-    set outline [draw_plan $plan]
+    if {[info commands ::rechold::${primitive}::draw] ne ""} {
+        set outline [::rechold::${primitive}::draw $plan]
+    } else {
+        set outline [draw_plan $plan]
+    }
     select top cell
     lassign [box values] x1 y1 x2 y2
     puts [format "rechold: %s is %.2f um by %.2f um, %d devices" $cell \
