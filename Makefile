@@ -25,6 +25,7 @@ own-tests: all
 
 test: own-tests build/sizing/sizing.md
 	signoff run signoff/primitives.toml
+	tclsh tests/extracted.tcl
 	signoff run signoff/sample_hold.toml
 
 signoff: all

@@ -72,3 +72,31 @@ proc ::figures::cell_param {cell key} {
     }
     return [dict get $params $key]
 }
+
+# Difference of two capacitances over their mean, in percent
+proc ::figures::pair_error_pct {a b} {
+    set mean [expr {($a + $b) / 2.0}]
+
+    # Report a dead pair as a failing figure, not a crash
+    if {$mean <= 0} {
+        return 1e6
+    }
+    return [expr {100.0 * abs($a - $b) / $mean}]
+}
+
+# Return the greatest plate parasitic, each plate's whole capacitance less its own part, with its share
+proc ::figures::worst_parasitic {totals owns} {
+    if {[llength $totals] != [llength $owns] || ![llength $totals]} {
+        error "parasitic: [llength $totals] totals for [llength $owns] own parts"
+    }
+    set worst -1e30
+    set share 0.0
+    foreach total $totals own $owns {
+        set part [expr {$total - $own}]
+        if {$part > $worst} {
+            set worst $part
+            set share [expr {$own > 0 ? 100.0 * $part / $own : 1e6}]
+        }
+    }
+    return [list $worst $share]
+}

@@ -6,4 +6,5 @@ set params {
     width 0.4
     shielded 0
     aggressor {20 0}
+    aggressor_width 0.4
 }

@@ -7,4 +7,5 @@ set params {
     spacing 0.4
     shield_width 0.5
     aggressor {20 0}
+    aggressor_width 0.4
 }

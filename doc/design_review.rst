@@ -3,8 +3,9 @@ Design review
 
 This table lists the findings of the design review of the sample-and-hold
 plan (O, L and B, from its sections Ordinary operation, Limits and mode
-changes and Budgets) and of a second review (R), each with its fix and the
-test or run that covers it. Where that test or run comes with a part that is
+changes and Budgets), of a second review (R), of the review of the sizing
+point (P) and of the review of the switched-capacitor CMFB (Q), each with
+its fix and the test or run that covers it. Where that test or run comes with a part that is
 not built yet, the last column says so and gives you the pending row key that
 holds it.
 
@@ -238,3 +239,96 @@ holds it.
        isolated p-well rule. The switch_stress row
        (sample_hold:spec:switch_stress) then reads every terminal pair of
        these devices on the extracted netlist.
+   * - P1
+     - high
+     - At 125 C the sinks' and sources' Vdsat reaches the 0.25 V that a fixed
+       bias leaves on their drains, so they fall into triode, and the nfet
+       stack needs 0.54 V at ss_hot where the swing leaves 0.5 V.
+     - VREFN and VREFP come from replicas of the sinks and sources that track
+       Vdsat plus about 60 mV at every corner. The sinks are not widened,
+       because a wider sink raises F. The nfet cascodes are sized for
+       0.10 V or less at ss_hot (after Q3), and the sizing script checks
+       both stacks at both ends of the swing.
+     - ota_op's least saturation margin at five corners at 0 V and plus and
+       minus 0.4 V, and the sizing script's stack lines. Neither exists yet,
+       because the OTA is not drawn. They wait under
+       sample_hold:spec:sat_margin.
+   * - P2
+     - high
+     - A continuous-time CMFB can't bias its sense pairs at ss_cold, because
+       an nfet_01v8_lvt gate at 0.9 V with 0.3 V of overdrive has its source
+       at 0 V and a pfet_01v8_lvt's lands above VDD.
+     - The CMFB is switched-capacitor. Sense capacitors run from the outputs
+       to the shared sink gates, refresh capacitors sit between VCM and the
+       sink bias, and the static benches hold the control node with a
+       bench-only servo (after Q1). Cc counts in CLeff.
+     - ota_op's CM error, the loop bench's CM phase margin with the servo
+       open and the clocked start-up from both rails. None is built yet.
+       They wait under sample_hold:spec:cm_error,
+       sample_hold:spec:cm_phase_margin and sample_hold:spec:startup.
+   * - P3
+     - high
+     - A bootstrap capacitor charged to exactly VDD is kicked to 1.81 to
+       1.82 V when its charging devices are released, at every corner and
+       in either order, and several device pairs sit at exactly 1.8 V.
+     - Cb is charged below VDD, to VDD less a threshold or to a reference
+       about 60 mV down, and every pair on the boosted node, a bulk or Cb
+       keeps 50 mV under 1.8 V in its steady states. The bench drives the
+       clock ports through kit-device inverters.
+     - boot_stress on the extracted bootstrap switch at five corners,
+       printing the margin of each pair at each edge, and later the block's
+       switch_stress. The switch is not drawn yet. It waits under
+       todo:primitive:bootstrap_switch and sample_hold:spec:switch_stress.
+       Its capacitor Cb will come from the cap_array primitive, which is
+       drawn and signed off.
+   * - P4
+     - medium
+     - The sizing page's CLeff leaves out S4's channel, the Cs bottom plate's
+       parasitic and the cascode drains, which together move settling from
+       7.64 ns to about 9.2 ns against 8.0 ns.
+     - The Cs array's shield is drawn on metal1 under the whole array. The
+       sizing script will count the measured loads in CLeff and cut Cd by
+       half of what they add on each side, and the spare 0.5 mA goes to the
+       tail if settling is still short.
+     - The cs_array cell, signed off in signoff/primitives.toml with its
+       metal1 shield. Its extraction in that run puts 101 fF from BOTA and
+       106 fF from BOTB to the shield net, more than the review's 0.06 pF, because the
+       dummy units and the shield tracks sit beside the bottom plates as
+       well. Feeding that load and S4's into `make sizing`, and the loop
+       bench's closed-loop bandwidth, wait under sample_hold:spec:settling
+       and sample_hold:spec:phase_margin.
+   * - Q1
+     - high
+     - A servo that forces the output common mode to VCM holds a state that
+       the clocked circuit never reaches, so the CM error row could not
+       fail and the other static rows would be read at the wrong common
+       mode.
+     - The bench servo holds V(out CM) - V(CMFB) = V(VCM) - V(sink bias)
+       through 1 TOhm with high gain, and cm_error_mv is read there. A
+       replica bias at the sinks' own Vds brings the error to about 2 mV.
+     - ota_op's CM error at five corners, compared once with the end of the
+       settle bench's stretched hold. Not built yet. It waits under
+       sample_hold:spec:cm_error.
+   * - Q2
+     - high
+     - From a plain operating point every clocked bench starts with its
+       outputs at a rail and needs about 24 cycles to settle, which
+       corrupts the first samples of every record.
+     - The clocked benches solve their operating point with the Q1 servo
+       and open it through a bench switch at 1 ns, before the first clock
+       edge. Only the start-up bench starts from a rail.
+     - Each clocked bench prints the output common mode at the start of its
+       record. None is built yet. They wait under sample_hold:spec:settling,
+       sample_hold:spec:sfdr and the other clocked rows, and the start-up
+       case under sample_hold:spec:startup.
+   * - Q3
+     - medium
+     - With VREFN tracking the sink at 0.34 V and a cascode Vdsat of
+       0.115 V, the nfet cascode keeps 45 mV at a 0.5 V output, and 35 mV
+       with the 10 mV of CM error that its row allows.
+     - The sizing script checks VREFN + Vdsat(cascode) + 50 mV + 10 mV
+       within 0.5 V at every corner, which sizes the nfet cascode for
+       0.10 V or less at ss_hot, with its larger drain counted in CLeff.
+     - The sizing script's stack line and ota_op's least saturation margin
+       at the bottom of the swing. Neither exists yet. They wait under
+       sample_hold:spec:sat_margin.

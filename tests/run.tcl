@@ -1,62 +1,6 @@
 # Rechold test runner
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-lappend auto_path [file join $root lib]
-package require rechold
-source [file join $root benches figures.tcl]
-
-set passed 0
-set failed 0
-set missed {}
-set failures {}
-
-# Cases known to fail, kept in and reported without failing the run
-set listed_misses {}
-
-proc case {name body} {
-    global passed failed missed failures listed_misses
-    set code [catch {uplevel 1 $body} message]
-    if {$code == 0} {
-        puts "ok    $name"
-        incr passed
-    } elseif {$name in $listed_misses} {
-        puts "miss  $name (listed): $message"
-        lappend missed $name
-    } else {
-        puts "FAIL  $name: $message"
-        incr failed
-        lappend failures $name
-    }
-}
-
-proc expect_error {pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching '$pattern'"
-    }
-    if {![string match $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
-
-proc expect_equal {got want} {
-    if {$got ne $want} {
-        error "got '$got', want '$want'"
-    }
-}
-
-proc expect_near {got want tolerance} {
-    if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
-        error "got $got, want $want within $tolerance"
-    }
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 set pair {device nfet_01v8 w 1 l 0.5 fingers 2}
 set mirror {device nfet_01v8 w 1 l 0.5 cascode_w 2 cascode_l 1 ratio 2}
@@ -290,6 +234,179 @@ case "mirror post step fails on a missing or garbled record" {
     expect_error "*no cell script*" {post_step tests/cases/mirror_run.txt mirror_none}
 }
 
+puts "capacitor array"
+set caps {w 5 l 5 rows 4 columns 4 groups {A 2 B 2} map {DDDD DABD DBAD DDDD}}
+case "unit size just past the kit unit's range" {
+    rechold::cap_array::plan c [dict merge $caps {w 2 l 30}]
+    expect_error "w: 1.995 um is outside*" {rechold::cap_array::plan c [dict merge $caps {w 1.995}]}
+    expect_error "l: 30.005 um is outside*" {rechold::cap_array::plan c [dict merge $caps {l 30.005}]}
+    expect_error "w: 5.002 um is off the 5 nm grid" {rechold::cap_array::plan c [dict merge $caps {w 5.002}]}
+}
+case "unit spacing just under separate plates' need" {
+    rechold::cap_array::plan c [dict merge $caps {spacing 3.0}]
+    expect_error "spacing: 2.995 um between units is under the 3.0 um*" {
+        rechold::cap_array::plan c [dict merge $caps {spacing 2.995}]
+    }
+}
+case "track, shield and ring just past their limits" {
+    rechold::cap_array::plan c [dict merge $caps {track_width 0.4 shield met2}]
+    expect_error "track_width: 0.395 um is under*" {rechold::cap_array::plan c [dict merge $caps {track_width 0.395}]}
+    expect_error "shield: 'met3' is not one of met1, met2" {rechold::cap_array::plan c [dict merge $caps {shield met3}]}
+    expect_error "ring: 0 is below 1" {rechold::cap_array::plan c [dict merge $caps {ring 0}]}
+    expect_error "rows: 2 is below 3" {
+        rechold::cap_array::plan c [dict merge $caps {rows 2 map {DDDD DDDD}}]
+    }
+}
+case "a map with one group or a wrong count names the group" {
+    expect_error "groups: two or more groups*" {
+        rechold::cap_array::plan c [dict merge $caps {groups {A 4} map {DDDD DAAD DAAD DDDD}}]
+    }
+    expect_error "group B: 1 units in the map, 2 asked" {
+        rechold::cap_array::plan c [dict merge $caps {map {DDDD DABD DDAD DDDD}}]
+    }
+    expect_error "group A: 3 units in the map, 2 asked" {
+        rechold::cap_array::plan c [dict merge $caps {groups {A 2 B 1} map {DDDD DABD DAAD DDDD}}]
+    }
+}
+case "centroid just past half a pitch names the group" {
+    rechold::cap_array::plan c {w 5 l 5 rows 3 columns 4 groups {A 1 B 1} map {DDDD DABD DDDD}}
+    expect_error "group A: centroid is -0.667 pitches across*" {
+        rechold::cap_array::plan c {w 5 l 5 rows 4 columns 5 groups {A 3 B 3} map {DDDDD DAABD DABBD DDDDD}}
+    }
+    expect_error "group B: centroid is 0.667 pitches across*" {
+        rechold::cap_array::plan c {w 5 l 5 rows 4 columns 5 groups {B 3 A 3} map {DDDDD DAABD DABBD DDDDD}}
+    }
+}
+case "a unit in the dummy ring or an unknown letter stops the build" {
+    expect_error "group A: a unit at row 3, column 1 sits in the dummy ring" {
+        rechold::cap_array::plan c [dict merge $caps {map {DADD DABD DBAD DDDD}}]
+    }
+    expect_error "map: letter 'X' at row 0, column 0*" {
+        rechold::cap_array::plan c [dict merge $caps {map {DDDD DABD DBAD XDDD}}]
+    }
+    expect_error "map: row 'DABDD' is not 4 units long" {
+        rechold::cap_array::plan c [dict merge $caps {map {DDDD DABDD DBAD DDDD}}]
+    }
+    expect_error "map: 3 rows given*" {
+        rechold::cap_array::plan c [dict merge $caps {map {DDDD DABD DBAD}}]
+    }
+}
+case "capacitor array subcircuit" {
+    expect_equal [rechold::subckt_text [rechold::cap_array::plan cap_case $caps]] \
+        [read_file tests/cases/cap_small.spice]
+    set plan [rechold::cap_array::plan c $caps]
+    expect_equal [rechold::device_count $plan active] 4
+    expect_equal [rechold::device_count $plan dummy] 12
+}
+case "unit capacitance by hand" {
+    # 2.0 fF/um2 times 25 um2 and 0.19 fF/um times 20 um
+    expect_near [rechold::cap_array::unit_ff 5 5] 53.8 1e-9
+    expect_near [rechold::cap_array::unit_ff 19.175 19.175] 749.93 0.01
+}
+
+puts "shielded route"
+set route {path {0 0 40 0 40 20} layer met2 aggressor {20 0}}
+case "a route needs two points along the axes" {
+    rechold::shielded_route::plan r $route
+    expect_error "path: a route needs two points or more, not 1" {
+        rechold::shielded_route::plan r [dict merge $route {path {0 0} aggressor {}}]
+    }
+    expect_error "path: segment 2 from (40, 0) to (45, 20) is diagonal" {
+        rechold::shielded_route::plan r [dict merge $route {path {0 0 40 0 45 20}}]
+    }
+    expect_error "path: segment 1 has no length" {
+        rechold::shielded_route::plan r [dict merge $route {path {0 0 0 0 40 0}}]
+    }
+    expect_error "path: 'x' is not a number" {
+        rechold::shielded_route::plan r [dict merge $route {path {0 0 x 0}}]
+    }
+    expect_error "path: '0 0 40' is not a list of x y pairs" {
+        rechold::shielded_route::plan r [dict merge $route {path {0 0 40}}]
+    }
+}
+case "a layer with no neighbour for a plane or the crossing line" {
+    expect_error "layer: met5 has no layer above for its upper plane" {
+        rechold::shielded_route::plan r [dict merge $route {layer met5 width 1.6 spacing 1.6 aggressor {}}]
+    }
+    expect_error "layer: li1 has no layer below for its lower plane" {
+        rechold::shielded_route::plan r [dict merge $route {layer li1 aggressor {}}]
+    }
+    expect_error "layer: met4 has no layer above for its aggressor" {
+        rechold::shielded_route::plan r [dict merge $route {layer met4 shield_width 1.6}]
+    }
+    expect_error "layer: unknown layer 'met7'*" {
+        rechold::shielded_route::plan r [dict merge $route {layer met7}]
+    }
+    rechold::shielded_route::plan r [dict merge $route {layer li1 shielded 0 aggressor {}}]
+}
+case "widths and spacing just under the layer's rules" {
+    rechold::shielded_route::plan r [dict merge $route {layer met3 width 0.3 spacing 0.3 aggressor_width 1.6}]
+    expect_error "width: 0.295 um is under the 0.3 um that met3 allows" {
+        rechold::shielded_route::plan r [dict merge $route {layer met3 width 0.295}]
+    }
+    expect_error "spacing: 0.135 um is under the 0.14 um that met2 allows" {
+        rechold::shielded_route::plan r [dict merge $route {spacing 0.135}]
+    }
+    expect_error "shield_width: 0.495 um is under the 0.5 um*" {
+        rechold::shielded_route::plan r [dict merge $route {shield_width 0.495}]
+    }
+    expect_error "aggressor_width: 1.595 um is under the 1.6 um that met5 allows" {
+        rechold::shielded_route::plan r [dict merge $route {layer met3 aggressor_width 1.595}]
+    }
+}
+case "the crossing line must cross a segment" {
+    expect_error "aggressor: (40 0) is not inside a segment of the path" {
+        rechold::shielded_route::plan r [dict merge $route {aggressor {40 0}}]
+    }
+    expect_error "aggressor: '1 2 3' is not one x y point" {
+        rechold::shielded_route::plan r [dict merge $route {aggressor {1 2 3}}]
+    }
+}
+case "route subcircuit joins two units" {
+    expect_equal [rechold::subckt_text [rechold::shielded_route::plan route_case $route]] \
+        [read_file tests/cases/route_small.spice]
+    set plan [rechold::shielded_route::plan r [dict merge $route {ends open aggressor {}}]]
+    expect_equal [dict get $plan ports] {ROUTE SHIELD}
+    expect_equal [rechold::device_count $plan] 0
+}
+
+puts "capacitor and route figures"
+case "pair error in either order" {
+    expect_near [figures::pair_error_pct 3003 2997] 0.2 1e-9
+    expect_near [figures::pair_error_pct 2997 3003] 0.2 1e-9
+    expect_equal [figures::pair_error_pct 0 0] 1e6
+}
+case "worst parasitic in either order" {
+    expect_equal [figures::worst_parasitic {110 140} {100 100}] {40 40.0}
+    expect_equal [figures::worst_parasitic {140 110} {100 100}] {40 40.0}
+    expect_error "parasitic: 1 totals for 2 own parts" {figures::worst_parasitic {1} {1 2}}
+}
+
+# Run the capacitor post step as signoff does, from a run folder
+proc cap_post {log} {
+    set dir [file join [pwd] build tests cap_post]
+    file delete -force $dir
+    file mkdir $dir
+    if {$log ne ""} {
+        file copy $log [file join $dir run.log]
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/cap_figures.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+case "capacitor post step keeps a figure just past each limit" {
+    set lines [split [cap_post tests/cases/cap_past.txt] \n]
+    expect_equal [lindex $lines 0] "ratio_error_pct = 0.1002"
+    expect_equal [lindex $lines 1] "top_parasitic_ff = 75.1"
+}
+case "capacitor post step fails on a missing or garbled record" {
+    expect_error "*no readable run record*" {cap_post ""}
+    expect_error "*figure own_b_ff is missing*" {cap_post tests/cases/cap_short.txt}
+    expect_error "*reads 'nan'*" {cap_post tests/cases/cap_garbled.txt}
+}
+
 puts "offset measurement against a planted offset"
 # Run the pair offset bench on the pair's own subcircuit with 2 mV added to gate A
 proc planted_offset {millivolts} {
@@ -408,12 +525,4 @@ case "MIM corner factor from the kit" {
     expect_near [sizing::mim_factor low] 0.89 1e-9
 }
 
-puts ""
-if {[llength $missed]} {
-    puts "listed misses: [llength $missed] ([join $missed {, }])"
-}
-if {[llength $failures]} {
-    puts "failures: [join $failures {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+finish

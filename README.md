@@ -33,6 +33,8 @@ make test        # build, run the project's tests and both sign-off runs
 | `diff_pair` | a matched pair in ABBA or ABAB rows, or two rows cross-coupled, with dummies at both ends of every row and a guard ring | DA DB GA GB S B |
 | `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B |
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
+| `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array | TOP and BOT of each group, SHIELD |
+| `shielded_route` | a wire along a path on one metal, with side shields on its own layer and plane shields on the layers below and above | ROUTE SHIELD, and AGGRESSOR END1 END2 on a sign-off cell |
 
 Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
 
@@ -57,6 +59,51 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 
 A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Fingers are at most 20 um wide, so that the middle of every row stays within the latch-up distance of a tap. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
 
+### Capacitor arrays
+
+A capacitor array places one kit unit (sky130_fd_pr__cap_mim_m3_1) at every position of its map. The map gives each position a letter, either a group or the dummy, and its rows are listed top row first. The build checks the map before it draws. Each group must have the count you asked for, its centroid must lie within half a pitch of the array's centre in both directions, and the outer ring of the width you give must hold dummies only. A map that fails stops the build with an error that names the group.
+
+| Port | Connects | Use it for |
+|---|---|---|
+| TOPx | the top plates (capm) of group x | the summing node, because the top plate has the smaller parasitic |
+| BOTx | the bottom plates (metal3) of group x | the driven side |
+| SHIELD | both plates of every dummy, the shield plate and the shield tracks | a quiet ground |
+
+Each unit's top plate runs up and its bottom plate runs down, through a metal4 stub and a via, to metal3 tracks in the channels between the rows. A shield track lies on each side of every top-plate track. The top-plate tracks leave on the side of their group, alternate groups taking the left and the right, and a metal4 spine on each side gathers each net. A shield plate on metal1 (or metal2) lies under the whole array, so that nothing routed under it couples into the bottom plates.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| w, l | capm size of one unit in um, 2 to 30 | required |
+| rows, columns | size of the array in units, with the ring | required |
+| map | one string of letters a row | required |
+| groups | each group's letter with its unit count, two groups or more | required |
+| dummy | the dummies' letter | D |
+| ring | width of the dummy ring in units | 1 |
+| spacing | capm to capm within a row, in um, at least 3.0 | 3.0 |
+| shield | met1 or met2 | met1 |
+| track_width | width of the tracks, stubs and spines in um | 0.4 |
+
+Neighbouring units in a row can't sit closer than 3.0 um. Each unit has a bottom plate of its own that reaches 1.66 um past capm to its contact, and capm.11 keeps unrelated metal3 1.34 um from capm. The kit's spacing for capm that shares a plate (capm.2a, 0.84 um) is therefore always met.
+
+The subcircuit has one kit device for each unit, dummies included, with both plates of a dummy on SHIELD. signoff's LVS counts every unit on both sides, then drops each dummy as a shorted device and merges the units of a group in parallel before it compares. It can't therefore tell a dummy tied to SHIELD from one left floating. Magic's extraction also puts a wiring capacitor between the two plates of each group, 133 fF on each cs_array group in `signoff run signoff/primitives.toml`, or about 33 fF a unit. That is about what metal4 over metal3 under the top plate gives, and it comes on top of the kit's own MIM model, so the extracted group reads about 4% above the kit's capacitance. The two groups carry the same amount, and the ratio doesn't move.
+
+### Shielded routes
+
+A shielded route draws its wire along a path of points on one metal. Every segment runs along an axis. The side shields run at the given spacing on both sides on the same layer, the plane shields cover the wire and the side shields on the layers below and above, and vias stitch the side shields to both planes every 4 um. The shields stop at both ends of the path, where the wire leaves. A route with `shielded 0` is the same wire without any shield.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| path | x y pairs in um, two points or more | required |
+| layer | met1, met2, met3 or met4 for a shielded route, any metal for a bare one | required |
+| width, spacing | the wire's width and its distance to the side shields, in um | 0.4, 0.4 |
+| shield_width | width of the side shields in um, at least 0.5 (1.6 on met4) | 0.5 |
+| shielded | 1 for side and plane shields, 0 for none | 1 |
+| ends | mim for a unit at each end, open for none | mim |
+| end_size | capm size of the end units in um | 4 |
+| aggressor, aggressor_width | a point of the path where a line two levels up crosses it, and that line's width | none, 0.4 |
+
+LVS refuses a schematic with no device, so a route built as a cell of its own joins the top plates of two MIM units, one at each end. Their bottom plates are the ports END1 and END2. The crossing line of a sign-off cell is the port AGGRESSOR.
+
 ### Building a primitive at your own parameters
 
 Write a cell script in `cells/` that names the primitive and its parameters, then run `make`.
@@ -78,14 +125,31 @@ set params {
 
 ## Sign-off
 
-`signoff/primitives.toml` lists every primitive cell, and each must be clean in DRC, LVS and extraction at the three locked corners. The library adds its own characterisation rows there, each measured by a short bench in `benches/` on the extracted cells.
+`signoff/primitives.toml` lists every primitive cell, and each must be clean in DRC, LVS and extraction and meet its rows at the five locked corners. The library adds its own characterisation rows there, each measured by a short bench in `benches/` on the extracted cells. The capacitor arrays and routes have no transistor, so they are extracted without wire resistance.
+
+| Cell | Primitive | Parameters | Size |
+|---|---|---|---|
+| cs_array | cap_array | two groups of four 19.175 um units, 3.0 pF each, checkerboard, dummy ring, metal1 shield | 6 by 4 units |
+| cd_array | cap_array | two groups of two 13.5 um units, 0.75 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
+| cap_small | cap_array | two groups of two 5 um units | 4 by 4 units |
+| route_sum | shielded_route | 60 um of metal2, 0.4 um wide, planes on metal1 and metal3, a metal4 line crossing | |
+| route_wide | shielded_route | 55 um of metal3, 0.8 um wide, planes on metal2 and metal4, a metal5 line crossing | |
+| route_bare | shielded_route | route_sum without shields, for comparison | |
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
 | mirror_fold_ratio | mirror_fold_ratio | worst output current against ratio times the input | at most 1% |
 | mirror_sink_ratio | mirror_sink_ratio | the same for the sink mirror | at most 1% |
 | pair_offset | pair_offset | input offset of the OTA pair, 30 mismatch samples | within 3 mV at 3 sigma, a stretch row |
+| cap_ratio_error | cs_capacitance | the two Cs groups, top plate to own bottom plate, against their mean | at most 0.1% |
+| cap_top_parasitic | cs_capacitance | each Cs top plate to every net but its own bottom plate | at most 75 fF |
+| route_coupling | route_coupling | a metal4 line crossing route_sum | at most 0.065 fF |
+| route_parasitic | route_coupling | route_sum's wire to its shields | at most 25 fF |
+| route_wide_coupling | route_wide_coupling | a metal5 line crossing route_wide | at most 0.065 fF |
 
+The summing node may carry 150 fF besides the input pair's gate, and the sizing page counts exactly that. The rows split it as 75 fF for the Cs top plate, 25 fF for the route, and 50 fF left for S2's drain, the input pair's Miller capacitance and the OTA's own wiring. A 1.8 V clock edge coupled onto 3 pF must stay under a quarter LSB, 0.39 mV at 10 bits and 1.6 V, so one clock line may couple at most 0.65 fF into the summing node, and each crossing gets a tenth of that. The route_coupling bench prints the bare route's coupling beside the shielded one.
+
+The planted fault `tests/faults/mim_spacing_cut.patch` moves the capacitor array's units 2.3 um closer, under capm.2a, and the sign-off expects DRC to fail on cs_array.
 `signoff/sample_hold.toml` holds the sample-and-hold's specification, with every row written from the start. Rows without a bench or a layout yet stand in `signoff/pending`, each with its reason.
 
 ## Sizing
@@ -106,7 +170,7 @@ Settling counts from CLK's falling edge through half of VDD at the port. The MIM
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against hand-written files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign. The runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
