@@ -279,6 +279,7 @@ proc ::rechold::draw_plan {plan} {
 
 # Join each net's tracks, draw the ring and label the ports
 proc ::rechold::finish_plan {plan tracks boxes strips} {
+    variable drawn
     variable track_half
     variable clearance
     variable jumper_pitch
@@ -329,8 +330,9 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
         }
     }
 
-    # Paint the tracks
+    # Paint the tracks, and keep them for a caller that wires several plans together
     set starts {}
+    set drawn [dict create @outline $outline]
     dict for {key xs} $tracks {
         lassign $key net y
         if {$net in $locals} {
@@ -353,6 +355,7 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
         }
         set half [track_half_of $net $widths]
         paint_rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        dict lappend drawn $net [list $x1 $x2 $y $half]
         if {![dict exists $starts $net]} {
             dict set starts $net [list $x1 $y]
         }

@@ -11,8 +11,15 @@ proc ::rechold::subckt_text {plan} {
         lappend lines {*}[$writer $plan] ".ends $cell"
         return "[join $lines \n]\n"
     }
+    lappend lines {*}[mos_lines $plan]
+    lappend lines ".ends $cell"
+    return "[join $lines \n]\n"
+}
+
+# Return one kit device line a finger for a plan's rows, numbering on from a count
+proc ::rechold::mos_lines {plan {count 0}} {
     set bulk [dict get $plan bulk]
-    set count 0
+    set lines {}
     foreach row [dict get $plan rows] {
         foreach slot [dict get $row slots] {
             set kit [device_info [dict get $slot device] kit]
@@ -25,8 +32,7 @@ proc ::rechold::subckt_text {plan} {
             }
         }
     }
-    lappend lines ".ends $cell"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 proc ::rechold::write_subckt {plan path} {
@@ -39,6 +45,12 @@ proc ::rechold::write_subckt {plan path} {
 # Count the devices of a plan by kind
 proc ::rechold::device_count {plan {which all}} {
     set count 0
+    if {[dict exists $plan halves]} {
+        foreach half [dict get $plan halves] {
+            incr count [device_count $half $which]
+        }
+        return $count
+    }
     if {[dict exists $plan devices]} {
         return [expr {$which eq "dummy" ? 0 : [llength [dict get $plan devices]]}]
     }

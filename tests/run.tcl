@@ -370,6 +370,49 @@ case "route subcircuit joins two units" {
     expect_equal [rechold::device_count $plan] 0
 }
 
+puts "transmission gate"
+set gate {n_w 10 n_fingers 2 p_w 10 p_fingers 2}
+case "switch sizes just past their models and the latch-up distance" {
+    rechold::transmission_gate::plan t $gate
+    expect_error "n_w: fingers over 20 um*" {rechold::transmission_gate::plan t [dict merge $gate {n_w 20.005}]}
+    expect_error "n_l: 0.145 um has no model for nfet_01v8_lvt*" {
+        rechold::transmission_gate::plan t [dict merge $gate {n_l 0.145}]
+    }
+    expect_error "p_l: 0.345 um has no model for pfet_01v8_lvt*" {
+        rechold::transmission_gate::plan t [dict merge $gate {p_l 0.345}]
+    }
+    expect_error "n_fingers: 0 is below 1" {rechold::transmission_gate::plan t [dict merge $gate {n_fingers 0}]}
+    expect_error "dummies: 0 is below 1" {rechold::transmission_gate::plan t [dict merge $gate {dummies 0}]}
+}
+case "each side takes its own polarity" {
+    expect_error "n_device: pfet_01v8 is not an n-channel device" {
+        rechold::transmission_gate::plan t [dict merge $gate {n_device pfet_01v8}]
+    }
+    expect_error "p_device: nfet_01v8_lvt is not a p-channel device" {
+        rechold::transmission_gate::plan t [dict merge $gate {p_device nfet_01v8_lvt}]
+    }
+    expect_error "device: unknown device 'nokit_nfet'*" {
+        rechold::transmission_gate::plan t [dict merge $gate {n_device nokit_nfet}]
+    }
+}
+case "the nfet form has no pfet side" {
+    set plan [rechold::transmission_gate::plan t {form nfet n_w 10 n_fingers 2}]
+    expect_equal [dict get $plan ports] {A B CLK VSS}
+    expect_error "p_fingers: the nfet form has no pfet*" {
+        rechold::transmission_gate::plan t [dict merge $gate {form nfet}]
+    }
+    expect_error "form: 'pass' is not one of gate, nfet" {
+        rechold::transmission_gate::plan t [dict merge $gate {form pass}]
+    }
+}
+case "transmission gate subcircuit" {
+    expect_equal [rechold::subckt_text [rechold::transmission_gate::plan tg_case $gate]] \
+        [read_file tests/cases/tg_small.spice]
+    set plan [rechold::transmission_gate::plan t $gate]
+    expect_equal [rechold::device_count $plan active] 4
+    expect_equal [rechold::device_count $plan dummy] 4
+}
+
 puts "capacitor and route figures"
 case "pair error in either order" {
     expect_near [figures::pair_error_pct 3003 2997] 0.2 1e-9
@@ -437,6 +480,75 @@ case "offset bench reads a planted 2 mV with its sign" {
     set base [planted_offset 0]
     set planted [planted_offset 2]
     expect_near [expr {$planted - $base}] -2.0 0.05
+}
+
+puts "switch resistance against the operating point"
+# Run a deck on a cell's own subcircuit at tt and return its output
+proc run_tt {name cell body} {
+    set dir [file join [pwd] build tests $name]
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts $channel "$name\n.lib $models tt\n.param vdd = 1.8\n.include [file join [pwd] build spice $cell.spice]\n$body"
+    close $channel
+    return [exec ngspice -b $path 2>@1]
+}
+case "S4 bench at 0.9 V agrees with its fingers' operating point" {
+    # Hold the bench's sweep at 0.9 V
+    set deck [read_file benches/tg_s4_ron.sp]
+    set body [join [lrange [split $deck \n] 1 end] \n]
+    if {![regsub {dc va 0.5 1.3 0.02} $body {dc va 0.9 0.9 0.1} body]} {
+        error "the bench no longer sweeps A as this case expects"
+    }
+    if {![regexp {ron_ohm\s*=\s*(\S+)} [run_tt s4_bench tg_s4 $body] -> bench]} {
+        error "the bench printed no ron_ohm"
+    }
+
+    # Sum every finger's conductance at the same point with no test current, taking each
+    # finger as 1/gds in series with its model's source and drain sheet resistances
+    set probes {}
+    set models {}
+    foreach line [split [read_file build/spice/tg_s4.spice] \n] {
+        if {[regexp {^(XM\d+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> name kit]} {
+            set device "m.xdut.[string tolower $name].m$kit"
+            lappend probes $device
+            dict set models $kit $device
+        }
+    }
+    set op "Vdd vdd 0 1.8\nVclk clk 0 1.8\nVclkb clkb 0 0\nVa a 0 0.9\nVb b 0 0.9\nXdut a b clk clkb vdd 0 tg_s4\n.control\nop\n"
+    foreach device $probes {
+        append op "print @$device\[gds\] @$device\[nrs\] @$device\[nrd\]\n"
+    }
+    dict for {kit device} $models {
+        append op "showmod $device : rsh\n"
+    }
+    append op ".endc\n.end\n"
+    set output [run_tt s4_op tg_s4 $op]
+    set sheets [lmap {match value} [regexp -all -inline {\n\s*rsh\s+(\S+)} $output] {set value}]
+    if {[llength $sheets] != [dict size $models]} {
+        error "read [llength $sheets] sheet resistances for [dict size $models] models"
+    }
+    set total 0.0
+    set count 0
+    foreach device $probes {
+        set values {}
+        foreach quantity {gds nrs nrd} {
+            set key [string map {. \\. \[ \\\[ \] \\\]} "@$device\[$quantity\]"]
+            if {![regexp "$key\\s*=\\s*(\\S+)" $output -> value]} {
+                error "no $quantity for $device"
+            }
+            lappend values $value
+        }
+        lassign $values gds nrs nrd
+        set kit [lindex [split $device .] end]
+        set rsh [lindex $sheets [lsearch [dict keys $models] [string range $kit 1 end]]]
+        set total [expr {$total + 1.0 / (1.0 / $gds + $rsh * ($nrs + $nrd))}]
+        incr count
+    }
+    set hand [expr {1.0 / $total}]
+    puts [format "      %.2f ohm from the bench, %.2f ohm from %d fingers' gds" $bench $hand $count]
+    expect_near $bench $hand [expr {0.02 * $hand}]
 }
 
 puts "sizing equations"

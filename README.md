@@ -34,6 +34,7 @@ make test        # build, run the project's tests and both sign-off runs
 | `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B |
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
 | `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array | TOP and BOT of each group, SHIELD |
+| `transmission_gate` | an nfet and a pfet switch, each row between dummies in its own guard ring, or an nfet alone | A B CLK CLKB VDD VSS, or A B CLK VSS |
 | `shielded_route` | a wire along a path on one metal, with side shields on its own layer and plane shields on the layers below and above | ROUTE SHIELD, and AGGRESSOR END1 END2 on a sign-off cell |
 
 Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
@@ -87,6 +88,28 @@ Neighbouring units in a row can't sit closer than 3.0 um. Each unit has a bottom
 
 The subcircuit has one kit device for each unit, dummies included, with both plates of a dummy on SHIELD. signoff's LVS counts every unit on both sides, then drops each dummy as a shorted device and merges the units of a group in parallel before it compares. It can't therefore tell a dummy tied to SHIELD from one left floating. Magic's extraction also puts a wiring capacitor between the two plates of each group, 133 fF on each cs_array group in `signoff run signoff/primitives.toml`, or about 33 fF a unit. That is about what metal4 over metal3 under the top plate gives, and it comes on top of the kit's own MIM model, so the extracted group reads about 4% above the kit's capacitance. The two groups carry the same amount, and the ratio doesn't move.
 
+### Transmission gates
+
+A transmission gate draws its nfet row in a p-tap ring and its pfet row in an n-well ring, side by side, each row between dummies. Each half is a cell of its own, drawn by the same row procedure as the pair and the mirror, and the top cell joins them. A and B leave each half on wide metal2 tracks through the left side of its ring, drop on metal3 and meet on metal4 under both halves. CLK leaves the nfet half to the left and CLKB the pfet half to the right, both on metal2. The nfet form (`form nfet`) is the nfet half alone, with A and B labelled on metal2 left of the ring.
+
+| Port | Use it for |
+|---|---|
+| A, B | the two switched terminals |
+| CLK | the nfet gate, high to close the switch |
+| CLKB | the pfet gate, low to close the switch |
+| VDD, VSS | the n-well ring and the p-tap ring |
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| form | gate for both halves, nfet for the nfet alone | gate |
+| n_device, n_w, n_l, n_fingers | the nfet side | nfet_01v8_lvt, required, 0.15, required |
+| p_device, p_w, p_l, p_fingers | the pfet side | pfet_01v8_lvt, 0, 0.35, 0 |
+| dummies | dummy devices at each row end | 1 |
+| ring_width, pitch | ring width and contact pitch in um | 0.34, 0.38 |
+| rail_width | width of the A and B tracks in um | 1.0 |
+
+Keep switch fingers at 10 um or less. Magic's resistance extraction reads a long source or drain stripe with far more resistance than its metal1 has. A 20 um pfet finger added over 100 ohms to a 190 ohm gate where 10 um fingers add about 25 ohms.
+
 ### Shielded routes
 
 A shielded route draws its wire along a path of points on one metal. Every segment runs along an axis. The side shields run at the given spacing on both sides on the same layer, the plane shields cover the wire and the side shields on the layers below and above, and vias stitch the side shields to both planes every 4 um. The shields stop at both ends of the path, where the wire leaves. A route with `shielded 0` is the same wire without any shield.
@@ -135,6 +158,9 @@ set params {
 | route_sum | shielded_route | 60 um of metal2, 0.4 um wide, planes on metal1 and metal3, a metal4 line crossing | |
 | route_wide | shielded_route | 55 um of metal3, 0.8 um wide, planes on metal2 and metal4, a metal5 line crossing | |
 | route_bare | shielded_route | route_sum without shields, for comparison | |
+| tg_s4 | transmission_gate | S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35 | 39.4 by 20.1 um |
+| tg_s3 | transmission_gate | S3, nfet_01v8_lvt 2 x 10/0.15 and pfet_01v8_lvt 4 x 10/0.35 | 24.4 by 20.1 um |
+| sw_s2 | transmission_gate | S2, nfet_01v8_lvt 6 x 10/0.15 alone | 15.4 by 16.6 um |
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
@@ -146,6 +172,11 @@ set params {
 | route_coupling | route_coupling | a metal4 line crossing route_sum | at most 0.065 fF |
 | route_parasitic | route_coupling | route_sum's wire to its shields | at most 25 fF |
 | route_wide_coupling | route_wide_coupling | a metal5 line crossing route_wide | at most 0.065 fF |
+| tg_s4_ron | tg_s4_ron | worst on-resistance of S4 from 0.5 V to 1.3 V | at most 100 ohm |
+| tg_s3_ron | tg_s3_ron | worst on-resistance of S3 from 0.5 V to 1.3 V | at most 400 ohm |
+| sw_s2_ron | sw_s2_ron | on-resistance of S2 at VCM, the only level it sees | at most 100 ohm |
+
+The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch.
 
 The summing node may carry 150 fF besides the input pair's gate, and the sizing page counts exactly that. The rows split it as 75 fF for the Cs top plate, 25 fF for the route, and 50 fF left for S2's drain, the input pair's Miller capacitance and the OTA's own wiring. A 1.8 V clock edge coupled onto 3 pF must stay under a quarter LSB, 0.39 mV at 10 bits and 1.6 V, so one clock line may couple at most 0.65 fF into the summing node, and each crossing gets a tenth of that. The route_coupling bench prints the bare route's coupling beside the shielded one.
 
@@ -170,7 +201,7 @@ Settling counts from CLK's falling edge through half of VDD at the port. The MIM
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
