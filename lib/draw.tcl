@@ -13,6 +13,9 @@ namespace eval ::rechold {
     variable ring_margin 120
     variable device_cache {}
     variable magdir ""
+
+    # The n-well band must reach 1.03 um inside the deep n-well's edge and 0.4 um outside it
+    variable isolation {gap 0.6 band 1.6 inside 1.1 tap 0.5}
 }
 
 proc ::rechold::units_of {um} {

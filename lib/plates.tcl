@@ -238,9 +238,10 @@ proc ::rechold::cap_array::draw {plan} {
         ::rechold::paint_rect metal4 [expr {$x - $half}] $y1 [expr {$x + $half}] $top
     }
 
-    # Label the ports at the top of their spines
+    # Label the ports at the top of their spines, unless a caller labels its own
     set index 0
-    foreach net [dict get $plan ports] {
+    set labelled [expr {[dict exists $plan labels] ? [dict get $plan labels] : 1}]
+    foreach net [expr {$labelled ? [dict get $plan ports] : {}}] {
         incr index
         set side [expr {$net eq "SHIELD" || [lsearch [dict get $sides left] $net] < 0 ? "right" : "left"}]
         set x [dict get $spines $side,$net]
@@ -255,6 +256,14 @@ proc ::rechold::cap_array::draw {plan} {
         [expr {$shield_right + 200}] $top
     ::rechold::via_stack $shield met4 [expr {$shield_right - 140 * $steps}] -300
     ::rechold::via_stack $shield met4 [expr {$shield_left - 140 * $steps}] -300
+
+    # Keep the spines for a caller that wires the array into a larger cell
+    set ::rechold::drawn [dict create @outline [list $outer_left -500 $outer_right $top]]
+    dict for {key x} $spines {
+        lassign [split $key ,] side net
+        set y1 [expr {$net eq "SHIELD" ? -400 : [dict get $lowest $net] - $half}]
+        dict lappend ::rechold::drawn @spines [list $net $x $y1 $half]
+    }
     return [list $outer_left -500 $outer_right $top]
 }
 

@@ -7,7 +7,7 @@ namespace eval ::rechold {
 }
 
 # Load the parts that run in plain tclsh
-foreach part {devices params spice guard_ring diff_pair cascode_mirror cap_array shielded_route transmission_gate} {
+foreach part {devices params spice guard_ring diff_pair cascode_mirror cap_array shielded_route transmission_gate bootstrap_switch} {
     source [file join $::rechold::libdir $part.tcl]
 }
 

@@ -1,7 +1,7 @@
 # Device rows, tracks and rings
 
 # Draw a tap ring of li and metal1 around a box, with contacts at a pitch
-proc ::rechold::draw_ring {type box width pitch} {
+proc ::rechold::draw_ring {type box width pitch {fill 1}} {
     lassign $box ix1 iy1 ix2 iy2
     set rw [units_of $width]
     set step [units_of $pitch]
@@ -9,7 +9,7 @@ proc ::rechold::draw_ring {type box width pitch} {
     set ox2 [expr {$ix2 + $rw}]; set oy2 [expr {$iy2 + $rw}]
     set tap [expr {$type eq "ptap" ? "psd" : "nsd"}]
     set cut [expr {$type eq "ptap" ? "psc" : "nsc"}]
-    if {$type eq "nwell"} {
+    if {$type eq "nwell" && $fill} {
         paint_rect nwell [expr {$ox1 - 36}] [expr {$oy1 - 36}] [expr {$ox2 + 36}] [expr {$oy2 + 36}]
     }
     set sides [list \
@@ -40,6 +40,37 @@ proc ::rechold::draw_ring {type box width pitch} {
         paint_rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     return [list $ox1 $oy1 $ox2 $oy2]
+}
+
+# Isolate a p-tap ring's well in deep n-well, with an n-well band over the deep n-well's edge
+proc ::rechold::draw_isolation {outline} {
+    variable isolation
+    lassign $outline x1 y1 x2 y2
+    set gap [units_of [dict get $isolation gap]]
+    set band [units_of [dict get $isolation band]]
+    set inside [units_of [dict get $isolation inside]]
+
+    # Paint the band as four sides, leaving the p-well open inside it
+    set bx1 [expr {$x1 - $gap}]
+    set by1 [expr {$y1 - $gap}]
+    set bx2 [expr {$x2 + $gap}]
+    set by2 [expr {$y2 + $gap}]
+    set ox1 [expr {$bx1 - $band}]
+    set oy1 [expr {$by1 - $band}]
+    set ox2 [expr {$bx2 + $band}]
+    set oy2 [expr {$by2 + $band}]
+    foreach side [list [list $ox1 $oy1 $ox2 $by1] [list $ox1 $by2 $ox2 $oy2] \
+            [list $ox1 $by1 $bx1 $by2] [list $bx2 $by1 $ox2 $by2]] {
+        paint_rect nwell {*}$side
+    }
+    paint_rect dnwell [expr {$bx1 - $inside}] [expr {$by1 - $inside}] [expr {$bx2 + $inside}] [expr {$by2 + $inside}]
+
+    # Tap the band along its middle
+    set tap [units_of [dict get $isolation tap]]
+    set margin [expr {($band - $tap) / 2}]
+    set taps [draw_ring nwell [list [expr {$bx1 - $margin}] [expr {$by1 - $margin}] \
+        [expr {$bx2 + $margin}] [expr {$by2 + $margin}]] [dict get $isolation tap] 0.38 0]
+    return [list [list $ox1 $oy1 $ox2 $oy2] $taps]
 }
 
 # Draw a contacted tap strip on li, joining the ring on both sides
@@ -215,7 +246,7 @@ proc ::rechold::draw_plan {plan} {
 
         # Place each device centred in its column and route its terminals
         set x 0
-        foreach slot $slots info $infos column $columns {
+        foreach slot $slots info $infos column [lrange $columns 0 [expr {[llength $slots] - 1}]] {
             incr count
             lassign [dict get $info bbox] bx1 by1 bx2 by2
             set offset [expr {($column - ($bx2 - $bx1)) / 2}]
@@ -319,20 +350,26 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
     set guard [dict get $plan guard]
     set outline $inner
     set ring_x ""
+    set band {}
     if {[dict get $guard type] ne "none"} {
-        set outline [draw_ring [dict get $guard type] $inner [dict get $guard width] [dict get $guard pitch]]
+        set type [expr {[dict get $guard type] eq "isolated" ? "ptap" : [dict get $guard type]}]
+        set outline [draw_ring $type $inner [dict get $guard width] [dict get $guard pitch]]
+        set ring_box $outline
         set ring_x [expr {([lindex $outline 0] + [lindex $inner 0]) / 2}]
+        if {[dict get $guard type] eq "isolated"} {
+            lassign [draw_isolation $outline] outline band
+        }
 
         # Run a tap strip between rows, so that no device sits beyond the latch-up tap distance
         foreach y $strips {
-            draw_strip [dict get $guard type] [lindex $outline 0] [lindex $outline 2] $y \
+            draw_strip $type [lindex $ring_box 0] [lindex $ring_box 2] $y \
                 [dict get $guard width] [dict get $guard pitch]
         }
     }
 
     # Paint the tracks, and keep them for a caller that wires several plans together
     set starts {}
-    set drawn [dict create @outline $outline]
+    set drawn [dict create @outline $outline @band $band]
     dict for {key xs} $tracks {
         lassign $key net y
         if {$net in $locals} {
@@ -376,8 +413,8 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
     foreach port [dict get $plan ports] {
         incr index
         if {$port eq $bulk && ![dict exists $starts $port] && $ring_x ne ""} {
-            set rw [expr {[lindex $inner 0] - [lindex $outline 0]}]
-            port_label $port metal1 $index [lindex $outline 0] [lindex $inner 1] \
+            set rw [expr {[lindex $inner 0] - [lindex $ring_box 0]}]
+            port_label $port metal1 $index [lindex $ring_box 0] [lindex $inner 1] \
                 [lindex $inner 0] [expr {[lindex $inner 1] + $rw}]
             continue
         }

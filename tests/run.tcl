@@ -413,6 +413,82 @@ case "transmission gate subcircuit" {
     expect_equal [rechold::device_count $plan dummy] 4
 }
 
+puts "bootstrap switch"
+set boot {switch_w 10 switch_fingers 4}
+case "switch sizes just past their model and the latch-up distance" {
+    rechold::bootstrap_switch::plan b $boot
+    expect_error "switch_w: fingers over 20 um*" {rechold::bootstrap_switch::plan b [dict merge $boot {switch_w 20.005}]}
+    expect_error "switch_l: 0.145 um has no model for nfet_01v8*" {
+        rechold::bootstrap_switch::plan b [dict merge $boot {switch_l 0.145}]
+    }
+    expect_error "switch_fingers: 0 is below 1" {rechold::bootstrap_switch::plan b [dict merge $boot {switch_fingers 0}]}
+    expect_error "cb_units: 3 units a half is not one of 1, 2, 4" {
+        rechold::bootstrap_switch::plan b [dict merge $boot {cb_units 3}]
+    }
+    expect_error "cb_unit: 1.995 is below 2" {rechold::bootstrap_switch::plan b [dict merge $boot {cb_unit 1.995}]}
+    expect_error "load_unit: 30.005 is above 30" {rechold::bootstrap_switch::plan b [dict merge $boot {load_unit 30.005}]}
+}
+case "bootstrap subcircuit puts Cb between CT and CB and S1 in its own well" {
+    set text [rechold::subckt_text [rechold::bootstrap_switch::plan boot_case $boot]]
+    expect_equal [lindex [split $text \n] 2] ".subckt boot_case IN OUT PHI PHIB VDD VSS"
+    expect_equal [llength [regexp -all -inline {\n XC\d+ CT CB } "\n[string map {\n "\n "} $text]"]] 2
+    expect_equal [llength [regexp -all -inline {OUT G IN W sky130_fd_pr__nfet_01v8 w=10 l=0.15} $text]] 4
+    expect_equal [llength [regexp -all -inline {\nXC\d+ PHI VSS } $text]] 1
+}
+
+puts "stress post step"
+source [file join $root benches boot_stress.tcl]
+case "terminal pairs of every device and the capacitor" {
+    expect_equal [lsort [stress::read_pairs tests/cases/stress_pairs.spice A:B]] \
+        {{A B} {A G} {A VSS} {B G} {B VSS} {G VSS}}
+    expect_error "capacitor 'AB' is not two nets*" {stress::read_pairs tests/cases/stress_pairs.spice AB}
+    expect_error "no readable subcircuit*" {stress::read_pairs tests/cases/none.spice A:B}
+}
+case "worst pair in either column order" {
+    set record [stress::read_nodes tests/cases/stress_nodes.txt]
+    expect_equal [lindex [stress::greatest [stress::worst_pairs $record {{A G} {B G}} 0]] 0] {B G}
+    expect_equal [lindex [stress::greatest [stress::worst_pairs $record {{B G} {A G}} 0]] 0] {B G}
+    expect_near [lindex [stress::greatest [stress::worst_pairs $record {{A G} {B G}} 0]] 1] 1.8 1e-9
+    expect_near [lindex [stress::greatest [stress::worst_pairs $record {{A G}} 0]] 1] 1.7 1e-9
+}
+case "a window leaves out the samples before it" {
+    set record [stress::read_nodes tests/cases/stress_nodes.txt]
+    expect_near [lindex [stress::greatest [stress::worst_pairs $record {{A G}} 3e-9]] 1] 0.1 1e-9
+    expect_error "no sample between*" {stress::worst_pairs $record {{A G}} 5e-9}
+}
+case "edges through half the supply" {
+    set record [stress::read_nodes tests/cases/stress_nodes.txt]
+    expect_equal [lmap edge [stress::edges $record {PHI PHIB} 1.8] {lrange $edge 1 2}] \
+        {{PHI rising} {PHIB falling} {PHI falling} {PHIB rising}}
+}
+
+# Run the stress post step as signoff does, from a run folder
+proc stress_post {table} {
+    set dir [file join [pwd] build tests stress_post]
+    file delete -force $dir
+    file mkdir $dir
+    if {$table ne ""} {
+        file copy $table [file join $dir nodes.txt]
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/boot_stress.tcl tests/cases/stress_pairs.spice A:B G 0 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+case "stress post step keeps a pair just past 1.8 V" {
+    set output [stress_post tests/cases/stress_past.txt]
+    if {![regexp {boot_stress_v = (\S+)} $output -> value]} {
+        error "no boot_stress_v in '$output'"
+    }
+    expect_equal $value 1.8001
+}
+case "stress post step fails on a missing or garbled record" {
+    expect_error "*no readable node record*" {stress_post ""}
+    expect_error "*'nan' is not a number*" {stress_post tests/cases/stress_garbled.txt}
+    expect_error "*no header of vector names*" {stress_post tests/cases/stress_pairs.spice}
+}
+
 puts "capacitor and route figures"
 case "pair error in either order" {
     expect_near [figures::pair_error_pct 3003 2997] 0.2 1e-9

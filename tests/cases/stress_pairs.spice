@@ -1,0 +1,6 @@
+* Two devices and a capacitor for the stress post step's own tests
+.subckt stress_case A B G VSS
+XM1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM2 B B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XC3 A B sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends stress_case
