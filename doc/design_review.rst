@@ -81,10 +81,11 @@ holds it.
        sampling.
      - S2, S3 and S4 are lvt devices. S2 and S3 stay under 400 Ohm from
        0.5 V to 1.3 V at every corner, and S4 under 100 Ohm after B3.
-     - The Ron bench of the transmission gate at five corners, and the loop
-       bench at plus and minus 0.4 V output. The transmission gate is not
-       drawn yet and waits under todo:primitive:transmission_gate. The loop
-       bench waits under sample_hold:spec:phase_margin.
+     - The rows tg_s4_ron, tg_s3_ron and sw_s2_ron on the extracted
+       switches at five corners. In `signoff run signoff/primitives.toml`
+       they read 83 Ohm and 309 Ohm at ss_cold and 90 Ohm at ss_hot. The
+       loop bench at plus and minus 0.4 V output waits under
+       sample_hold:spec:phase_margin.
    * - L2
      - high
      - The booster of the pfet cascodes can't reach the gate voltage they
@@ -166,9 +167,9 @@ holds it.
      - S4 is an lvt transmission gate of at most 100 Ohm, and its
        resistance is carried in both the phase margin and the noise budget
        (38 uV at 100 Ohm).
-     - The Ron sweep from 0.5 V to 1.3 V at all corners in the bench of the
-       transmission gate, which waits under
-       todo:primitive:transmission_gate. The loop bench at ss_cold waits
+     - The Ron sweep from 0.5 V to 1.3 V at all corners in the row
+       tg_s4_ron, at most 100 Ohm, which reads 83 Ohm at ss_cold in
+       `signoff run signoff/primitives.toml`. The loop bench at ss_cold waits
        under sample_hold:spec:phase_margin, and the noise share under
        sample_hold:spec:noise.
    * - B4
@@ -225,20 +226,29 @@ holds it.
        where the worst case is estimated at about 1.9 V.
      - The boot bench holds the OTA as well and alternates the input
        between both full-scale ends. The 1.8 V limit stays.
-     - The boot bench, which is not built yet. It waits under
-       sample_hold:spec:switch_stress, whose pending row says it will hold
-       the OTA too. Nothing has been simulated for this case yet.
+     - The primitive's boot_stress row runs the alternation on the
+       extracted switch alone, with 3 pF on OUT holding the previous sample
+       and the clock ports driven through kit inverters. In
+       `signoff run signoff/primitives.toml` its worst pair reads 1.732 V at
+       ss_cold, and S1's gate to OUT stays below that at every corner. The
+       bench with the OTA in place still waits under
+       sample_hold:spec:switch_stress, because the sampling network is not
+       drawn yet.
    * - R4
      - high
      - The helper nfets on the boosted node have their bulk at VSS, so their
        drain and gate sit near 3 V from their bulk by construction.
      - Every nfet on the boosted node gets an isolated p-well, checked on
        the schematic first.
-     - The bootstrap_switch primitive, which is not built yet. It waits
-       under todo:primitive:bootstrap_switch, whose pending row carries the
-       isolated p-well rule. The switch_stress row
-       (sample_hold:spec:switch_stress) then reads every terminal pair of
-       these devices on the extracted netlist.
+     - The bootstrap_switch primitive draws every nfet with a terminal on
+       the boosted node (the bottom-plate switch from IN, the two devices
+       that pull Mg's gate to the bottom plate, the discharge cascode, and
+       S1 with its bulk switch) in an isolated
+       p-well in deep n-well, tied to its source, and signoff's LVS matches
+       those bulks. The discharge cascode's inner node is held at VH while
+       the gate is boosted. boot_stress reads every terminal pair of these
+       devices on the extracted netlist at five corners, and the block's
+       switch_stress repeats it under sample_hold:spec:switch_stress.
    * - P1
      - high
      - At 125 C the sinks' and sources' Vdsat reaches the 0.25 V that a fixed
@@ -275,12 +285,17 @@ holds it.
        about 60 mV down, and every pair on the boosted node, a bulk or Cb
        keeps 50 mV under 1.8 V in its steady states. The bench drives the
        clock ports through kit-device inverters.
-     - boot_stress on the extracted bootstrap switch at five corners,
-       printing the margin of each pair at each edge, and later the block's
-       switch_stress. The switch is not drawn yet. It waits under
-       todo:primitive:bootstrap_switch and sample_hold:spec:switch_stress.
-       Its capacitor Cb will come from the cap_array primitive, which is
-       drawn and signed off.
+     - Cb is charged through a diode-connected pfet_01v8_lvt to VDD less
+       its threshold, 1.21 to 1.46 V at the five corners on the extracted cell. The clock ports
+       carry a 0.2 pF load each, and every device that a port drives sits
+       on the cell's own rails VH and VL, about 0.15 V inside the supplies,
+       because the kit inverters in the bench overshoot the rails on a
+       lightly loaded port. boot_stress prints each edge's worst pair and
+       margin and the least steady margin of the boosted, bulk and Cb
+       pairs. In `signoff run signoff/primitives.toml` the worst pair is
+       1.732 V at ss_cold and the least steady margin 196 mV at ss_hot.
+       The block's switch_stress still waits under
+       sample_hold:spec:switch_stress.
    * - P4
      - medium
      - The sizing page's CLeff leaves out S4's channel, the Cs bottom plate's

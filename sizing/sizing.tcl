@@ -105,7 +105,7 @@ proc ::sizing::corner_figures {params corner devices} {
             set high $middle
         }
     }
-    set r_sample [param $params r_sample]
+    set r_sample [expr {[param $params r_s1] + [param $params r_s2]}]
     set tau_sample [expr {$r_sample * $cs_c}]
     set sample_tau_max [param $params tau_sample_max]
 

@@ -35,6 +35,7 @@ make test        # build, run the project's tests and both sign-off runs
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
 | `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array | TOP and BOT of each group, SHIELD |
 | `transmission_gate` | an nfet and a pfet switch, each row between dummies in its own guard ring, or an nfet alone | A B CLK CLKB VDD VSS, or A B CLK VSS |
+| `bootstrap_switch` | the bootstrapped input switch S1 with its helpers, each well group in its own ring, with Cb and the clock-port loads drawn by cap_array | IN OUT PHI PHIB VDD VSS |
 | `shielded_route` | a wire along a path on one metal, with side shields on its own layer and plane shields on the layers below and above | ROUTE SHIELD, and AGGRESSOR END1 END2 on a sign-off cell |
 
 Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
@@ -110,6 +111,31 @@ A transmission gate draws its nfet row in a p-tap ring and its pfet row in an n-
 
 Keep switch fingers at 10 um or less. Magic's resistance extraction reads a long source or drain stripe with far more resistance than its metal1 has. A 20 um pfet finger added over 100 ohms to a 190 ohm gate where 10 um fingers add about 25 ohms.
 
+### Bootstrapped switches
+
+The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted by the bootstrap capacitor Cb while PHI is high. Cb charges during hold through a diode-connected pfet_01v8_lvt, so it holds VDD less that device's threshold, and its bottom plate is pulled to VSS. When PHI rises, the bottom plate follows IN and a pfet joins Cb's top plate to G. When PHI falls, G discharges to VSS through a cascode whose inner node sits at VH while G is boosted. S1's bulk follows IN while the switch is on and is tied to VSS while it is off.
+
+| Port | Use it for |
+|---|---|
+| IN | the analog input |
+| OUT | the bottom plate of Cs |
+| PHI | the delayed sampling phase, high while the switch tracks |
+| PHIB | its complement, which only loads the clock line so that both phases carry the same load |
+| VDD, VSS | the supplies, and VDD also ties every deep n-well |
+
+Every timing edge inside the cell comes from PHI. A switch timed partly from PHIB would start lifting G in the non-overlap gap while the discharge path still holds it, and at ss_cold it then never recovers the charge.
+
+A kit inverter driving a clock port overshoots the rail for a moment, so a device with the port on its gate and a supply on its source or bulk would see more than 1.8 V. Each port therefore carries a 0.2 pF MIM load, and the two inverters that take the ports run from the cell's own rails VH and VL, about 0.15 V inside the supplies. A divider of three transistors sets VH and VL with about 35 uA, and 0.4 pF of MIM decouples each.
+
+Each group of devices that shares a well is drawn by the row procedure in a cell of its own. The groups are the substrate nfets, the pfets on VDD, VH and Cb's top plate, and four isolated p-wells in deep n-well, one each for VL, Cb's bottom plate, the discharge cascode's inner node and S1 with its bulk switch. An isolated group has its p-tap ring on its own net, inside an n-well band over the deep n-well's edge tied to VDD. The groups stand in one row. Every net leaves each group on metal2 through the left side of its rings, drops on metal3 and runs on its own metal4 bus under all the groups, and the capacitor arrays join the buses from their spines.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| switch_w, switch_l, switch_fingers | S1's finger width, length and count | 10, 0.15, 4 |
+| cb_unit, cb_units | Cb's MIM unit size in um, and units in each of its two halves, 1, 2 or 4 | 15, 1 |
+| load_unit | MIM unit of the clock-port loads and rail decoupling, in um | 10 |
+| dummies, ring_width, pitch | as for the other primitives | 1, 0.34, 0.38 |
+
 ### Shielded routes
 
 A shielded route draws its wire along a path of points on one metal. Every segment runs along an axis. The side shields run at the given spacing on both sides on the same layer, the plane shields cover the wire and the side shields on the layers below and above, and vias stitch the side shields to both planes every 4 um. The shields stop at both ends of the path, where the wire leaves. A route with `shielded 0` is the same wire without any shield.
@@ -161,6 +187,8 @@ set params {
 | tg_s4 | transmission_gate | S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35 | 39.4 by 20.1 um |
 | tg_s3 | transmission_gate | S3, nfet_01v8_lvt 2 x 10/0.15 and pfet_01v8_lvt 4 x 10/0.35 | 24.4 by 20.1 um |
 | sw_s2 | transmission_gate | S2, nfet_01v8_lvt 6 x 10/0.15 alone | 15.4 by 16.6 um |
+| boot_s1 | bootstrap_switch | S1, 4 x 10/0.15, Cb of two 15 um units (0.92 pF) | 344.7 by 135.8 um |
+| boot_small | bootstrap_switch | 2 x 5/0.15, Cb of two 10 um units (0.41 pF) | |
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
@@ -175,12 +203,14 @@ set params {
 | tg_s4_ron | tg_s4_ron | worst on-resistance of S4 from 0.5 V to 1.3 V | at most 100 ohm |
 | tg_s3_ron | tg_s3_ron | worst on-resistance of S3 from 0.5 V to 1.3 V | at most 400 ohm |
 | sw_s2_ron | sw_s2_ron | on-resistance of S2 at VCM, the only level it sees | at most 100 ohm |
+| boot_ron | boot_ron | worst S1 resistance from 0.5 V to 1.3 V in a clocked run | at most 160 ohm |
+| boot_stress | boot_stress | largest terminal-pair voltage of any device, or across Cb, over a clocked run | at most 1.8 V |
 
-The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch.
+The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch. boot_ron does the same in a clocked run, with IN one level higher on each sample and the current flowing only while PHI is high, and reads each level at the end of its track phase. Both boot benches drive the clock ports through two kit inverters each. In boot_stress, IN alternates between 0.5 V and 1.3 V and OUT holds 3 pF, so every sample starts from the previous one. Its post step reads the node voltages, prints the worst pair and its margin under VDD at every clock edge, the least margin of the pairs on G, CT and the isolated wells just before each edge that follows a steady phase, and the worst pair of the run as the figure. `make sizing` takes the worst measured Ron of S1 and S2 from these rows (`r_s1` and `r_s2` in `sizing/params.tcl`).
 
 The summing node may carry 150 fF besides the input pair's gate, and the sizing page counts exactly that. The rows split it as 75 fF for the Cs top plate, 25 fF for the route, and 50 fF left for S2's drain, the input pair's Miller capacitance and the OTA's own wiring. A 1.8 V clock edge coupled onto 3 pF must stay under a quarter LSB, 0.39 mV at 10 bits and 1.6 V, so one clock line may couple at most 0.65 fF into the summing node, and each crossing gets a tenth of that. The route_coupling bench prints the bare route's coupling beside the shielded one.
 
-The planted fault `tests/faults/mim_spacing_cut.patch` moves the capacitor array's units 2.3 um closer, under capm.2a, and the sign-off expects DRC to fail on cs_array.
+Two faults are planted in a copy. `tests/faults/mim_spacing_cut.patch` moves the capacitor array's units 2.3 um closer, under capm.2a, and the sign-off expects DRC to fail on cs_array. `tests/faults/bootstrap_plate_open.patch` joins Cb's top plates to a net of their own in both views, and the sign-off expects boot_ron to fail.
 `signoff/sample_hold.toml` holds the sample-and-hold's specification, with every row written from the start. Rows without a bench or a layout yet stand in `signoff/pending`, each with its reason.
 
 ## Sizing

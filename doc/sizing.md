@@ -13,7 +13,7 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | CLeff (pF) | 4.61 | ss_cold |  |  |  |
 | gain that 2^(N+1)/beta asks (dB) | 66.8 | ff_cold |  |  |  |
 | 70 dB row above what 2^(N+1)/beta asks (dB) | 3.2 | ff_cold |  |  |  |
-| sampling time constant (Ron1 + Ron2) Cs (ns) | 0.870 | ss_cold | at most 0.9 | met |  |
+| sampling time constant (Ron1 + Ron2) Cs (ns) | 0.539 | ss_cold | at most 0.9 | met |  |
 | Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
 | estimated boosted DC gain (dB) | 78.9 | ff_hot | at least 70 | met | 78 |
 | F, nfet_01v8_lvt input | 5.23 | ss_hot |  |  |  |
