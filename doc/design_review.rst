@@ -288,7 +288,7 @@ holds it.
      - Cb is charged through a diode-connected pfet_01v8_lvt to VDD less
        its threshold, 1.21 to 1.46 V at the five corners on the extracted cell. The clock ports
        carry a 0.2 pF load each, and every device that a port drives sits
-       on the cell's own rails VH and VL, about 0.15 V inside the supplies,
+       on the cell's own rails VH and VL, inside the supplies,
        because the kit inverters in the bench overshoot the rails on a
        lightly loaded port. boot_stress prints each edge's worst pair and
        margin and the least steady margin of the boosted, bulk and Cb

@@ -627,6 +627,22 @@ case "S4 bench at 0.9 V agrees with its fingers' operating point" {
     expect_near $bench $hand [expr {0.02 * $hand}]
 }
 
+case "bootstrap rails sit inside the supplies at tt" {
+    set op "Vdd vdd 0 1.8\nVphi phi 0 0\nVphib phib 0 1.8\nVin in 0 0.9\nVout out 0 0.9\n"
+    append op "Xdut in out phi phib vdd 0 boot_s1\n.control\nop\nprint v(xdut.vh) v(xdut.vl) i(vdd)\n.endc\n.end\n"
+    set output [run_tt boot_rails boot_s1 $op]
+    foreach {name pattern} {vh {v\(xdut.vh\)} vl {v\(xdut.vl\)} supply {i\(vdd\)}} {
+        if {![regexp "$pattern\\s*=\\s*(\\S+)" $output -> value]} {
+            error "no $name in the operating point"
+        }
+        set $name $value
+    }
+    puts [format "      VH %.3f V, VL %.3f V, %.1f uA from VDD" $vh $vl [expr {-1e6 * $supply}]]
+    expect_near $vh 1.6 0.1
+    expect_near $vl 0.15 0.1
+    expect_near [expr {-1e6 * $supply}] 30 15
+}
+
 puts "sizing equations"
 source [file join $root sizing sizing.tcl]
 case "kT/C bound by hand" {

@@ -123,9 +123,9 @@ The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted
 | PHIB | its complement, which only loads the clock line so that both phases carry the same load |
 | VDD, VSS | the supplies, and VDD also ties every deep n-well |
 
-Every timing edge inside the cell comes from PHI. A switch timed partly from PHIB would start lifting G in the non-overlap gap while the discharge path still holds it, and at ss_cold it then never recovers the charge.
+Every timing edge inside the cell comes from PHI. A switch timed partly from PHIB would start lifting G in the non-overlap gap while the discharge path still holds it. A first layout built that way lost so much of Cb's charge in that fight that boot_ron read over 1.7 kohm at ss_cold.
 
-A kit inverter driving a clock port overshoots the rail for a moment, so a device with the port on its gate and a supply on its source or bulk would see more than 1.8 V. Each port therefore carries a 0.2 pF MIM load, and the two inverters that take the ports run from the cell's own rails VH and VL, about 0.15 V inside the supplies. A divider of three transistors sets VH and VL with about 35 uA, and 0.4 pF of MIM decouples each.
+A kit inverter driving a clock port overshoots the rail for a moment, so a device with the port on its gate and a supply on its source or bulk would see more than 1.8 V. Each port therefore carries a 0.2 pF MIM load, and the inverters that take the ports run from the cell's own rails VH and VL, inside the supplies. A divider of three transistors sets VH and VL, and 0.4 pF of MIM decouples each rail. At tt the project's tests read VH at 1.585 V and VL at 0.124 V in the cell's own operating point, with 30.6 uA from VDD.
 
 Each group of devices that shares a well is drawn by the row procedure in a cell of its own. The groups are the substrate nfets, the pfets on VDD, VH and Cb's top plate, and four isolated p-wells in deep n-well, one each for VL, Cb's bottom plate, the discharge cascode's inner node and S1 with its bulk switch. An isolated group has its p-tap ring on its own net, inside an n-well band over the deep n-well's edge tied to VDD. The groups stand in one row. Every net leaves each group on metal2 through the left side of its rings, drops on metal3 and runs on its own metal4 bus under all the groups, and the capacitor arrays join the buses from their spines.
 
