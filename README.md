@@ -129,6 +129,8 @@ A kit inverter driving a clock port overshoots the rail for a moment, so a devic
 
 Each group of devices that shares a well is drawn by the row procedure in a cell of its own. The groups are the substrate nfets, the pfets on VDD, VH and Cb's top plate, and four isolated p-wells in deep n-well, one each for VL, Cb's bottom plate, the discharge cascode's inner node and S1 with its bulk switch. An isolated group has its p-tap ring on its own net, inside an n-well band over the deep n-well's edge tied to VDD. The groups stand in one row. Every net leaves each group on metal2 through the left side of its rings, drops on metal3 and runs on its own metal4 bus under all the groups, and the capacitor arrays join the buses from their spines.
 
+The switch signs off on its extracted netlist, but its own subcircuit does not meet boot_stress. Without the wiring capacitance of the discharge cascode's inner node, that node falls faster than G when PHI falls, and the cascode's drain to source reaches 1.83 to 1.97 V at ss_cold, ss_hot, ff_cold and ff_hot (`signoff sim signoff/primitives.toml boot_stress --schematic`). A weaker first pull-down on that node with a delayed second one fixed the subcircuit, but then the extracted switch missed boot_ron at ss_cold, so the drawn switch keeps the design that meets both rows on its layout.
+
 | Parameter | Meaning | Default |
 |---|---|---|
 | switch_w, switch_l, switch_fingers | S1's finger width, length and count | 10, 0.15, 4 |
