@@ -189,8 +189,8 @@ set params {
 | tg_s4 | transmission_gate | S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35 | 39.4 by 20.1 um |
 | tg_s3 | transmission_gate | S3, nfet_01v8_lvt 2 x 10/0.15 and pfet_01v8_lvt 4 x 10/0.35 | 24.4 by 20.1 um |
 | sw_s2 | transmission_gate | S2, nfet_01v8_lvt 6 x 10/0.15 alone | 15.4 by 16.6 um |
-| boot_s1 | bootstrap_switch | S1, 4 x 10/0.15, Cb of two 15 um units (0.92 pF) | 344.7 by 135.8 um |
-| boot_small | bootstrap_switch | 2 x 5/0.15, Cb of two 10 um units (0.41 pF) | |
+| boot_s1 | bootstrap_switch | S1, 4 x 10/0.15, Cb of two 15 um units (0.92 pF) | 342.1 by 135.8 um |
+| boot_small | bootstrap_switch | 2 x 5/0.15, Cb of two 10 um units (0.41 pF) | 319.7 by 135.8 um |
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
