@@ -4,6 +4,6 @@ set params {
     device nfet_01v8_lvt
     w 4
     l 0.15
-    fingers 10
+    fingers 20
     pattern ABBA
 }

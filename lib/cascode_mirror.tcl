@@ -12,6 +12,9 @@ namespace eval ::rechold::cascode_mirror {
         input_units 1
         ratio required
         outputs 1
+        cascode_gates shared
+        mirror_gates shared
+        inner_ports 0
         dummies 1
         guard auto
         ring_width 0.34
@@ -78,6 +81,9 @@ proc ::rechold::cascode_mirror::plan {cell params} {
     set input [::rechold::require_count $params input_units 1 64]
     set ratio [::rechold::require_count $params ratio 1 64]
     set outputs [::rechold::require_count $params outputs 1 8]
+    set split [expr {[::rechold::require_choice $params cascode_gates {shared split}] eq "split"}]
+    set inner_ports [::rechold::require_choice $params inner_ports {0 1}]
+    set own_gate [expr {[::rechold::require_choice $params mirror_gates {shared split}] eq "split"}]
     set guard [::rechold::choose_guard $params]
 
     # Interleave the input and output units
@@ -91,28 +97,52 @@ proc ::rechold::cascode_mirror::plan {cell params} {
 
     set w [dict get $params w]
     set l [dict get $params l]
-    # Give each unit column its own inner node, numbered within its branch, so that every unit sees the same strap
+    # Give each unit column its own inner node, numbered within its branch, so that every unit sees the same strap.
+    # Inner nodes that are ports join into one net a branch instead, with tracks like any other net.
     set mirror {}
     set upper {}
     set locals {}
     set seen {}
     foreach label $sequence {
         dict incr seen $label
-        set inner [expr {$label eq "I" ? "X0" : "X$label"}]_[dict get $seen $label]
+        set branch [expr {$label eq "I" ? 0 : $label}]
         set drain [expr {$label eq "I" ? "IN" : "OUT$label"}]
-        lappend locals $inner
-        lappend mirror [::rechold::make_slot $params $device $w $l $unit IN S $inner]
-        lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit CASC $inner $drain]
+        set gate [expr {$split ? "CASC$branch" : "CASC"}]
+        if {$inner_ports} {
+            set inner X$branch
+        } else {
+            set inner X${branch}_[dict get $seen $label]
+            lappend locals $inner
+        }
+        set mirror_gate [expr {$own_gate && $label ne "I" ? "G" : "IN"}]
+        lappend mirror [::rechold::make_slot $params $device $w $l $unit $mirror_gate S $inner]
+        lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit $gate $inner $drain]
     }
     set rows [list \
         [::rechold::dummy_row $params $device $w $l bottom $mirror B] \
         [::rechold::dummy_row $params $cascode $cw $cl top $upper B]]
 
+    # List the ports by branch
     set ports IN
+    if {$own_gate} {
+        lappend ports G
+    }
     for {set k 1} {$k <= $outputs} {incr k} {
         lappend ports OUT$k
     }
-    lappend ports CASC S B
+    if {$inner_ports} {
+        for {set k 0} {$k <= $outputs} {incr k} {
+            lappend ports X$k
+        }
+    }
+    if {$split} {
+        for {set k 0} {$k <= $outputs} {incr k} {
+            lappend ports CASC$k
+        }
+    } else {
+        lappend ports CASC
+    }
+    lappend ports S B
     return [dict create cell $cell primitive cascode_mirror params $params \
         ports $ports bulk B rows $rows rails [::rechold::source_rail $params] locals $locals \
         guard [dict create type $guard width [dict get $params ring_width] \

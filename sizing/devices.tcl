@@ -9,6 +9,7 @@ namespace eval ::sizing {
         pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt
     }
     variable quantities {gm gds vdsat vth cgg}
+    variable parallel_runs 3
 }
 
 # Return the drain current of each device for the planned split
@@ -23,37 +24,109 @@ proc ::sizing::role_current {params role} {
     error "role: unknown device role '$role'"
 }
 
+# Return the names that a run prints for a device of this role
+proc ::sizing::role_quantities {role} {
+    variable quantities
+    switch $role {
+        switch {return {cgg cgso cgdo capbd capbs}}
+        cascode {return [concat id $quantities cdd cgdo capbd sid]}
+        source - sink {return [concat id $quantities reference sid]}
+    }
+    return [concat id $quantities sid]
+}
+
+# Return the lines that find the gate voltage giving a device its current, then solve the op
+proc ::sizing::bias_lines {name current} {
+    return [list "dc vg_$name 0 1.8 0.002" \
+        "let current_$name = abs(i(vm_$name))" \
+        "meas dc gate_$name when current_$name = $current" \
+        "alter vg_$name dc = \$&gate_$name" \
+        "op"]
+}
+
 # Write one deck that biases every device finger at its current and reads its op and noise
 proc ::sizing::write_deck {path params corner} {
     variable kits
-    variable quantities
     variable noise_frequency
+    set margin [positive reference_margin [dict get $params reference_margin]]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* Sizing devices at [dict get $corner name]" \
         ".lib $models [dict get $corner process]" ".temp [dict get $corner temp]"]
     set control {}
+    set references {}
     dict for {name device} [dict get $params devices] {
-        set kit [dict get $kits [dict get $device device]]
+        set type [dict get $device device]
+        set kit [dict get $kits $type]
+        set role [dict get $device role]
         set fingers [dict get $device fingers]
-        set current [expr {[role_current $params [dict get $device role]] / $fingers}]
-        lappend lines "Vd_$name d_$name 0 [dict get $device vd]" \
-            "Vs_$name s_$name 0 [dict get $device vs]" \
-            "Vb_$name b_$name 0 [dict get $device vb]" \
-            "Vg_$name g_$name 0 0.9 ac 1" \
-            "Vm_$name m_$name d_$name 0" \
-            "X$name m_$name g_$name s_$name b_$name $kit w=[dict get $device w] l=[dict get $device l]" \
-            "H_$name out_$name 0 Vm_$name 1"
         set instance "@m.x$name.m$kit"
-        lappend control "dc vg_$name 0 1.8 0.002" \
-            "let current_$name = abs(i(vm_$name))" \
-            "meas dc gate_$name when current_$name = $current" \
-            "alter vg_$name dc = \$&gate_$name" \
-            "op"
-        foreach quantity $quantities {
-            lappend control "let ${quantity}_$name = ${instance}\[$quantity\]"
+
+        # Tie a terminal to an earlier source's or sink's reference, set once that device has run
+        set moves {}
+        set levels {}
+        foreach terminal {vd vs vb} {
+            set level [dict get $device $terminal]
+            if {![string is double -strict $level]} {
+                if {$level ni $references} {
+                    error "device $name: $terminal '$level' is neither a voltage nor an earlier source or sink"
+                }
+                lappend moves "alter ${terminal}_$name dc = \$reference_$level"
+                set level 0
+            }
+            dict set levels $terminal $level
+        }
+        set geometry ""
+        if {[dict exists $device ad]} {
+            set ad [dict get $device ad]
+            set pd [dict get $device pd]
+            set geometry " ad=$ad as=$ad pd=$pd ps=$pd"
+        }
+        set gate [expr {$role eq "switch" ? [dict get $device vg] : 0.9}]
+        lappend lines "Vd_$name d_$name 0 [dict get $levels vd]" \
+            "Vs_$name s_$name 0 [dict get $levels vs]" \
+            "Vb_$name b_$name 0 [dict get $levels vb]" \
+            "Vg_$name g_$name 0 $gate ac 1" \
+            "Vm_$name m_$name d_$name 0" \
+            "X$name m_$name g_$name s_$name b_$name $kit w=[dict get $device w] l=[dict get $device l]$geometry" \
+            "H_$name out_$name 0 Vm_$name 1"
+        lappend control {*}$moves
+
+        # Read a switch at its fixed gate, with no current and no noise
+        if {$role eq "switch"} {
+            lappend control "op"
+            set printed {}
+            foreach quantity [role_quantities $role] {
+                lappend control "let ${quantity}_$name = ${instance}\[$quantity\]"
+                lappend printed ${quantity}_$name
+            }
+            lappend control "print [join $printed]"
+            continue
+        }
+
+        set current [expr {[role_current $params $role] / $fingers}]
+        lappend control {*}[bias_lines $name $current]
+
+        # Move a source's or sink's drain to Vdsat plus the margin from its rail, read at the safe drain first
+        if {$role in {source sink}} {
+            set sign [expr {[string match p* $type] ? "-" : "+"}]
+            lappend control "let reference_$name = v(s_$name) $sign (abs(${instance}\[vdsat\]) + $margin)" \
+                "set reference_$name = \$&reference_$name" \
+                "alter vd_$name dc = \$reference_$name" \
+                {*}[bias_lines $name $current] \
+                "let reference_$name = v(d_$name)"
+            lappend references $name
+        }
+        set printed {}
+        foreach quantity [role_quantities $role] {
+            if {$quantity ni {id reference sid}} {
+                lappend control "let ${quantity}_$name = ${instance}\[$quantity\]"
+            }
+            if {$quantity ne "sid"} {
+                lappend printed ${quantity}_$name
+            }
         }
         lappend control "let id_$name = abs(i(vm_$name))" \
-            "print [join [lmap q [concat id $quantities] {string cat ${q}_$name}]]" \
+            "print [join $printed]" \
             "noise v(out_$name) vg_$name lin 1 $noise_frequency $noise_frequency" \
             "let sid_$name = onoise_spectrum^2" \
             "print sid_$name"
@@ -66,7 +139,6 @@ proc ::sizing::write_deck {path params corner} {
 
 # Parse a run's log into per-device figures, per finger
 proc ::sizing::read_run {path params} {
-    variable quantities
     if {![file readable $path]} {
         error "no ngspice log at $path"
     }
@@ -75,7 +147,7 @@ proc ::sizing::read_run {path params} {
     close $channel
     set result {}
     dict for {name device} [dict get $params devices] {
-        foreach quantity [concat id $quantities sid] {
+        foreach quantity [role_quantities [dict get $device role]] {
             if {![regexp -line "^${quantity}_$name = (\\S+)" $text -> value]} {
                 error "the run at $path printed no ${quantity}_$name"
             }
@@ -88,21 +160,28 @@ proc ::sizing::read_run {path params} {
     return $result
 }
 
-# Run every corner's deck at once, one ngspice thread each
+# Run the corners' decks, one ngspice thread each and at most three at once
 proc ::sizing::run_corners {params corners folder} {
+    variable parallel_runs
     file mkdir $folder
-    set pipes {}
+    set waiting {}
     foreach corner $corners {
         set name [dict get $corner name]
         set deck [file join $folder $name.sp]
         write_deck $deck $params $corner
-        set log [file join $folder $name.out]
-        puts "sizing: running the device deck at $name"
-        dict set pipes $name [list [open |[list ngspice -b $deck 2>@1] r] $log]
+        lappend waiting [list $name $deck [file join $folder $name.out]]
     }
+    set running {}
     set results {}
-    dict for {name pipe} $pipes {
-        lassign $pipe channel log
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $parallel_runs} {
+            set waiting [lassign $waiting next]
+            lassign $next name deck log
+            puts "sizing: running the device deck at $name"
+            lappend running [list $name [open |[list ngspice -b $deck 2>@1] r] $log]
+        }
+        set running [lassign $running oldest]
+        lassign $oldest name channel log
         set text [read $channel]
         set out [open $log w]
         puts -nonewline $out $text

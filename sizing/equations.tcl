@@ -4,10 +4,15 @@ namespace eval ::sizing {
     variable boltzmann 1.380649e-23
 }
 
-proc ::sizing::positive {name value} {
-    if {![string is double -strict $value]} {
+proc ::sizing::number {name value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
         error "$name: '$value' is not a number"
     }
+    return $value
+}
+
+proc ::sizing::positive {name value} {
+    number $name $value
     if {$value <= 0} {
         error "$name: $value must be above zero"
     }
@@ -45,9 +50,9 @@ proc ::sizing::gain_needed_db {bits beta} {
     return [expr {20.0 * log10(pow(2, $bits + 1) / $beta)}]
 }
 
-# Return the differential load seen in hold, with Cd counted twice
-proc ::sizing::effective_load {load cd cs beta wiring} {
-    return [expr {$load + 2.0 * $cd + $cs * (1.0 - $beta) + $wiring}]
+# Return the differential load seen in hold, with Cd counted twice and the drawn loads on each output once
+proc ::sizing::effective_load {load cd cs beta wiring drawn} {
+    return [expr {$load + 2.0 * $cd + $cs * (1.0 - $beta) + $wiring + $drawn}]
 }
 
 proc ::sizing::excess_factor {gamma_in gm_in gamma_source gm_source gamma_sink gm_sink} {
@@ -96,4 +101,97 @@ proc ::sizing::halved_drop_db {r_side r_other before after} {
     set old [expr {$r_side * $r_other / ($r_side + $r_other)}]
     set new [expr {$r_new * $r_other / ($r_new + $r_other)}]
     return [expr {20.0 * log10($old / $new)}]
+}
+
+# Keep a level to the microvolt, so that a stack at exactly its limit still fits
+proc ::sizing::microvolts {value} {
+    return [expr {round($value * 1e6) / 1e6}]
+}
+
+# Return a stack's height above its rail, from the reference's drop, the cascode's Vdsat, the margin and the CM error
+proc ::sizing::stack_height {drop vdsat margin error} {
+    foreach name {drop vdsat margin error} {
+        number "stack $name" [set $name]
+    }
+    return [microvolts [expr {$drop + $vdsat + $margin + $error}]]
+}
+
+# Return Vds - Vdsat of the sink, source and both cascodes with one output at the given level
+proc ::sizing::saturation_margins {vdd output vrefn vrefp vdsat} {
+    foreach name {vdd output vrefn vrefp} {
+        number $name [set $name]
+    }
+    foreach device {sink source ncascode pcascode} {
+        if {![dict exists $vdsat $device]} {
+            error "saturation: no Vdsat for $device"
+        }
+        positive "Vdsat of $device" [dict get $vdsat $device]
+    }
+    return [dict create \
+        sink [microvolts [expr {$vrefn - [dict get $vdsat sink]}]] \
+        source [microvolts [expr {$vdd - $vrefp - [dict get $vdsat source]}]] \
+        ncascode [microvolts [expr {$output - $vrefn - [dict get $vdsat ncascode]}]] \
+        pcascode [microvolts [expr {$vrefp - $output - [dict get $vdsat pcascode]}]]]
+}
+
+# Pick the least margin over corners, swing ends and devices, as corner, end, device and value
+proc ::sizing::least_margin {margins} {
+    set least ""
+    dict for {corner ends} $margins {
+        dict for {end devices} $ends {
+            dict for {device value} $devices {
+                if {$least eq "" || $value < [lindex $least 3]} {
+                    set least [list $corner $end $device $value]
+                }
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "saturation: no margins to pick from"
+    }
+    return $least
+}
+
+# Add up the named capacitances of one finger and scale them to all fingers
+proc ::sizing::finger_sum {what record quantities fingers} {
+    set total 0.0
+    foreach quantity $quantities {
+        if {![dict exists $record $quantity]} {
+            error "$what: no $quantity in the device record"
+        }
+        set total [expr {$total + [number "$what $quantity" [dict get $record $quantity]]}]
+    }
+    return [expr {$total * [positive fingers $fingers]}]
+}
+
+# Return a switch device's on-state load, its whole gate capacitance and both junctions
+proc ::sizing::switch_load {record fingers} {
+    return [finger_sum switch $record {cgg cgso cgdo capbd capbs} $fingers]
+}
+
+# Return a cascode's drain load
+# ngspice's cdd is the intrinsic part alone, so the overlap and the junction are added to it.
+proc ::sizing::drain_load {record fingers} {
+    return [finger_sum drain $record {cdd cgdo capbd} $fingers]
+}
+
+# Return the cut in Cd, half of what the drawn loads add on each side, since Cd counts twice
+proc ::sizing::cd_cut {drawn} {
+    number "drawn load" $drawn
+    if {$drawn < 0} {
+        error "drawn load: $drawn can't be negative"
+    }
+    return [expr {$drawn / 2.0}]
+}
+
+# Fail when the parameter file's Cd is more than the tolerance away from the computed one
+proc ::sizing::check_cd {cd computed tolerance} {
+    positive cd $cd
+    positive "computed Cd" $computed
+    set apart [expr {round(abs($cd - $computed) * 1e18)}]
+    if {$apart > round($tolerance * 1e18)} {
+        error [format "cd in sizing/params.tcl is %.3f pF, but Cd less the cut is %.3f pF, %.0f fF apart, so set cd to %.3fe-12" \
+            [expr {$cd * 1e12}] [expr {$computed * 1e12}] [expr {$apart / 1e3}] [expr {$computed * 1e12}]]
+    }
+    return $computed
 }

@@ -5,10 +5,19 @@ set sizing {
     vdd 1.8
     sample_rate 50e6
     full_scale 1.6
+    common_mode 0.9
     swing 0.4
+    cm_error 0.01
+    sat_margin 0.05
+    reference_margin 0.06
     load 1e-12
     cs 3e-12
-    cd 1.5e-12
+    cd_bare 1.7e-12
+    cd 0.976e-12
+    cd_tolerance 10e-15
+    cc 0.2e-12
+    cr 0.05e-12
+    plate 0.06e-12
     parasitic 0.15e-12
     wiring 0.1e-12
     r4 100
@@ -23,19 +32,30 @@ set sizing {
     current_limit 4e-3
     tail 1e-3
     source 1.25e-3
-    boosters 0.3e-3
-    cmfb 0.15e-3
-    bias 0.15e-3
+    boosters 0.512e-3
+    cmfb 0
+    bias 0.2e-3
     clock 0.4e-3
     booster_gain_db 30
     fold_ratio_min 1.25
-    devices {
-        input   {device nfet_01v8_lvt w 4  l 0.15 fingers 10 vd 1.55 vs 0.35 vb 0   role in}
-        pinput  {device pfet_01v8     w 8  l 0.15 fingers 10 vd 0.25 vs 1.45 vb 1.8 role in}
-        source  {device pfet_01v8     w 20 l 0.5  fingers 22 vd 1.55 vs 1.8  vb 1.8 role source}
-        sink    {device nfet_01v8     w 20 l 1    fingers 6  vd 0.25 vs 0    vb 0   role sink}
-        ncascode {device nfet_01v8    w 20 l 0.5  fingers 9  vd 0.9  vs 0.25 vb 0   role cascode}
-        nhalved {device nfet_01v8     w 20 l 0.25 fingers 9  vd 0.9  vs 0.25 vb 0   role cascode}
-        pcascode {device pfet_01v8    w 20 l 0.5  fingers 43 vd 0.9  vs 1.55 vb 1.8 role cascode}
+    measured {
+        noise_factor {tt 5.05 ss_cold 4.85 ss_hot 5.43 ff_cold 4.97 ff_hot 5.58}
+        input_capacitance {tt 97.1e-15 ss_cold 96.8e-15 ss_hot 95.6e-15 ff_cold 100.0e-15 ff_hot 98.1e-15}
     }
+}
+
+# OTA devices, one finger each
+# The sources and sinks come first, because the other devices sit on their references. Their vd is
+# only the safe drain where Vdsat is read, before the run moves the drain to Vdsat plus the margin.
+# ad and pd give each finger's drain strip as the extracted rows draw it.
+dict set sizing devices {
+    source   {device pfet_01v8     w 10 l 0.5  fingers 44 vd 1.3    vs 1.8    vb 1.8 role source}
+    sink     {device nfet_01v8     w 5  l 1    fingers 24 vd 0.5    vs 0      vb 0   role sink}
+    input    {device nfet_01v8_lvt w 4  l 0.15 fingers 20 vd source vs 0.35   vb 0   role in}
+    pinput   {device pfet_01v8     w 8  l 0.15 fingers 10 vd sink   vs 1.45   vb 1.8 role in}
+    ncascode {device nfet_01v8     w 20 l 0.3  fingers 24 vd 0.9    vs sink   vb 0   role cascode ad 2.9 pd 20.29}
+    nhalved  {device nfet_01v8     w 20 l 0.15 fingers 24 vd 0.9    vs sink   vb 0   role cascode ad 2.9 pd 20.29}
+    pcascode {device pfet_01v8     w 20 l 0.3  fingers 44 vd 0.9    vs source vb 1.8 role cascode ad 2.9 pd 20.29}
+    s4n      {device nfet_01v8_lvt w 10 l 0.15 fingers 8  vd 0.9    vs 0.9    vb 0   vg 1.8 role switch ad 2.9 pd 20.58}
+    s4p      {device pfet_01v8_lvt w 10 l 0.35 fingers 16 vd 0.9    vs 0.9    vb 1.8 vg 0   role switch ad 1.45 pd 10.29}
 }

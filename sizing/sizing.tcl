@@ -52,12 +52,44 @@ proc ::sizing::corner_figures {params corner devices} {
         set vdsat($name) [dict get $d vdsat]
     }
 
+    # Stack both cascodes on the references at both ends of the swing
+    foreach key {common_mode cm_error sat_margin} {
+        set $key [param $params $key]
+    }
+    set vrefn [dict get $devices sink reference]
+    set vrefp [dict get $devices source reference]
+    set nstack [stack_height $vrefn $vdsat(ncascode) $sat_margin $cm_error]
+    set pstack [stack_height [expr {$vdd - $vrefp}] $vdsat(pcascode) $sat_margin $cm_error]
+    set ends [dict create \
+        low [expr {$common_mode - $swing - $cm_error}] \
+        high [expr {$common_mode + $swing + $cm_error}]]
+    set margins [dict map {end output} $ends {
+        saturation_margins $vdd $output $vrefn $vrefp [array get vdsat]
+    }]
+
+    # Count the loads that the drawn circuit adds on each output
     set mim [mim_factor [dict get $corner cap]]
+    foreach name {s4n s4p} {
+        if {![dict exists $devices $name]} {
+            error "no device result for $name"
+        }
+    }
+    set s4_load [expr {[switch_load [dict get $devices s4n] [dict get $device_params s4n fingers]] \
+        + [switch_load [dict get $devices s4p] [dict get $device_params s4p fingers]]}]
+    set ndrain [drain_load [dict get $devices ncascode] [dict get $device_params ncascode fingers]]
+    set pdrain [drain_load [dict get $devices pcascode] [dict get $device_params pcascode fingers]]
+    set cc_c [expr {[param $params cc] * $mim}]
+    set drawn [expr {$s4_load + [param $params plate] + $ndrain + $pdrain + $cc_c}]
+
     set cs_c [expr {$cs * $mim}]
     set cd_c [expr {$cd * $mim}]
-    set cin [expr {$cgg(input) + $parasitic}]
+    # Take the OTA's own input capacitance and noise factor where ota_op has measured them
+    set name [dict get $corner name]
+    set measured_cin [measured $params input_capacitance $name]
+    set input_c [expr {$measured_cin eq "" ? $cgg(input) : $measured_cin}]
+    set cin [expr {$input_c + $parasitic}]
     set b [beta $cs_c $cin]
-    set cleff [effective_load $load $cd_c $cs_c $b $wiring]
+    set cleff [effective_load $load $cd_c $cs_c $b $wiring $drawn]
 
     # Noise factor of both input types; the pfet input folds its current through the nfet sinks
     set factor [excess_factor $gamma(input) $gm(input) $gamma(source) $gm(source) $gamma(sink) $gm(sink)]
@@ -66,8 +98,11 @@ proc ::sizing::corner_figures {params corner devices} {
         $gamma(sink) [expr {$gm(sink) * $source / $sink_current}] \
         $gamma(source) [expr {$gm(source) * $sink_current / $source}]]
 
+    set measured_factor [measured $params noise_factor $name]
+    set factor_used [expr {$measured_factor eq "" ? $factor : $measured_factor}]
+
     set unity [expr {$b * $gm(input) / (2.0 * acos(-1) * $cleff)}]
-    lassign [noise_terms $kelvin $b $cs_c $factor $cleff $r4 $unity] sampled ota switch
+    lassign [noise_terms $kelvin $b $cs_c $factor_used $cleff $r4 $unity] sampled ota switch
     set total [expr {sqrt($sampled + $ota + $switch)}]
 
     # Gain from the boosted cascodes, and what halving the nfet cascode's length takes off
@@ -79,7 +114,7 @@ proc ::sizing::corner_figures {params corner devices} {
     set drop [halved_drop_db $r_n $r_p $gain(ncascode) $gain(nhalved)]
 
     set tau [expr {$cleff / ($b * $gm(input))}]
-    set tau_paper [hold_tau_paper [expr {$load + 2.0 * $cd_c + $wiring}] $cin $cs_c $gm(input)]
+    set tau_paper [hold_tau_paper [expr {$load + 2.0 * $cd_c + $wiring + $drawn}] $cin $cs_c $gm(input)]
     lassign [settle_time $swing $tail $cleff $tau $settle_error] slew settle
     set available [expr {$hold_time - $clock_delay}]
     # Find the least gm at this tail, and the least tail at this gm, that settle in the time left
@@ -112,8 +147,11 @@ proc ::sizing::corner_figures {params corner devices} {
     return [dict create \
         kelvin $kelvin cs $cs_c cd $cd_c cin $cin beta $b cleff $cleff \
         gamma_input $gamma(input) gamma_pinput $gamma(pinput) gamma_source $gamma(source) gamma_sink $gamma(sink) \
-        gm_input $gm(input) gm_pinput $gm(pinput) factor $factor factor_p $factor_p \
-        vdsat_source $vdsat(source) vdsat_sink $vdsat(sink) \
+        gm_input $gm(input) gm_pinput $gm(pinput) factor $factor factor_p $factor_p factor_used $factor_used \
+        input_c $input_c \
+        vdsat_source $vdsat(source) vdsat_sink $vdsat(sink) vdsat_ncascode $vdsat(ncascode) vdsat_pcascode $vdsat(pcascode) \
+        vrefn $vrefn vrefp $vrefp nstack $nstack pstack $pstack ends $ends margins $margins \
+        s4_load $s4_load drains [expr {$ndrain + $pdrain}] cc $cc_c drawn $drawn \
         sampled [expr {sqrt($sampled)}] ota [expr {sqrt($ota)}] switch [expr {sqrt($switch)}] total $total \
         unity $unity gain_needed [gain_needed_db $bits $b] a0 $a0 \
         cascode_gain $gain(ncascode) halved_gain $gain(nhalved) drop $drop \
@@ -123,6 +161,32 @@ proc ::sizing::corner_figures {params corner devices} {
         gm_per_id [expr {[dict get $devices input gm] / [dict get $devices input id]}] \
         tau_sample $tau_sample r_sample_allowed [expr {$sample_tau_max / $cs_c}] \
         row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}]]
+}
+
+# Return a figure that the ota_op bench measured at a corner, or nothing where none is given
+proc ::sizing::measured {params key corner} {
+    if {![dict exists $params measured $key]} {
+        return ""
+    }
+    set values [dict get $params measured $key]
+    if {![dict exists $values $corner]} {
+        error "measured $key has no value for $corner"
+    }
+    set value [dict get $values $corner]
+    positive "measured $key at $corner" $value
+    return $value
+}
+
+# Cut Cd by half of the drawn loads at tt, and hold the parameter file to the result
+proc ::sizing::cd_point {params figures} {
+    if {![dict exists $figures tt]} {
+        error "no tt corner to cut Cd at"
+    }
+    set bare [param $params cd_bare]
+    set cut [cd_cut [dict get $figures tt drawn]]
+    set computed [expr {$bare - $cut}]
+    check_cd [param $params cd] $computed [param $params cd_tolerance]
+    return [dict create bare $bare cut $cut computed $computed]
 }
 
 # Sum the planned supply current
@@ -154,6 +218,9 @@ proc ::sizing::table {params figures} {
     foreach {label key sense scale digits limit paper} {
         "beta" beta min 1 3 "" ""
         "CLeff (pF)" cleff max 1e12 2 "" ""
+        "S4 on at 0.9 V, whole switch (pF)" s4_load max 1e12 3 "" ""
+        "cascode drains, nfet and pfet (pF)" drains max 1e12 3 "" ""
+        "drawn loads on each output (pF)" drawn max 1e12 3 "" ""
         "gain that 2^(N+1)/beta asks (dB)" gain_needed max 1 1 "" ""
         "70 dB row above what 2^(N+1)/beta asks (dB)" row_margin min 1 1 "" ""
         "sampling time constant (Ron1 + Ron2) Cs (ns)" tau_sample max 1e9 3 0.9 ""
@@ -161,6 +228,8 @@ proc ::sizing::table {params figures} {
         "estimated boosted DC gain (dB)" a0 min 1 1 70 "78"
         "F, nfet_01v8_lvt input" factor max 1 2 "" ""
         "F, pfet_01v8 input" factor_p max 1 2 "" ""
+        "F in the noise terms, measured by ota_op" factor_used max 1 2 "" ""
+        "OTA input capacitance a side, measured by ota_op (fF)" input_c max 1e15 1 "" ""
         "sampled noise (uVrms)" sampled max 1e6 1 "" ""
         "OTA hold-phase noise (uVrms)" ota max 1e6 1 "" ""
         "S4 noise (uVrms)" switch max 1e6 1 "" ""
@@ -206,6 +275,41 @@ proc ::sizing::table {params figures} {
         lappend rows [list $label [format %.${digits}f [expr {$value * $scale}]] $where $limit_text $state $paper]
     }
 
+    # Cd and its cut
+    set point [cd_point $params $figures]
+    foreach {label key} {
+        "Cd before the drawn loads (pF)" bare
+        "cut, half the drawn loads at tt (pF)" cut
+        "Cd less the cut (pF)" computed
+    } {
+        lappend rows [list $label [format %.3f [expr {[dict get $point $key] * 1e12}]] "nominal" "" "" ""]
+    }
+    set tolerance [format %.0f [expr {[param $params cd_tolerance] * 1e15}]]
+    lappend rows [list "Cd in sizing/params.tcl (pF)" [format %.3f [expr {[param $params cd] * 1e12}]] "nominal" \
+        "within $tolerance fF of Cd less the cut" met ""]
+
+    # Stacks and saturation at both ends of the swing
+    set common_mode [param $params common_mode]
+    set swing [param $params swing]
+    set allowance [format %.0f [expr {([param $params sat_margin] + [param $params cm_error]) * 1e3}]]
+    foreach {label key headroom} [list \
+        "nfet stack, VREFN + Vdsat + $allowance mV (V)" nstack [expr {$common_mode - $swing}] \
+        "pfet stack, VDD - VREFP + Vdsat + $allowance mV (V)" pstack [expr {[param $params vdd] - $common_mode - $swing}]] {
+        lassign [worst [dict map {c f} $figures {dict get $f $key}] max] where value
+        set headroom [microvolts $headroom]
+        lappend rows [list $label [format %.3f $value] $where [format "at most %.3f" $headroom] [status $value max $headroom] ""]
+    }
+    lassign [least_margin [dict map {c f} $figures {dict get $f margins}]] where end device value
+    set names {sink sink source source ncascode "nfet cascode" pcascode "pfet cascode"}
+    set place "at [format %.2f [dict get [dict get $figures $where] ends $end]] V"
+    if {$device in {sink source}} {
+        set place "at either end"
+    }
+    set limit [param $params sat_margin]
+    lappend rows [list "least Vds - Vdsat, outputs at both ends of the swing (mV)" [format %.1f [expr {$value * 1e3}]] \
+        "$where, [dict get $names $device] $place" "at least [format %.0f [expr {$limit * 1e3}]]" \
+        [status $value min $limit] ""]
+
     # Gain margin against the halved-length fault
     set a0 [worst [dict map {c f} $figures {dict get $f a0}] min]
     set drop [worst [dict map {c f} $figures {dict get $f drop}] min]
@@ -250,19 +354,32 @@ proc ::sizing::main {} {
     set main [format_table {Quantity Value Where Limit Status Paper} $rows]
     puts $main
 
-    # Tabulate the noise factors and noise terms at each corner
+    # Tabulate the noise, the stacks and the loads at each corner
+    set ends [dict get [lindex [dict values $figures] 0] ends]
+    set low [format %.2f [dict get $ends low]]
+    set high [format %.2f [dict get $ends high]]
     set detail {}
-    foreach {label key scale digits} {
-        "gamma, nfet_01v8_lvt input" gamma_input 1 2 "gamma, pfet_01v8 input" gamma_pinput 1 2
-        "gamma, pfet source" gamma_source 1 2 "gamma, nfet sink" gamma_sink 1 2
-        "F, nfet input" factor 1 2 "F, pfet input" factor_p 1 2
-        "source Vdsat (V)" vdsat_source 1 3 "sink Vdsat (V)" vdsat_sink 1 3
-        "input gm/Id (1/V)" gm_per_id 1 1
-        "total noise (uVrms)" total 1e6 1 "settling (ns)" settle 1e9 2
-    } {
+    foreach {label key scale digits} [list \
+        "gamma, nfet_01v8_lvt input" gamma_input 1 2 "gamma, pfet_01v8 input" gamma_pinput 1 2 \
+        "gamma, pfet source" gamma_source 1 2 "gamma, nfet sink" gamma_sink 1 2 \
+        "F, nfet input" factor 1 2 "F, pfet input" factor_p 1 2 \
+        "source Vdsat (V)" vdsat_source 1 3 "sink Vdsat (V)" vdsat_sink 1 3 \
+        "nfet cascode Vdsat (V)" vdsat_ncascode 1 3 "pfet cascode Vdsat (V)" vdsat_pcascode 1 3 \
+        "VREFN (V)" vrefn 1 3 "VREFP (V)" vrefp 1 3 \
+        "nfet stack (V)" nstack 1 3 "pfet stack (V)" pstack 1 3 \
+        "sink Vds - Vdsat, either end (mV)" {margins low sink} 1e3 1 \
+        "source Vds - Vdsat, either end (mV)" {margins low source} 1e3 1 \
+        "nfet cascode Vds - Vdsat, outputs at $low V (mV)" {margins low ncascode} 1e3 1 \
+        "nfet cascode Vds - Vdsat, outputs at $high V (mV)" {margins high ncascode} 1e3 1 \
+        "pfet cascode Vds - Vdsat, outputs at $low V (mV)" {margins low pcascode} 1e3 1 \
+        "pfet cascode Vds - Vdsat, outputs at $high V (mV)" {margins high pcascode} 1e3 1 \
+        "S4 on (pF)" s4_load 1e12 3 "cascode drains (pF)" drains 1e12 3 "Cc (pF)" cc 1e12 3 \
+        "drawn loads (pF)" drawn 1e12 3 "CLeff (pF)" cleff 1e12 2 \
+        "input gm/Id (1/V)" gm_per_id 1 1 \
+        "total noise (uVrms)" total 1e6 1 "settling (ns)" settle 1e9 2] {
         set row [list $label]
         foreach corner $corners {
-            lappend row [format %.${digits}f [expr {[dict get $figures [dict get $corner name] $key] * $scale}]]
+            lappend row [format %.${digits}f [expr {[dict get $figures [dict get $corner name] {*}$key] * $scale}]]
         }
         lappend detail $row
     }
@@ -276,6 +393,18 @@ proc ::sizing::main {} {
     puts $channel "This page is generated by sizing/sizing.tcl from sizing/params.tcl and one-device ngspice runs at each corner of the specification. Run `make sizing` to rebuild it, and don't edit it by hand.\n"
     puts $channel "Each figure is given at its worst corner. The paper's figures are for 0.18 um at 1.2 V and 100 MS/s, and stand beside ours as a comparison only. Settling counts from CLK's falling edge, so the time left is the 9 ns less the clock delay to S4.\n"
     puts $channel "$main\n"
+
+    # Describe the stack and load rows from the parameters
+    set mv [lmap key {reference_margin sat_margin cm_error} {format %.0f [expr {[dict get $sizing $key] * 1e3}]}]
+    lassign $mv reference margin error
+    set pf [lmap key {plate cc} {format %.2f [expr {[dict get $sizing $key] * 1e12}]}]
+    lassign $pf plate cc
+    puts $channel "## Stacks\n"
+    puts $channel "VREFN sits at the sink's Vdsat plus $reference mV, and VREFP at VDD less the source's Vdsat plus $reference mV. Each run reads the sink's and the source's Vdsat with the drain at a safe distance from the rail, moves the drain to the reference, and reads the rest of its figures there, including the Vdsat that the margin rows use. The cascodes' sources sit on the references and their drains at [format %.1f [dict get $sizing common_mode]] V.\n"
+    puts $channel "A stack fits when the reference's drop from its rail, the cascode's Vdsat, the $margin mV of the saturation row and the $error mV of CM error that its row allows add up to no more than the distance from the rail to the end of the output swing. The margin rows take each output to $low V and $high V, the ends of the swing widened by the CM error. The boosters hold the sources' and sinks' drains on the references, so those margins are the same at either end.\n"
+    puts $channel "## Drawn loads\n"
+    puts $channel "CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's far terminal is the Cs bottom plate, which S4 ties to the output through at most [format %.0f [dict get $sizing r4]] ohms of its own, so S4 counts whole, with all of its gate capacitance and both junctions, from runs of its two devices with the gate on and both terminals at 0.9 V. Each cascode's drain counts ngspice's cdd, which is the intrinsic part alone, with the overlap cgdo and the junction capbd. The runs give every finger of S4 and the cascodes its drain strip as the extracted rows draw it. The Cs bottom plate adds $plate pF over its metal1 shield, and the CMFB's sense capacitor Cc adds $cc pF, which scales with the MIM corner like Cs and Cd. The refresh capacitor Cr is left out until the CMFB's phases are drawn, because it loads an output only while it sits across Cc.\n"
+    puts $channel "Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.\n"
     puts $channel "## At each corner\n"
     puts $channel "gamma is each device's drain noise density over 4kT gm at [expr {$::sizing::noise_frequency / 1e6}] MHz. F takes the planned current split.\n"
     puts $channel $corner_table

@@ -98,6 +98,35 @@ case "cascode length just under its model" {
         rechold::cascode_mirror::plan m {device pfet_01v8 w 1 l 0.5 cascode_device pfet_01v8_lvt cascode_l 0.3 ratio 1}
     }
 }
+case "cascode gates shared or split, inner nodes as ports or not" {
+    set two [dict merge $mirror {outputs 2}]
+    expect_equal [dict get [rechold::cascode_mirror::plan m $two] ports] {IN OUT1 OUT2 CASC S B}
+    expect_equal [dict get [rechold::cascode_mirror::plan m [dict merge $two {inner_ports 1}]] ports] \
+        {IN OUT1 OUT2 X0 X1 X2 CASC S B}
+    expect_equal [dict get [rechold::cascode_mirror::plan m [dict merge $two {cascode_gates split}]] ports] \
+        {IN OUT1 OUT2 CASC0 CASC1 CASC2 S B}
+    expect_equal [dict get [rechold::cascode_mirror::plan m [dict merge $two {cascode_gates split inner_ports 1}]] ports] \
+        {IN OUT1 OUT2 X0 X1 X2 CASC0 CASC1 CASC2 S B}
+}
+case "cascode gates other than shared or split" {
+    expect_error "cascode_gates: 'splits' is not one of shared, split" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {cascode_gates splits}]
+    }
+    expect_error "cascode_gates: 'sh@red' is not one of shared, split" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {cascode_gates sh@red}]
+    }
+}
+case "inner ports other than 0 or 1" {
+    expect_error "inner_ports: '2' is not one of 0, 1" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {inner_ports 2}]
+    }
+    expect_error "inner_ports: '-1' is not one of 0, 1" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {inner_ports -1}]
+    }
+    expect_error "inner_ports: 'yes' is not one of 0, 1" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {inner_ports yes}]
+    }
+}
 case "contact pitch just under the rule" {
     rechold::diff_pair::plan p [dict merge $pair {pitch 0.36}]
     expect_error "pitch: 0.355 um is under*" {
@@ -152,6 +181,12 @@ case "ABBA pair subcircuit" {
 case "cascode mirror subcircuit" {
     expect_equal [rechold::subckt_text [rechold::cascode_mirror::plan mirror_small $mirror]] \
         [read_file tests/cases/mirror_small.spice]
+}
+case "split cascode mirror subcircuit" {
+    set split [dict merge $mirror {ratio 1 outputs 2 cascode_gates split inner_ports 1}]
+    expect_equal [rechold::subckt_text [rechold::cascode_mirror::plan mirror_split $split]] \
+        [read_file tests/cases/mirror_split.spice]
+    expect_equal [dict get [rechold::cascode_mirror::plan m $split] locals] {}
 }
 case "guard ring probe subcircuit" {
     expect_equal [rechold::subckt_text [rechold::guard_ring::plan ring_small $ring]] \
@@ -727,6 +762,410 @@ case "corners from the locked limits" {
 case "MIM corner factor from the kit" {
     # (2.0 - 0.22) / 2.0 fF/um2
     expect_near [sizing::mim_factor low] 0.89 1e-9
+}
+case "stack that just fits and one 1 mV over" {
+    # 0.31 + 0.13 + 0.05 + 0.01 is 0.500 V, and a cascode Vdsat of 0.131 V makes 0.501 V
+    set fits [sizing::stack_height 0.31 0.13 0.05 0.01]
+    expect_near $fits 0.5 1e-12
+    expect_equal [sizing::status $fits max 0.5] met
+    set over [sizing::stack_height 0.31 0.131 0.05 0.01]
+    expect_near $over 0.501 1e-12
+    expect_equal [sizing::status $over max 0.5] miss
+}
+case "stacks and margins by hand from the Vdsat values" {
+    # A sink at 0.25 V puts VREFN at 0.31 V, and a source at 0.22 V puts VREFP at 1.52 V
+    # nfet stack 0.31 + 0.09 + 0.06 is 0.46 V, pfet stack 0.28 + 0.12 + 0.06 is 0.46 V
+    expect_near [sizing::stack_height 0.31 0.09 0.05 0.01] 0.46 1e-12
+    expect_near [sizing::stack_height [expr {1.8 - 1.52}] 0.12 0.05 0.01] 0.46 1e-12
+    # At 0.49 V the nfet cascode keeps 0.49 - 0.31 - 0.09, or 90 mV, and the pfet cascode 1.52 - 0.49 - 0.12, or 910 mV
+    # At 1.31 V they keep 910 mV and 1.52 - 1.31 - 0.12, or 90 mV, and the sink and source keep 60 mV at both
+    set vdsat {sink 0.25 source 0.22 ncascode 0.09 pcascode 0.12}
+    set low [sizing::saturation_margins 1.8 0.49 0.31 1.52 $vdsat]
+    set high [sizing::saturation_margins 1.8 1.31 0.31 1.52 $vdsat]
+    foreach {device want} {sink 0.06 source 0.06 ncascode 0.09 pcascode 0.91} {
+        expect_near [dict get $low $device] $want 1e-12
+    }
+    foreach {device want} {sink 0.06 source 0.06 ncascode 0.91 pcascode 0.09} {
+        expect_near [dict get $high $device] $want 1e-12
+    }
+}
+case "cascode margin just at 50 mV and 1 mV under" {
+    set vdsat {sink 0.25 source 0.22 ncascode 0.13 pcascode 0.12}
+    set margin [dict get [sizing::saturation_margins 1.8 0.49 0.31 1.52 $vdsat] ncascode]
+    expect_equal [sizing::status $margin min 0.05] met
+    dict set vdsat ncascode 0.131
+    set margin [dict get [sizing::saturation_margins 1.8 0.49 0.31 1.52 $vdsat] ncascode]
+    expect_equal [sizing::status $margin min 0.05] miss
+}
+case "least margin in either order of corners, ends and devices" {
+    set one {low {sink 0.056 ncascode 0.09} high {sink 0.056 ncascode 0.9}}
+    set two {low {sink 0.056 ncascode 0.2} high {sink 0.056 ncascode 0.045}}
+    expect_equal [sizing::least_margin [dict create one $one two $two]] {two high ncascode 0.045}
+    expect_equal [sizing::least_margin [dict create two $two one $one]] {two high ncascode 0.045}
+    expect_equal [sizing::least_margin {c {low {x 0.07} high {x 0.06}}}] {c high x 0.06}
+    expect_equal [sizing::least_margin {c {high {x 0.06} low {x 0.07}}}] {c high x 0.06}
+    expect_equal [sizing::least_margin {c {low {x 0.07 y 0.06}}}] {c low y 0.06}
+    expect_equal [sizing::least_margin {c {low {y 0.06 x 0.07}}}] {c low y 0.06}
+}
+case "stack inputs that are missing or garbled" {
+    expect_error "stack vdsat: 'x' is not a number" {sizing::stack_height 0.31 x 0.05 0.01}
+    expect_error "stack drop: 'nan' is not a number" {sizing::stack_height nan 0.09 0.05 0.01}
+    expect_error "saturation: no Vdsat for pcascode" {
+        sizing::saturation_margins 1.8 0.49 0.31 1.52 {sink 0.25 source 0.22 ncascode 0.09}
+    }
+    expect_error "Vdsat of sink: -0.25 must be above zero" {
+        sizing::saturation_margins 1.8 0.49 0.31 1.52 {sink -0.25 source 0.22 ncascode 0.09 pcascode 0.12}
+    }
+    expect_error "vrefn: '' is not a number" {
+        sizing::saturation_margins 1.8 0.49 {} 1.52 {sink 0.25 source 0.22 ncascode 0.09 pcascode 0.12}
+    }
+    expect_error "saturation: no margins to pick from" {sizing::least_margin {}}
+}
+case "drawn loads and the Cd cut by hand" {
+    # S4's nfet finger is 8.5 + 2.5 + 2.5 + 4.5 + 4.5 = 22.5 fF, times 8 is 180 fF
+    # its pfet finger is 25.5 + 0.2 + 0.2 + 2.6 + 2.6 = 31.1 fF, times 16 is 497.6 fF
+    set s4n [sizing::switch_load {cgg 8.5e-15 cgso 2.5e-15 cgdo 2.5e-15 capbd 4.5e-15 capbs 4.5e-15} 8]
+    set s4p [sizing::switch_load {cgg 25.5e-15 cgso 0.2e-15 cgdo 0.2e-15 capbd 2.6e-15 capbs 2.6e-15} 16]
+    expect_near [expr {$s4n * 1e15}] 180.0 1e-9
+    expect_near [expr {$s4p * 1e15}] 497.6 1e-9
+    # The nfet cascode's drain is -0.05 + 4.75 + 6.5 = 11.2 fF, times 24 is 268.8 fF, and the pfet's 4.9 fF times 44 is 215.6 fF
+    set ndrain [sizing::drain_load {cdd -0.05e-15 cgdo 4.75e-15 capbd 6.5e-15} 24]
+    set pdrain [sizing::drain_load {cdd 0 cgdo 1.1e-15 capbd 3.8e-15} 44]
+    expect_near [expr {$ndrain * 1e15}] 268.8 1e-9
+    expect_near [expr {$pdrain * 1e15}] 215.6 1e-9
+    # With 60 fF of plate and 200 fF of Cc the loads are 1422 fF, so Cd is cut by 711 fF, from 1.5 pF to 0.789 pF
+    set drawn [expr {$s4n + $s4p + $ndrain + $pdrain + 60e-15 + 200e-15}]
+    expect_near [expr {[sizing::cd_cut $drawn] * 1e15}] 711.0 1e-9
+    set params {cd_bare 1.5e-12 cd 0.789e-12 cd_tolerance 10e-15}
+    expect_near [dict get [sizing::cd_point $params [dict create tt [dict create drawn $drawn]]] computed] 0.789e-12 1e-21
+    # CLeff is then 1 + 2 x 0.789 + 3 x (1 - 0.94) + 0.1 + 1.422, or 4.28 pF
+    expect_near [expr {1e12 * [sizing::effective_load 1e-12 0.789e-12 3e-12 0.94 0.1e-12 $drawn]}] 4.28 1e-9
+}
+case "Cd just inside and just past 10 fF of the computed one" {
+    expect_equal [sizing::check_cd 0.81e-12 0.8e-12 10e-15] 0.8e-12
+    expect_equal [sizing::check_cd 0.79e-12 0.8e-12 10e-15] 0.8e-12
+    expect_error "cd in sizing/params.tcl is 0.811 pF, but Cd less the cut is 0.800 pF, 11 fF apart*" {
+        sizing::check_cd 0.811e-12 0.8e-12 10e-15
+    }
+    expect_error "*0.789 pF, but Cd less the cut is 0.800 pF, 11 fF apart*" {sizing::check_cd 0.789e-12 0.8e-12 10e-15}
+}
+case "Cd is cut at tt whatever the order of the corners" {
+    set params {cd_bare 1.5e-12 cd 0.8e-12 cd_tolerance 10e-15}
+    expect_near [dict get [sizing::cd_point $params {ss_hot {drawn 1.6e-12} tt {drawn 1.4e-12}}] cut] 0.7e-12 1e-21
+    expect_near [dict get [sizing::cd_point $params {tt {drawn 1.4e-12} ss_hot {drawn 1.6e-12}}] cut] 0.7e-12 1e-21
+}
+case "load inputs that are missing or garbled" {
+    expect_error "switch: no capbs in the device record" {sizing::switch_load {cgg 1 cgso 1 cgdo 1 capbd 1} 8}
+    expect_error "drain cdd: 'x' is not a number" {sizing::drain_load {cdd x cgdo 1 capbd 1} 24}
+    expect_error "fingers: 0 must be above zero" {sizing::drain_load {cdd 0 cgdo 1 capbd 1} 0}
+    expect_error "drawn load: -1e-12 can't be negative" {sizing::cd_cut -1e-12}
+    expect_error "drawn load: 'nan' is not a number" {sizing::cd_cut nan}
+    expect_error "cd: 'abc' is not a number" {sizing::check_cd abc 0.8e-12 10e-15}
+    expect_error "no tt corner to cut Cd at" {sizing::cd_point {cd_bare 1.5e-12 cd 0.8e-12 cd_tolerance 10e-15} {ss_hot {drawn 1e-12}}}
+    expect_error "parameter cd_bare is missing*" {sizing::cd_point {cd 0.8e-12 cd_tolerance 10e-15} {tt {drawn 1e-12}}}
+}
+case "reference, drain and switch records that are missing or garbled" {
+    set params {devices {
+        sink {device nfet_01v8 w 5 l 1 fingers 24 role sink}
+        ncascode {device nfet_01v8 w 20 l 0.3 fingers 24 role cascode}
+        s4n {device nfet_01v8_lvt w 10 l 0.15 fingers 8 role switch}
+    }}
+    set result [sizing::read_run tests/cases/sizing_loads.txt $params]
+    expect_equal [dict get $result sink reference] 2.527460e-01
+    expect_equal [dict get $result ncascode capbd] 5.558284e-15
+    expect_equal [dict get $result s4n capbs] 3.828977e-15
+    expect_error "*gave cdd_ncascode as 'nan'" {sizing::read_run tests/cases/sizing_loads_garbled.txt $params}
+    dict unset params devices ncascode
+    expect_error "*printed no capbs_s4n" {sizing::read_run tests/cases/sizing_loads_garbled.txt $params}
+}
+case "deck puts the cascodes on the references" {
+    set params {tail 1e-3 source 1.25e-3 reference_margin 0.06 devices {
+        sink {device nfet_01v8 w 5 l 1 fingers 24 vd 0.5 vs 0 vb 0 role sink}
+        ncascode {device nfet_01v8 w 20 l 0.3 fingers 24 vd 0.9 vs sink vb 0 role cascode ad 2.9 pd 20.29}
+    }}
+    set dir [file join [pwd] build tests sizing_deck]
+    file mkdir $dir
+    set deck [file join $dir tt.sp]
+    sizing::write_deck $deck $params {name tt process tt temp 27}
+    set text [read_file $deck]
+    foreach line {
+        {let reference_sink = v(s_sink) + (abs(@m.xsink.msky130_fd_pr__nfet_01v8[vdsat]) + 0.06)}
+        {alter vd_sink dc = $reference_sink}
+        {alter vs_ncascode dc = $reference_sink}
+        {Xncascode m_ncascode g_ncascode s_ncascode b_ncascode sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=2.9 as=2.9 pd=20.29 ps=20.29}
+    } {
+        if {[string first $line $text] < 0} {
+            error "the deck has no line '$line'"
+        }
+    }
+}
+case "deck terminal on an unknown or later reference" {
+    set params {tail 1e-3 source 1.25e-3 reference_margin 0.06 devices {
+        ncascode {device nfet_01v8 w 20 l 0.3 fingers 24 vd 0.9 vs sink vb 0 role cascode}
+        sink {device nfet_01v8 w 5 l 1 fingers 24 vd 0.5 vs 0 vb 0 role sink}
+    }}
+    set deck [file join [pwd] build tests sizing_deck bad.sp]
+    file mkdir [file dirname $deck]
+    expect_error "device ncascode: vs 'sink' is neither a voltage nor an earlier source or sink" {
+        sizing::write_deck $deck $params {name tt process tt temp 27}
+    }
+    dict set params devices {ncascode {device nfet_01v8 w 20 l 0.3 fingers 24 vd 0.9 vs s1nk vb 0 role cascode}}
+    expect_error "device ncascode: vs 's1nk' is neither*" {sizing::write_deck $deck $params {name tt process tt temp 27}}
+}
+
+puts "loop figures"
+source [file join $root benches loop_figures.tcl]
+
+# Return |T| and its phase in degrees for a loop of gain, poles and an optional biquad {centre q_zero q_pole}
+proc loop_gain {loop frequency} {
+    set magnitude [dict get $loop gain]
+    set phase 0.0
+    foreach pole [dict get $loop poles] {
+        set magnitude [expr {$magnitude / hypot(1.0, $frequency / $pole)}]
+        set phase [expr {$phase - atan($frequency / $pole)}]
+    }
+    if {[dict exists $loop biquad]} {
+        lassign [dict get $loop biquad] centre q_zero q_pole
+        set u [expr {$frequency / $centre}]
+        set magnitude [expr {$magnitude * hypot(1 - $u * $u, $u / $q_zero) / hypot(1 - $u * $u, $u / $q_pole)}]
+        set phase [expr {$phase + atan2($u / $q_zero, 1 - $u * $u) - atan2($u / $q_pole, 1 - $u * $u)}]
+    }
+    return [list $magnitude [expr {$phase * 180 / acos(-1)}]]
+}
+
+# Return a two-pole loop that crosses 1 at a frequency with a given margin
+proc designed_loop {crossover margin} {
+    set first 1e4
+    set lag [expr {180.0 - $margin - atan($crossover / $first) * 180 / acos(-1)}]
+    set second [expr {$crossover / tan($lag * acos(-1) / 180)}]
+    return [dict create gain [expr {hypot(1, $crossover / $first) * hypot(1, $crossover / $second)}] \
+        poles [list $first $second]]
+}
+
+# Write a loop record in the bench's layout, from 1 kHz to 10 GHz at 100 points a decade
+# The probe sits between a driver of gain A and 1 kohm and a load of 4 kohm, so T is A / 1.25 and,
+# with N = A + 1.25, vv is (A + 0.25) / N, iv is -0.25 mS / N, vi is 1 kohm / N and ii is 0.25 / N.
+proc write_loop {path loop} {
+    set channel [open $path w]
+    puts $channel [join [lmap name {frequency vv vv iv iv vi vi ii ii} {format " %-15s" $name}] ""]
+    for {set k 0} {$k <= 700} {incr k} {
+        set frequency [expr {1e3 * pow(10, $k / 100.0)}]
+        lassign [loop_gain $loop $frequency] magnitude phase
+        set a_re [expr {1.25 * $magnitude * cos($phase * acos(-1) / 180)}]
+        set a_im [expr {1.25 * $magnitude * sin($phase * acos(-1) / 180)}]
+        set n_re [expr {$a_re + 1.25}]
+        set scale [expr {$n_re * $n_re + $a_im * $a_im}]
+        set r_re [expr {$n_re / $scale}]
+        set r_im [expr {-$a_im / $scale}]
+        set values [list $frequency \
+            [expr {($a_re + 0.25) * $r_re - $a_im * $r_im}] [expr {($a_re + 0.25) * $r_im + $a_im * $r_re}] \
+            [expr {-0.25e-3 * $r_re}] [expr {-0.25e-3 * $r_im}] \
+            [expr {1e3 * $r_re}] [expr {1e3 * $r_im}] \
+            [expr {0.25 * $r_re}] [expr {0.25 * $r_im}]]
+        puts $channel [join [lmap value $values {format "% .8e " $value}] ""]
+    }
+    close $channel
+}
+
+# Run the loop post step as signoff does, on records written from loops, copied or given as text
+proc loop_post {cases} {
+    set dir [file join [pwd] build tests loop_post]
+    file delete -force $dir
+    file mkdir $dir
+    dict for {name source} $cases {
+        set path [file join $dir $name.txt]
+        if {[dict exists $source copy]} {
+            file copy [dict get $source copy] $path
+        } elseif {[dict exists $source text]} {
+            set channel [open $path w]
+            puts -nonewline $channel [dict get $source text]
+            close $channel
+        } else {
+            write_loop $path $source
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/loop_figures.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+
+proc loop_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+set loops [dict create dm_mid [designed_loop 100e6 60] dm_high [designed_loop 120e6 62] \
+    dm_low [designed_loop 110e6 64] cm_mid [designed_loop 50e6 70] cm_high [designed_loop 50e6 72] \
+    cm_low [designed_loop 50e6 74]]
+
+case "loop post step prints three figures and a log line a case" {
+    set output [loop_post $loops]
+    expect_equal [llength [regexp -all -line -inline {^\S+ = \S+$} $output]] 3
+    expect_equal [llength [regexp -all -line -inline {^loop: [dc]m_(?:mid|high|low) crossover} $output]] 6
+    expect_near [loop_figure $output phase_margin_deg] 60 0.02
+    expect_near [loop_figure $output cm_phase_margin_deg] 70 0.02
+    expect_near [loop_figure $output loop_ugf_mhz] 100 0.1
+}
+case "differential margin just past 55 degrees" {
+    foreach margin {55.1 54.9} {
+        set figure [loop_figure [loop_post [dict replace $loops dm_mid [designed_loop 100e6 $margin]]] phase_margin_deg]
+        puts "      a $margin deg loop reads $figure"
+        expect_near $figure $margin 0.02
+    }
+}
+case "common-mode margin just past 45 degrees" {
+    foreach margin {45.1 44.9} {
+        set figure [loop_figure [loop_post [dict replace $loops cm_high [designed_loop 50e6 $margin]]] cm_phase_margin_deg]
+        puts "      a $margin deg loop reads $figure"
+        expect_near $figure $margin 0.02
+    }
+}
+case "least margin and crossover whichever case holds them" {
+    set first [dict replace $loops dm_mid [designed_loop 100e6 60] dm_high [designed_loop 120e6 58] \
+        dm_low [designed_loop 80e6 62] cm_mid [designed_loop 50e6 70] cm_high [designed_loop 50e6 68] \
+        cm_low [designed_loop 50e6 66]]
+    set second [dict replace $loops dm_mid [designed_loop 100e6 60] dm_high [designed_loop 80e6 62] \
+        dm_low [designed_loop 120e6 58] cm_mid [designed_loop 50e6 66] cm_high [designed_loop 50e6 68] \
+        cm_low [designed_loop 50e6 70]]
+    foreach cases [list $first $second] {
+        set output [loop_post $cases]
+        expect_near [loop_figure $output phase_margin_deg] 58 0.02
+        expect_near [loop_figure $output cm_phase_margin_deg] 66 0.02
+        expect_near [loop_figure $output loop_ugf_mhz] 80 0.08
+    }
+}
+
+# Find every crossing of |T| through 1 by bisection, with the margin there
+proc loop_crossings {loop} {
+    set crossings {}
+    set previous ""
+    for {set k 0} {$k <= 7000} {incr k} {
+        set frequency [expr {1e3 * pow(10, $k / 1000.0)}]
+        set above [expr {[lindex [loop_gain $loop $frequency] 0] >= 1.0}]
+        if {$previous ne "" && $above != [lindex $previous 1]} {
+            set low [lindex $previous 0]
+            set high $frequency
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {sqrt($low * $high)}]
+                if {([lindex [loop_gain $loop $middle] 0] >= 1.0) == [lindex $previous 1]} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend crossings [list $low [expr {180.0 + [lindex [loop_gain $loop $low] 1]}]]
+        }
+        set previous [list $frequency $above]
+    }
+    return $crossings
+}
+case "the worst of three crossings, first or last" {
+    set dir [file join [pwd] build tests loop_crossings]
+    file mkdir $dir
+    # A dip at 100 MHz takes |T| under 1 with a lag, and a peak at 400 MHz lifts it over 1 again
+    set dip {gain 1e4 poles {1e5 1.5e9} biquad {100e6 5.0 0.25}}
+    set peak {gain 1000 poles {1e5 300e6} biquad {400e6 0.5 10.0}}
+    foreach loop [list $dip $peak] worst {0 2} {
+        set crossings [loop_crossings $loop]
+        expect_equal [llength $crossings] 3
+        set margins [lmap crossing $crossings {lindex $crossing 1}]
+        expect_equal [lsearch [lsort -real $margins] [lindex $margins $worst]] 0
+        write_loop [file join $dir case.txt] $loop
+        set assessment [loop::assess [loop::tian [loop::read_record [file join $dir case.txt] {vv iv vi ii}]]]
+        puts [format "      margins %s deg, post step %.2f deg" [join [lmap m $margins {format %.2f $m}] ", "] \
+            [dict get $assessment margin]]
+        expect_equal [dict get $assessment crossings] 3
+        expect_near [dict get $assessment margin] [lindex $margins $worst] 0.1
+        expect_near [dict get $assessment crossover] [lindex $crossings 0 0] [expr {1e-3 * [lindex $crossings 0 0]}]
+    }
+}
+case "a loop that never reaches 1 or never falls below it counts 0 degrees" {
+    set output [loop_post [dict replace $loops dm_mid {gain 0.5 poles {1e6}} cm_low {gain 1e6 poles {1e9}}]]
+    if {![regexp -line {^loop: dm_mid never reaches .*0 deg$} $output]} {
+        error "no log line for the dead dm_mid in '$output'"
+    }
+    if {![regexp -line {^loop: cm_low stays above .*0 deg$} $output]} {
+        error "no log line for cm_low in '$output'"
+    }
+    expect_equal [loop_figure $output phase_margin_deg] 0
+    expect_equal [loop_figure $output cm_phase_margin_deg] 0
+    expect_equal [loop_figure $output loop_ugf_mhz] 0
+}
+case "a loop of the wrong sign counts 0 degrees" {
+    set output [loop_post [dict replace $loops dm_low {gain -1000 poles {1e4 1e9}}]]
+    if {![regexp -line {^loop: dm_low has a loop gain of 1 or more with the wrong sign .*0 deg$} $output]} {
+        error "no log line for the regenerative dm_low in '$output'"
+    }
+    expect_equal [loop_figure $output phase_margin_deg] 0
+    expect_near [loop_figure $output cm_phase_margin_deg] 70 0.02
+}
+case "loop records that are missing, empty or garbled stop the post step" {
+    expect_error "*no readable loop record*cm_low.txt*" {loop_post [dict remove $loops cm_low]}
+    expect_error "*cm_low.txt is empty*" {loop_post [dict replace $loops cm_low {text ""}]}
+    expect_error "*dm_high.txt line 4 has 8 values, not 9*" {
+        loop_post [dict replace $loops dm_high {copy tests/cases/loop_garbled.txt}]
+    }
+    expect_error "*dm_low.txt has header '1.00000000e+03 *', not 'frequency vv vv iv iv vi vi ii ii'*" {
+        loop_post [dict replace $loops dm_low {copy tests/cases/loop_plain.txt}]
+    }
+    expect_error "*dm_mid.txt line 2: 'nan' is not a number*" {
+        loop_post [dict replace $loops dm_mid {text " frequency vv vv iv iv vi vi ii ii\n 1e3 nan 0 0 0 0 0 0 0\n"}]
+    }
+}
+
+case "known loop from ngspice against the hand figures" {
+    set dir [file join [pwd] build tests loop_known]
+    file delete -force $dir
+    file mkdir $dir
+    file copy .spiceinit $dir
+    set deck [file join [pwd] tests cases loop_known.sp]
+    puts "      ngspice -b tests/cases/loop_known.sp, in build/tests/loop_known"
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b $deck 2>@1} log]
+    cd $here
+    if {$code} {
+        error "ngspice failed: $log"
+    }
+    foreach mode {dm cm} {
+        foreach side {high low} {
+            file copy [file join $dir ${mode}_mid.txt] [file join $dir ${mode}_$side.txt]
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    puts "      tclsh benches/loop_figures.tcl, on the same folder"
+    set output [exec tclsh benches/loop_figures.tcl]
+
+    # |T| = 1 where (1 + x^2)(1 + x^2 / 90000) = 1000^2, x in MHz, so
+    # x^2 = (-90001 + sqrt(90001^2 + 4 x 90000 x 999999)) / 2 = 258356 and x = 508.29 MHz,
+    # and the margin is 180 - atan(508.29) - atan(508.29 / 300) = 180 - 89.89 - 59.45 = 30.66 deg
+    set ugf [expr {sqrt((-90001 + sqrt(90001.0 ** 2 + 4 * 90000 * 999999)) / 2)}]
+    set margin [expr {180 - (atan($ugf) + atan($ugf / 300)) * 180 / acos(-1)}]
+    # The common-mode loop of 100 gives x^2 = (-90001 + sqrt(90001^2 + 4 x 90000 x 9999)) / 2 = 9082.4,
+    # x = 95.30 MHz and 180 - 89.40 - 17.62 = 72.98 deg
+    set cm_ugf [expr {sqrt((-90001 + sqrt(90001.0 ** 2 + 4 * 90000 * 9999)) / 2)}]
+    set cm_margin [expr {180 - (atan($cm_ugf) + atan($cm_ugf / 300)) * 180 / acos(-1)}]
+
+    puts [format "      by hand %.2f deg at %.2f MHz, common mode %.2f deg at %.2f MHz" $margin $ugf $cm_margin $cm_ugf]
+    puts [format "      probe   %.2f deg at %.2f MHz, common mode %.2f deg" [loop_figure $output phase_margin_deg] \
+        [loop_figure $output loop_ugf_mhz] [loop_figure $output cm_phase_margin_deg]]
+    expect_near [loop_figure $output phase_margin_deg] $margin 0.5
+    expect_near [loop_figure $output loop_ugf_mhz] $ugf [expr {0.01 * $ugf}]
+    expect_near [loop_figure $output cm_phase_margin_deg] $cm_margin 0.5
+
+    # Read the loop broken open, whose record holds T itself
+    foreach mode {dm cm} hand_margin [list $margin $cm_margin] hand_ugf [list $ugf $cm_ugf] {
+        set points [lmap row [loop::read_record [file join $dir ${mode}_broken.txt] broken] {lrange $row 0 2}]
+        set broken [loop::assess $points]
+        set crossover [expr {[dict get $broken crossover] / 1e6}]
+        puts [format "      broken open, %s %.2f deg at %.2f MHz" $mode [dict get $broken margin] $crossover]
+        expect_near [dict get $broken margin] $hand_margin 0.5
+        expect_near $crossover $hand_ugf [expr {0.01 * $hand_ugf}]
+    }
 }
 
 finish

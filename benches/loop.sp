@@ -1,0 +1,191 @@
+Hold loop with Tian probes, differential and common mode
+
+* The hold-phase network of one side: S4 from the OTA output to the Cs bottom plate,
+* Cs to the summing node, which is the OTA input of the other sign. Cs, Cd and S4 are
+* kit devices at the sizes of the sampling network's cells; S2 sits off on each summing
+* node, and the plates' and routes' extracted parasitics are capacitors. 1 GH chokes with
+* DC sources across each Cs set the operating point and move each output by 0 and
+* plus and minus 0.4 V; the CMFB servo holds the refresh's steady state.
+* Probes: Vprobe from each OTA output to its network in the differential path, and from
+* each output node to the CMSP or CMSN pin in the common-mode sense path.
+.param swing=0
+
+Xdut inp inn outp outn cmsp cmsn cmfb vcm 0 vdd ibias vdd 0 ota
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+Ibias vdd ibias 20u
+
+* Differential probes at the outputs
+Vprobep outp yp 0
+Iprobep 0 outp 0
+Vproben outn yn 0
+Iproben 0 outn 0
+
+* Common-mode probes in the sense path
+Vsensep yp cmsp 0
+Isensep 0 yp 0
+Vsensen yn cmsn 0
+Isensen 0 yn 0
+
+* S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35
+XS4np yp vdd bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
+XS4pp yp 0 bp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
+XS4nn yn vdd bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
+XS4pn yn 0 bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
+
+* Cs of 3 pF, four 19.175 um units a side, top plate on the summing node
+XCsp inn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+XCsn inp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+Cbp bp 0 60f
+Cbn bn 0 60f
+
+* Summing-node parasitics and S2 off, nfet_01v8_lvt 6 x 10/0.15
+Csp inp 0 83f
+Csn inn 0 83f
+XS2p inp 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+XS2n inn 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+
+* DC paths across each Cs
+Lp bp fbn 1G
+Vsp fbn inn dc {-swing}
+Ln bn fbp 1G
+Vsn fbp inp dc {swing}
+
+* Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
+XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
+XCdb yn yp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
+Clp yp 0 1p
+Cln yn 0 1p
+
+* CMFB servo
+Ecm servo 0 value={1e6*((v(yp)+v(yn))/2 - v(vcm) + v(xdut.vbn) - v(cmfb))}
+Rcm servo cmfb 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* mid output
+alterparam swing=0
+reset
+op
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(outp) - v(outn)) / 2
+let iv = (i(vprobep) - i(vproben)) / 2
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 100 1k 10g
+let vi = (v(outp) - v(outn)) / 2
+let ii = (i(vprobep) - i(vproben)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata dm_mid.txt vv iv vi ii
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vsensep[acmag] = 1
+alter @vsensen[acmag] = 1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(yp) + v(yn)) / 2
+let iv = (i(vsensep) + i(vsensen)) / 2
+alter @vsensep[acmag] = 0
+alter @vsensen[acmag] = 0
+alter @isensep[acmag] = 1
+alter @isensen[acmag] = 1
+ac dec 100 1k 10g
+let vi = (v(yp) + v(yn)) / 2
+let ii = (i(vsensep) + i(vsensen)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata cm_mid.txt vv iv vi ii
+alter @isensep[acmag] = 0
+alter @isensen[acmag] = 0
+
+* high output
+alterparam swing=0.4
+reset
+op
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(outp) - v(outn)) / 2
+let iv = (i(vprobep) - i(vproben)) / 2
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 100 1k 10g
+let vi = (v(outp) - v(outn)) / 2
+let ii = (i(vprobep) - i(vproben)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata dm_high.txt vv iv vi ii
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vsensep[acmag] = 1
+alter @vsensen[acmag] = 1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(yp) + v(yn)) / 2
+let iv = (i(vsensep) + i(vsensen)) / 2
+alter @vsensep[acmag] = 0
+alter @vsensen[acmag] = 0
+alter @isensep[acmag] = 1
+alter @isensen[acmag] = 1
+ac dec 100 1k 10g
+let vi = (v(yp) + v(yn)) / 2
+let ii = (i(vsensep) + i(vsensen)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata cm_high.txt vv iv vi ii
+alter @isensep[acmag] = 0
+alter @isensen[acmag] = 0
+
+* low output
+alterparam swing=-0.4
+reset
+op
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = -1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(outp) - v(outn)) / 2
+let iv = (i(vprobep) - i(vproben)) / 2
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = -1
+ac dec 100 1k 10g
+let vi = (v(outp) - v(outn)) / 2
+let ii = (i(vprobep) - i(vproben)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata dm_low.txt vv iv vi ii
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vsensep[acmag] = 1
+alter @vsensen[acmag] = 1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(yp) + v(yn)) / 2
+let iv = (i(vsensep) + i(vsensen)) / 2
+alter @vsensep[acmag] = 0
+alter @vsensen[acmag] = 0
+alter @isensep[acmag] = 1
+alter @isensen[acmag] = 1
+ac dec 100 1k 10g
+let vi = (v(yp) + v(yn)) / 2
+let ii = (i(vsensep) + i(vsensen)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata cm_low.txt vv iv vi ii
+alter @isensep[acmag] = 0
+alter @isensen[acmag] = 0
+.endc
+.end

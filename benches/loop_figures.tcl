@@ -1,0 +1,199 @@
+# Hold-loop figures from the Tian probe
+
+# Each output line carries a probe at the break, Vprobe from the driven output X to the feedback
+# side Y and Iprobe from ground into X. The bench excites both probes in one mode, + and - for dm or
+# + and + for cm, and takes the half difference or half sum of the two lines' V(X) and I(Vprobe).
+# For each case NAME it sets wr_singlescale and wr_vecnames and writes
+#     wrdata NAME.txt vv iv vi ii
+# with vv and iv from the 1 V injection and vi and ii from the 1 A injection, so the header is
+# "frequency vv vv iv iv vi vi ii ii" and each line holds the frequency and the real and imaginary
+# part of each vector. The loop gain is T = D / (1 - D), with D = 2 (iv vi - vv ii) + vv + ii.
+
+namespace eval ::loop {}
+
+# Read a complex wrdata table as rows of frequency and real, imaginary pairs
+proc ::loop::read_record {path names} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        error "no readable loop record at $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "loop record $path is empty"
+    }
+    set lines [split $text \n]
+
+    # Check the header against the vectors asked for
+    set expected [list frequency]
+    foreach name $names {
+        lappend expected $name $name
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $expected} {
+        error "loop record $path has header '[join $header]', not '[join $expected]'"
+    }
+
+    # Take every line as numbers, in rising frequency
+    set rows {}
+    set previous 0.0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $expected]} {
+            error "loop record $path line $number has [llength $values] values, not [llength $expected]"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "loop record $path line $number: '$value' is not a number"
+            }
+        }
+        set frequency [lindex $values 0]
+        if {$frequency <= $previous} {
+            error "loop record $path line $number: frequency $frequency does not rise"
+        }
+        set previous $frequency
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} {
+        error "loop record $path holds fewer than two frequencies"
+    }
+    return $rows
+}
+
+# Return the loop gain at each frequency as {frequency real imaginary}
+proc ::loop::tian {rows} {
+    set points {}
+    foreach row $rows {
+        lassign $row frequency vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im
+        set d_re [expr {2.0 * ($iv_re * $vi_re - $iv_im * $vi_im - $vv_re * $ii_re + $vv_im * $ii_im) + $vv_re + $ii_re}]
+        set d_im [expr {2.0 * ($iv_re * $vi_im + $iv_im * $vi_re - $vv_re * $ii_im - $vv_im * $ii_re) + $vv_im + $ii_im}]
+        set n_re [expr {1.0 - $d_re}]
+        set n_im [expr {-$d_im}]
+        set scale [expr {$n_re * $n_re + $n_im * $n_im}]
+        lappend points [list $frequency \
+            [expr {($d_re * $n_re + $d_im * $n_im) / $scale}] \
+            [expr {($d_im * $n_re - $d_re * $n_im) / $scale}]]
+    }
+    return $points
+}
+
+# Find every crossing of |T| through 1 and the margin there
+proc ::loop::assess {points} {
+    set magnitudes {}
+    set phases {}
+    set previous ""
+    foreach point $points {
+        lassign $point frequency real imaginary
+        lappend magnitudes [expr {max(hypot($real, $imaginary), 1e-300)}]
+
+        # Unwrap the phase from the lowest frequency
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            set phase [expr {$phase + 360.0 * round(($previous - $phase) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+
+    # Count a loop that starts with |T| of 1 or more and the wrong sign as having no margin
+    lassign [lindex $points 0] frequency real
+    if {[lindex $magnitudes 0] >= 1.0 && $real < 0} {
+        return [dict create state regenerative]
+    }
+
+    # Interpolate log |T| and the phase in log frequency
+    set crossings {}
+    for {set k 0} {$k < [llength $points] - 1} {incr k} {
+        set low [lindex $magnitudes $k]
+        set high [lindex $magnitudes [expr {$k + 1}]]
+        if {($low >= 1.0) == ($high >= 1.0)} {
+            continue
+        }
+        set share [expr {log($low) / (log($low) - log($high))}]
+        set f0 [lindex $points $k 0]
+        set f1 [lindex $points [expr {$k + 1}] 0]
+        set frequency [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        set phase [expr {[lindex $phases $k] + $share * ([lindex $phases [expr {$k + 1}]] - [lindex $phases $k])}]
+        lappend crossings [list $frequency [expr {180.0 + $phase}] [expr {$low >= 1.0 ? "falling" : "rising"}]]
+    }
+    if {![llength $crossings]} {
+        return [dict create state [expr {[lindex $magnitudes 0] >= 1.0 ? "above" : "below"}]]
+    }
+
+    # Take the lowest fall through 1 as the crossover and the worst of all crossings as the margin
+    set crossover ""
+    set margin ""
+    foreach crossing $crossings {
+        lassign $crossing frequency phase direction
+        if {$direction eq "falling" && $crossover eq ""} {
+            set crossover $frequency
+        }
+        if {$margin eq "" || $phase < $margin} {
+            set margin $phase
+        }
+    }
+    if {$crossover eq ""} {
+        return [dict create state above]
+    }
+    return [dict create state crossed crossover $crossover margin $margin crossings [llength $crossings]]
+}
+
+# Return a case's crossover and margin, printing its log line
+proc ::loop::report {name assessment} {
+    switch -- [dict get $assessment state] {
+        below {
+            puts "loop: $name never reaches a loop gain of 1 over the sweep, margin counted as 0 deg"
+            return {0.0 0.0}
+        }
+        above {
+            puts "loop: $name stays above a loop gain of 1 through the end of the sweep, margin counted as 0 deg"
+            return {0.0 0.0}
+        }
+        regenerative {
+            puts "loop: $name has a loop gain of 1 or more with the wrong sign at the lowest frequency, margin counted as 0 deg"
+            return {0.0 0.0}
+        }
+    }
+    set crossover [dict get $assessment crossover]
+    set margin [dict get $assessment margin]
+    set line [format "loop: %s crossover %.1f MHz, margin %.1f deg" $name [expr {$crossover / 1e6}] $margin]
+    if {[dict get $assessment crossings] > 1} {
+        append line " (worst of [dict get $assessment crossings] crossings)"
+    }
+    puts $line
+    return [list $crossover $margin]
+}
+
+proc ::loop::main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+
+    # Assess every case before printing any figure
+    set least {}
+    foreach mode {dm cm} {
+        foreach side {mid high low} {
+            set name ${mode}_$side
+            set rows [read_record [file join $::env(SIGNOFF_DIR) $name.txt] {vv iv vi ii}]
+            lassign [report $name [assess [tian $rows]]] crossover margin
+            foreach key [list ${mode}_margin ${mode}_crossover] value [list $margin $crossover] {
+                if {![dict exists $least $key] || $value < [dict get $least $key]} {
+                    dict set least $key $value
+                }
+            }
+        }
+    }
+
+    puts [format "phase_margin_deg = %.6g" [dict get $least dm_margin]]
+    puts [format "cm_phase_margin_deg = %.6g" [dict get $least cm_margin]]
+    puts [format "loop_ugf_mhz = %.6g" [expr {[dict get $least dm_crossover] / 1e6}]]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "loop_figures.tcl"} {
+    if {[catch {::loop::main} message]} {
+        puts stderr "loop_figures: $message"
+        exit 1
+    }
+}

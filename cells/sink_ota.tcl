@@ -1,0 +1,15 @@
+# OTA sink mirror
+set primitive cascode_mirror
+set params {
+    device nfet_01v8
+    w 5
+    l 1
+    unit_fingers 2
+    cascode_w 20
+    cascode_l 0.3
+    ratio 12
+    outputs 2
+    cascode_gates split
+    inner_ports 1
+    mirror_gates split
+}

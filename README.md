@@ -31,7 +31,7 @@ make test        # build, run the project's tests and both sign-off runs
 | Primitive | What it draws | Ports |
 |---|---|---|
 | `diff_pair` | a matched pair in ABBA or ABAB rows, or two rows cross-coupled, with dummies at both ends of every row and a guard ring | DA DB GA GB S B |
-| `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B |
+| `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B, or with inner nodes and split gates IN OUT1 ... X0 X1 ... CASC0 CASC1 ... S B |
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
 | `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array | TOP and BOT of each group, SHIELD |
 | `transmission_gate` | an nfet and a pfet switch, each row between dummies in its own guard ring, or an nfet alone | A B CLK CLKB VDD VSS, or A B CLK VSS |
@@ -53,6 +53,8 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | pattern | diff_pair | ABBA, ABAB or cross | ABBA |
 | cascode_device, cascode_w, cascode_l | cascode_mirror | the cascode row's device | the mirror's |
 | input_units, ratio, outputs | cascode_mirror | units on the input, output units for each input unit, and output count | 1, required, 1 |
+| cascode_gates | cascode_mirror | shared for one CASC gate, split for a gate port on each branch | shared |
+| inner_ports | cascode_mirror | 1 to make each branch's inner node a port, 0 to keep it inside | 0 |
 | dummies | diff_pair, cascode_mirror | dummy devices at each row end | 1 |
 | guard | diff_pair, cascode_mirror | auto, ptap, nwell or none | auto |
 | type | guard_ring | ptap or nwell | required |
@@ -60,6 +62,22 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | rail_width | diff_pair, cascode_mirror | width of the source rail in um | 2.5 |
 
 A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Fingers are at most 20 um wide, so that the middle of every row stays within the latch-up distance of a tap. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
+
+### Cascode mirrors
+
+A cascode mirror has an input branch and one branch for each output. Each branch stacks its cascodes on its mirror devices, and the node between them is the branch's inner node. By default every cascode shares the gate CASC and the inner nodes stay inside the cell. A gain-boosted stage drives each cascode gate from its own booster and needs the inner nodes, so `cascode_gates split` gives every branch its own gate port and `inner_ports 1` makes every branch's inner node a port. The input branch then serves as the bias replica, with CASC0 on its cascodes and its inner node X0 as the booster reference.
+
+| Port | Connects | Present |
+|---|---|---|
+| IN | the mirror gates and the input branch's cascode drains | always |
+| OUT1 ... OUTn | the cascode drains of each output | always |
+| X0, X1 ... Xn | the inner node of the input branch and of each output | with inner_ports 1 |
+| CASC | every cascode gate | with cascode_gates shared |
+| CASC0, CASC1 ... CASCn | the cascode gates of the input branch and of each output | with cascode_gates split |
+| S | the mirror sources, on the wide rail | always |
+| B | the bulk, the ring and every dummy | always |
+
+The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. In the extracted netlists of `signoff run signoff/primitives.toml`, the capacitances on X1 and X2 sum to 302 and 311 fF in fold_ota and to 174 and 179 fF in sink_ota, the coupling to the devices' own stripes included.
 
 ### Capacitor arrays
 
@@ -180,8 +198,10 @@ set params {
 
 | Cell | Primitive | Parameters | Size |
 |---|---|---|---|
+| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 15/0.3 cascodes, 1:22 into two outputs, split gates, inner nodes as ports | 130.9 by 41.4 um |
+| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5/1 under 2 x 20/0.3 cascodes, 1:12 into two outputs, split gates, inner nodes as ports | 92.2 by 41.0 um |
 | cs_array | cap_array | two groups of four 19.175 um units, 3.0 pF each, checkerboard, dummy ring, metal1 shield | 6 by 4 units |
-| cd_array | cap_array | two groups of two 13.5 um units, 0.75 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
+| cd_array | cap_array | two groups of two 10.9 um units, 0.49 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
 | cap_small | cap_array | two groups of two 5 um units | 4 by 4 units |
 | route_sum | shielded_route | 60 um of metal2, 0.4 um wide, planes on metal1 and metal3, a metal4 line crossing | |
 | route_wide | shielded_route | 55 um of metal3, 0.8 um wide, planes on metal2 and metal4, a metal5 line crossing | |

@@ -9,36 +9,60 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | kT/C bound on Cs at 300 K (fF) | 20.4 |  |  |  | 1200 quoted, 36.2 by its formula |
 | kT/C bound on Cs at 398 K (fF) | 27.0 |  |  |  |  |
 | Cs per side (pF) | 3.00 | nominal |  |  | 1.5 |
-| beta | 0.938 | ff_cold |  |  |  |
-| CLeff (pF) | 4.61 | ss_cold |  |  |  |
-| gain that 2^(N+1)/beta asks (dB) | 66.8 | ff_cold |  |  |  |
-| 70 dB row above what 2^(N+1)/beta asks (dB) | 3.2 | ff_cold |  |  |  |
+| beta | 0.914 | ff_cold |  |  |  |
+| CLeff (pF) | 5.02 | ss_hot |  |  |  |
+| S4 on at 0.9 V, whole switch (pF) | 0.680 | ff_hot |  |  |  |
+| cascode drains, nfet and pfet (pF) | 0.553 | ss_hot |  |  |  |
+| drawn loads on each output (pF) | 1.512 | ss_hot |  |  |  |
+| gain that 2^(N+1)/beta asks (dB) | 67.0 | ff_cold |  |  |  |
+| 70 dB row above what 2^(N+1)/beta asks (dB) | 3.0 | ff_cold |  |  |  |
 | sampling time constant (Ron1 + Ron2) Cs (ns) | 0.539 | ss_cold | at most 0.9 | met |  |
 | Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
-| estimated boosted DC gain (dB) | 78.9 | ff_hot | at least 70 | met | 78 |
-| F, nfet_01v8_lvt input | 5.23 | ss_hot |  |  |  |
-| F, pfet_01v8 input | 8.06 | ff_hot |  |  |  |
-| sampled noise (uVrms) | 66.2 | ff_hot |  |  |  |
-| OTA hold-phase noise (uVrms) | 124.1 | ff_hot |  |  |  |
-| S4 noise (uVrms) | 41.1 | ff_hot |  |  |  |
-| total noise (uVrms) | 146.6 | ff_hot | at most 150 | met |  |
-| hold time constant (ns) | 0.783 | ss_hot |  |  |  |
-| hold time constant by the paper's formula (ns) | 0.783 | ss_hot |  |  |  |
-| 7 tau, the paper's rule (ns) | 5.48 | ss_hot |  |  |  |
-| ln(2000) tau (ns) | 5.95 | ss_hot |  |  |  |
-| slewing at half the tail a side (ns) | 3.13 | ss_cold |  |  |  |
+| estimated boosted DC gain (dB) | 78.0 | ff_hot | at least 70 | met | 78 |
+| F, nfet_01v8_lvt input | 4.73 | ss_hot |  |  |  |
+| F, pfet_01v8 input | 8.29 | ff_hot |  |  |  |
+| F in the noise terms, measured by ota_op | 5.58 | ff_hot |  |  |  |
+| OTA input capacitance a side, measured by ota_op (fF) | 100.0 | ff_cold |  |  |  |
+| sampled noise (uVrms) | 67.1 | ff_hot |  |  |  |
+| OTA hold-phase noise (uVrms) | 122.4 | ff_hot |  |  |  |
+| S4 noise (uVrms) | 41.0 | ff_hot |  |  |  |
+| total noise (uVrms) | 145.4 | ff_hot | at most 150 | met |  |
+| hold time constant (ns) | 0.738 | ss_hot |  |  |  |
+| hold time constant by the paper's formula (ns) | 0.738 | ss_hot |  |  |  |
+| 7 tau, the paper's rule (ns) | 5.17 | ss_hot |  |  |  |
+| ln(2000) tau (ns) | 5.61 | ss_hot |  |  |  |
+| slewing at half the tail a side (ns) | 3.40 | ss_cold |  |  |  |
 | settling to 0.05% (ns) | 7.64 | ss_hot | at most 8.00 | met |  |
-| least gm that settles in time (mS) | 5.77 | ss_cold |  |  |  |
-| gm of each input device (mS) | 6.20 | ss_hot |  |  |  |
-| gm/Id of the input devices (1/V) | 12.4 | ss_hot |  |  |  |
-| least tail that settles in time (mA) | 0.89 | ss_hot |  |  |  |
-| closed-loop bandwidth (MHz) | 203 | ss_hot |  |  | 390 GBW |
-| halved nfet cascode, gain drop (dB) | 1.1 | ss_cold |  |  |  |
-| worst gain margin over 70 dB (dB) | 8.9 | ff_hot |  |  |  |
+| least gm that settles in time (mS) | 6.74 | ss_hot |  |  |  |
+| gm of each input device (mS) | 7.29 | ss_hot |  |  |  |
+| gm/Id of the input devices (1/V) | 14.6 | ss_hot |  |  |  |
+| least tail that settles in time (mA) | 0.90 | ss_hot |  |  |  |
+| closed-loop bandwidth (MHz) | 216 | ss_hot |  |  | 390 GBW |
+| halved nfet cascode, gain drop (dB) | 3.5 | ss_hot |  |  |  |
+| Cd before the drawn loads (pF) | 1.700 | nominal |  |  |  |
+| cut, half the drawn loads at tt (pF) | 0.724 | nominal |  |  |  |
+| Cd less the cut (pF) | 0.976 | nominal |  |  |  |
+| Cd in sizing/params.tcl (pF) | 0.976 | nominal | within 10 fF of Cd less the cut | met |  |
+| nfet stack, VREFN + Vdsat + 60 mV (V) | 0.460 | ss_hot | at most 0.500 | met |  |
+| pfet stack, VDD - VREFP + Vdsat + 60 mV (V) | 0.466 | ss_hot | at most 0.500 | met |  |
+| least Vds - Vdsat, outputs at both ends of the swing (mV) | 55.8 | ss_hot, sink at either end | at least 50 | met |  |
+| worst gain margin over 70 dB (dB) | 8.0 | ff_hot |  |  |  |
 | halved cascode fault on ota_gain | not caught, a listed miss |  |  |  |  |
-| supply current (mA) | 3.50 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
+| supply current (mA) | 3.61 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
 | folding source over tail | 1.25 | plan | at least 1.25 | met |  |
 | input pair chosen | nfet_01v8_lvt | lower worst F |  |  |  |
+
+## Stacks
+
+VREFN sits at the sink's Vdsat plus 60 mV, and VREFP at VDD less the source's Vdsat plus 60 mV. Each run reads the sink's and the source's Vdsat with the drain at a safe distance from the rail, moves the drain to the reference, and reads the rest of its figures there, including the Vdsat that the margin rows use. The cascodes' sources sit on the references and their drains at 0.9 V.
+
+A stack fits when the reference's drop from its rail, the cascode's Vdsat, the 50 mV of the saturation row and the 10 mV of CM error that its row allows add up to no more than the distance from the rail to the end of the output swing. The margin rows take each output to 0.49 V and 1.31 V, the ends of the swing widened by the CM error. The boosters hold the sources' and sinks' drains on the references, so those margins are the same at either end.
+
+## Drawn loads
+
+CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's far terminal is the Cs bottom plate, which S4 ties to the output through at most 100 ohms of its own, so S4 counts whole, with all of its gate capacitance and both junctions, from runs of its two devices with the gate on and both terminals at 0.9 V. Each cascode's drain counts ngspice's cdd, which is the intrinsic part alone, with the overlap cgdo and the junction capbd. The runs give every finger of S4 and the cascodes its drain strip as the extracted rows draw it. The Cs bottom plate adds 0.06 pF over its metal1 shield, and the CMFB's sense capacitor Cc adds 0.20 pF, which scales with the MIM corner like Cs and Cd. The refresh capacitor Cr is left out until the CMFB's phases are drawn, because it loads an output only while it sits across Cc.
+
+Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.
 
 ## At each corner
 
@@ -46,14 +70,31 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 
 | Quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gamma, nfet_01v8_lvt input | 1.72 | 1.53 | 1.91 | 1.54 | 1.90 |
-| gamma, pfet_01v8 input | 1.16 | 1.04 | 1.10 | 1.27 | 1.34 |
-| gamma, pfet source | 0.99 | 0.96 | 1.04 | 0.97 | 1.03 |
-| gamma, nfet sink | 2.33 | 2.36 | 2.40 | 2.36 | 2.40 |
-| F, nfet input | 4.96 | 4.90 | 5.23 | 4.85 | 5.17 |
-| F, pfet input | 7.35 | 7.31 | 7.02 | 7.98 | 8.06 |
-| source Vdsat (V) | 0.199 | 0.176 | 0.231 | 0.173 | 0.226 |
-| sink Vdsat (V) | 0.202 | 0.162 | 0.262 | 0.160 | 0.258 |
-| input gm/Id (1/V) | 15.4 | 17.4 | 12.4 | 18.1 | 12.9 |
-| total noise (uVrms) | 120.6 | 101.9 | 134.1 | 111.4 | 146.6 |
-| settling (ns) | 6.26 | 6.33 | 7.64 | 5.32 | 6.42 |
+| gamma, nfet_01v8_lvt input | 1.67 | 1.50 | 1.82 | 1.53 | 1.81 |
+| gamma, pfet_01v8 input | 1.16 | 1.04 | 1.11 | 1.27 | 1.34 |
+| gamma, pfet source | 0.98 | 0.96 | 1.02 | 0.96 | 1.02 |
+| gamma, nfet sink | 2.27 | 2.24 | 2.36 | 2.24 | 2.36 |
+| F, nfet input | 4.31 | 4.08 | 4.73 | 4.09 | 4.71 |
+| F, pfet input | 7.11 | 6.80 | 7.24 | 7.47 | 8.29 |
+| source Vdsat (V) | 0.199 | 0.177 | 0.230 | 0.174 | 0.225 |
+| sink Vdsat (V) | 0.197 | 0.160 | 0.251 | 0.157 | 0.246 |
+| nfet cascode Vdsat (V) | 0.070 | 0.055 | 0.094 | 0.054 | 0.092 |
+| pfet cascode Vdsat (V) | 0.100 | 0.087 | 0.120 | 0.084 | 0.118 |
+| VREFN (V) | 0.253 | 0.216 | 0.307 | 0.213 | 0.301 |
+| VREFP (V) | 1.545 | 1.566 | 1.514 | 1.570 | 1.519 |
+| nfet stack (V) | 0.383 | 0.331 | 0.460 | 0.327 | 0.453 |
+| pfet stack (V) | 0.415 | 0.380 | 0.466 | 0.374 | 0.459 |
+| sink Vds - Vdsat, either end (mV) | 56.0 | 56.2 | 55.8 | 56.3 | 55.9 |
+| source Vds - Vdsat, either end (mV) | 56.3 | 56.4 | 56.2 | 56.2 | 56.1 |
+| nfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 167.1 | 218.8 | 89.5 | 222.6 | 96.8 |
+| nfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 987.1 | 1038.8 | 909.5 | 1042.6 | 916.8 |
+| pfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 955.1 | 989.7 | 903.8 | 995.9 | 911.2 |
+| pfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 135.1 | 169.7 | 83.8 | 175.9 | 91.2 |
+| S4 on (pF) | 0.668 | 0.535 | 0.676 | 0.668 | 0.680 |
+| cascode drains (pF) | 0.521 | 0.541 | 0.553 | 0.486 | 0.496 |
+| Cc (pF) | 0.200 | 0.223 | 0.223 | 0.178 | 0.178 |
+| drawn loads (pF) | 1.448 | 1.359 | 1.512 | 1.391 | 1.413 |
+| CLeff (pF) | 4.73 | 4.87 | 5.02 | 4.46 | 4.48 |
+| input gm/Id (1/V) | 18.4 | 21.3 | 14.6 | 21.8 | 14.9 |
+| total noise (uVrms) | 118.6 | 101.3 | 133.4 | 109.2 | 145.4 |
+| settling (ns) | 6.39 | 6.12 | 7.64 | 5.58 | 6.79 |
