@@ -34,22 +34,26 @@ XS4nn yn vdd bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
 XS4pn yn 0 bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
 
 * Cs of 3 pF, four 19.175 um units a side, top plate on the summing node
-XCsp inn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
-XCsn inp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+XCsp sn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+XCsn sp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+
+* Breaks between each summing node and its OTA input, for the broken-loop check
+Vbreakn sn inn 0
+Vbreakp sp inp 0
 Cbp bp 0 60f
 Cbn bn 0 60f
 
 * Summing-node parasitics and S2 off, nfet_01v8_lvt 6 x 10/0.15
-Csp inp 0 83f
-Csn inn 0 83f
-XS2p inp 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
-XS2n inn 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+Csp sp 0 83f
+Csn sn 0 83f
+XS2p sp 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+XS2n sn 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
 
 * DC paths across each Cs
 Lp bp fbn 1G
-Vsp fbn inn dc {-swing}
+Vsp fbn sn dc {-swing}
 Ln bn fbp 1G
-Vsn fbp inp dc {swing}
+Vsn fbp sp dc {swing}
 
 * Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
 XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
@@ -105,6 +109,21 @@ let iv = {$voltage_plot}.iv
 wrdata cm_mid.txt vv iv vi ii
 alter @isensep[acmag] = 0
 alter @isensen[acmag] = 0
+
+* Break the loop at the OTA inputs, whose gates load the Cs side far less than it drives them,
+* and read the same differential margin for comparison with the probe's
+alter @vbreakn[acmag] = 0.5
+alter @vbreakp[acmag] = -0.5
+ac dec 100 1k 10g
+let broken = -(v(sn) - v(sp))/(v(inn) - v(inp))
+let broken_db = db(broken)
+let broken_phase = 180/pi*cph(broken)
+meas ac broken_crossing when broken_db=0 fall=1
+meas ac broken_phase_at find broken_phase at=broken_crossing
+let loop_broken_pm_deg = 180 + broken_phase_at
+print loop_broken_pm_deg
+alter @vbreakn[acmag] = 0
+alter @vbreakp[acmag] = 0
 
 * high output
 alterparam swing=0.4

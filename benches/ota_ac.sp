@@ -21,6 +21,11 @@ Clp outp 0 1p
 Cln outn 0 1p
 Cd outp outn 1p
 
+* Current probes, off for the gain run
+Ifold 0 xdut.fp dc 0 ac 0
+Iboost 0 xdut.gpp dc 0 ac 0
+Iboostn 0 xdut.gnp dc 0 ac 0
+
 * CMFB servo
 Ecm servo 0 value={1e6*((v(outp)+v(outn))/2 - v(vcm) + v(xdut.vbn) - v(cmfb))}
 Rcm servo cmfb 1e12
@@ -37,5 +42,30 @@ meas ac phase_135 when phase=-135
 let ugf_mhz = unity/1e6
 let second_pole_mhz = phase_135/1e6
 print ugf_mhz second_pole_mhz
+
+* Read the folding node's pole from its admittance at 5 GHz, where the booster no longer acts
+alter vac acmag = 0
+alter ifold acmag = 1
+ac lin 1 5e9 5e9
+let admittance = 1/v(xdut.fp)
+let folding_pole_mhz = 5e3*real(admittance)/imag(admittance)
+print folding_pole_mhz
+alter ifold acmag = 0
+
+* Take each booster's unity-gain frequency as its input gm over the capacitance on its output,
+* read at 5 GHz where the booster's own loop no longer lowers the node's impedance
+alter iboost acmag = 1
+ac lin 1 5e9 5e9
+let load = imag(1/v(xdut.gpp))/(2*pi*5e9)
+set load_p = $&load
+alter iboost acmag = 0
+alter iboostn acmag = 1
+ac lin 1 5e9 5e9
+let load = imag(1/v(xdut.gnp))/(2*pi*5e9)
+set load_n = $&load
+setplot op1
+let booster_p_mhz = @m.xdut.xvp_s.msky130_fd_pr__nfet_01v8[gm]/(2*pi*$load_p)/1e6
+let booster_n_mhz = @m.xdut.xup_s.msky130_fd_pr__pfet_01v8[gm]/(2*pi*$load_n)/1e6
+print booster_p_mhz booster_n_mhz
 .endc
 .end

@@ -28,6 +28,9 @@ proc ::ota_op::read_table {path {keys {vds vdsat id}}} {
         set key [lindex $words 0]
         switch -- $key {
             device {
+                if {[llength $names]} {
+                    error "device block of [lindex $names 0] in $path ends before its rows of $keys"
+                }
                 set names [lrange $words 1 end]
                 set columns {}
             }
@@ -45,8 +48,8 @@ proc ::ota_op::read_table {path {keys {vds vdsat id}}} {
                     error "line '$line' in $path does not match its device line"
                 }
                 foreach value $values {
-                    if {![string is double -strict $value]} {
-                        error "value '$value' in $path is not a number"
+                    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                        error "value '$value' in $path is not a finite number"
                     }
                 }
                 dict set columns $key $values
@@ -58,10 +61,16 @@ proc ::ota_op::read_table {path {keys {vds vdsat id}}} {
                         }
                         lappend devices $row
                     }
+                    set names {}
                     set columns {}
                 }
             }
         }
+    }
+
+    # Stop on a block cut short, which would otherwise drop its devices unread
+    if {[llength $names]} {
+        error "device block of [lindex $names 0] in $path ends before its rows of $keys"
     }
     if {![llength $devices]} {
         error "no device in $path"

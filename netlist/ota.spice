@@ -50,19 +50,19 @@ XP7 P7 VCP0 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3
 XPI VCP0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5
 
 * Booster for the nfet cascode under OUTN
-XUP_T UP_T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2
-XUP_R UP_D VREFN UP_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=4
-XUP_S GNP XP UP_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=4
-XUP_D UP_D UP_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2
-XUP_M GNP UP_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2
+XUP_T UP_T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4
+XUP_R UP_D VREFN UP_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=8
+XUP_S GNP XP UP_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=8
+XUP_D UP_D UP_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4
+XUP_M GNP UP_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4
 XUP_K VDD VCN0 GNP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 
 * Booster for the nfet cascode under OUTP
-XUN_T UN_T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2
-XUN_R UN_D VREFN UN_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=4
-XUN_S GNN XN UN_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=4
-XUN_D UN_D UN_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2
-XUN_M GNN UN_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2
+XUN_T UN_T VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4
+XUN_R UN_D VREFN UN_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=8
+XUN_S GNN XN UN_T VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 m=8
+XUN_D UN_D UN_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4
+XUN_M GNN UN_D VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4
 XUN_K VDD VCN0 GNN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 
 * Booster for the pfet cascode over OUTN

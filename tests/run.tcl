@@ -1168,4 +1168,389 @@ case "known loop from ngspice against the hand figures" {
     }
 }
 
+puts "OTA operating point post step"
+
+# Run the post step as signoff does, on the tt set with some files given as text or left out
+proc ota_post {{changes {}} {missing {}}} {
+    set dir [file join [pwd] build tests ota_post]
+    file delete -force $dir
+    file mkdir $dir
+    foreach name {sat_mid sat_high sat_low gm_mid noise cm} {
+        set path [file join $dir $name.txt]
+        if {$name in $missing} {
+            continue
+        } elseif {[dict exists $changes $name]} {
+            set channel [open $path w]
+            puts -nonewline $channel [dict get $changes $name]
+            close $channel
+        } else {
+            file copy tests/cases/ota_op_$name.txt $path
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/ota_op.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+
+proc ota_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+proc ota_table {name} {
+    return [read_file tests/cases/ota_op_$name.txt]
+}
+
+# Replace some values of one device in a table, keeping the ngspice layout
+proc ota_plant {text device values} {
+    set names {}
+    set planted 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        set index [lsearch -exact $names $device]
+        if {$key eq "device"} {
+            set names [lrange $words 1 end]
+        } elseif {$index >= 0 && [dict exists $values $key]} {
+            set words [lreplace $words $index+1 $index+1 [dict get $values $key]]
+            set line [format %11s $key][join [lmap word [lrange $words 1 end] {format %22s $word}] ""]
+            incr planted
+        }
+        lappend lines $line
+    }
+    if {$planted != [dict size $values]} {
+        error "planted $planted of [dict keys $values] in $device"
+    }
+    return [join $lines \n]
+}
+
+# Keep the blocks of a table that hold any of the devices named
+proc ota_blocks {text devices} {
+    set kept {}
+    foreach block [split [regsub -all {\n\n} $text \x01] \x01] {
+        if {[regexp -line {^\s*device\s+(.*)$} $block -> names]} {
+            foreach device $devices {
+                if {$device in $names} {
+                    lappend kept $block
+                    break
+                }
+            }
+        }
+    }
+    return "[join $kept \n\n]\n\n"
+}
+
+set ota_first m.xdut.xvn_m.msky130_
+set ota_last m.xdut.xb0.msky130_fd
+
+case "tt set from ngspice prints its three figures" {
+    set output [ota_post]
+    expect_equal [llength [regexp -all -line -inline {^\S+ = \S+$} $output]] 3
+    expect_equal [ota_figure $output noise_factor] 4.982
+    expect_equal [ota_figure $output min_sat_margin_mv] 62.01
+    expect_equal [ota_figure $output cm_error_mv] 0.133
+    foreach point {mid high low} device {xm51 xm49 xm51} margin {62.2 62.0 62.0} {
+        if {![regexp -line "^ota_op: at the $point output the least margin is $margin mV, in m\\.xdut\\.xsink\\.$device\\." $output]} {
+            error "no $margin mV log line for $point in '$output'"
+        }
+    }
+}
+case "least margin just past 50 mV" {
+    foreach margin {50.1 49.9} vds {0.2501 0.2499} {
+        set table [ota_plant [ota_table sat_high] m.xdut.xsink.xm48.msk [list vds $vds vdsat 0.2]]
+        set output [ota_post [dict create sat_high $table]]
+        set figure [ota_figure $output min_sat_margin_mv]
+        puts "      a $margin mV device reads $figure"
+        expect_near $figure $margin 1e-9
+        if {![regexp -line "^ota_op: at the high output the least margin is $margin mV, in m\\.xdut\\.xsink\\.xm48\\.msk$" $output]} {
+            error "no log line for m.xdut.xsink.xm48.msk in '$output'"
+        }
+    }
+}
+case "least margin first or last in the table, at each point in turn" {
+    foreach worst {mid high low} {
+        foreach least [list $ota_first $ota_last] other [list $ota_last $ota_first] {
+            set changes {}
+            foreach point {mid high low} {
+                set table [ota_table sat_$point]
+                if {$point eq $worst} {
+                    set table [ota_plant $table $least {vds 0.255 vdsat 0.2}]
+                    set table [ota_plant $table $other {vds 0.256 vdsat 0.2}]
+                } else {
+                    set table [ota_plant $table $least {vds 0.257 vdsat 0.2}]
+                }
+                dict set changes sat_$point $table
+            }
+            set output [ota_post $changes]
+            set figure [ota_figure $output min_sat_margin_mv]
+            puts "      55 mV in $least at the $worst output reads $figure"
+            expect_equal $figure 55.00
+            if {![regexp -line "^ota_op: at the $worst output the least margin is 55.0 mV, in $least$" $output]} {
+                error "no log line for $least at $worst in '$output'"
+            }
+        }
+    }
+}
+case "CM error takes the largest magnitude at each point in turn" {
+    foreach record {
+        "mid 3.2\nhigh 1.1\nlow -2.0\n"
+        "mid 1.1\nhigh -3.2\nlow 2.0\n"
+        "mid -2.0\nhigh 1.1\nlow 3.2\n"
+        "low -10.004\nhigh 9.998\nmid 0.5\n"
+    } want {3.200 3.200 3.200 10.004} {
+        set figure [ota_figure [ota_post [dict create cm $record]] cm_error_mv]
+        puts "      [join [split [string trim $record] \n] {, }] reads $figure"
+        expect_equal $figure $want
+    }
+}
+case "a device under 1 nA is skipped and one just over is counted" {
+    foreach sign {1 -1} {
+        set table [ota_table sat_mid]
+        set table [ota_plant $table m.xdut.xsink.xm51.msk [list vds 0.05 vdsat 0.3 id [expr {$sign * 0.99e-9}]]]
+        set table [ota_plant $table m.xdut.xsink.xm50.msk [list vds 0.256 vdsat 0.2 id [expr {$sign * 1.01e-9}]]]
+        set figure [ota_figure [ota_post [dict create sat_mid $table]] min_sat_margin_mv]
+        puts "      [expr {$sign * 0.99}] nA at -250 mV and [expr {$sign * 1.01}] nA at 56 mV read $figure"
+        expect_equal $figure 56.00
+    }
+}
+case "reference stack devices are skipped and their neighbours counted" {
+    set table [ota_table sat_low]
+    set table [ota_plant $table m.xdut.xn4.msky130_fd {vds 0.05 vdsat 0.35 id 2e-5}]
+    set table [ota_plant $table m.xdut.xp6.msky130_fd {vds 0.05 vdsat 0.35 id 2e-5}]
+    set table [ota_plant $table m.xdut.xns.msky130_fd {vds 0.258 vdsat 0.2}]
+    set high [ota_plant [ota_table sat_high] m.xdut.xpi.msky130_fd {vds 0.259 vdsat 0.2}]
+    set output [ota_post [dict create sat_low $table sat_high $high]]
+    expect_equal [ota_figure $output min_sat_margin_mv] 58.00
+    if {![regexp -line {^ota_op: at the high output the least margin is 59.0 mV, in m\.xdut\.xpi\.msky130_fd$} $output]} {
+        error "m.xdut.xpi.msky130_fd is not the least at high in '$output'"
+    }
+}
+case "a table with every device skipped stops the post step" {
+    set table [ota_plant [ota_table sat_mid] m.xdut.xsink.xm51.msk {id 0.5e-9}]
+    set table [ota_blocks $table {m.xdut.xp6.msky130_fd m.xdut.xp3.msky130_fd m.xdut.xn9.msky130_fd
+        m.xdut.xn6.msky130_fd m.xdut.xn3.msky130_fd m.xdut.xsink.xm51.msk}]
+    expect_equal [regexp -all -line {^\s*device\s} $table] 6
+    expect_error "*no biased device in the table*" {ota_post [dict create sat_mid $table]}
+}
+
+# Build a gm table from the pair's end blocks and some others, with scale times 8 mS in the pair
+proc ota_pair_table {scale} {
+    set table [ota_blocks [ota_table gm_mid] {m.xdut.xvn_m.msky130_ m.xdut.xpair.xm41.msk
+        m.xdut.xpair.xm40.msk m.xdut.xpair.xd1.msky}]
+    foreach device {xm41 xm40 xm39 xm38} gm {2.5e-3 2.5e-3 1.5e-3 1.5e-3} {
+        set table [ota_plant $table m.xdut.xpair.$device.msk [list gm [expr {$scale * $gm}]]]
+    }
+    return $table
+}
+case "noise factor by hand" {
+    # The pair holds 8 mS and m.xdut.xt another 16.9 mS that must be left out, so at 27 C
+    # F = (4e-9)^2 x (8e-3 / 2) / (8 x 1.380649e-23 x 300.15) = 6.4e-20 / 3.3152e-20 = 1.930
+    # and at -40 C the same density over 8 x 1.380649e-23 x 233.15 = 2.5752e-20 gives 2.485
+    foreach celsius {27 -40} {
+        set hand [expr {(4e-9 ** 2) * (8e-3 / 2) / (8 * 1.380649e-23 * ($celsius + 273.15))}]
+        set output [ota_post [dict create gm_mid [ota_pair_table 1] \
+            noise "input_density 4e-9\ntemperature $celsius\n"]]
+        set figure [ota_figure $output noise_factor]
+        puts [format "      at %d C by hand %.3f, post step %s" $celsius $hand $figure]
+        expect_near $figure $hand 0.0006
+    }
+}
+case "noise factor takes half the pair's gm, not all of it" {
+    set hand [expr {(4e-9 ** 2) * (8e-3 / 2) / (8 * 1.380649e-23 * 300.15)}]
+    set noise "input_density 4e-9\ntemperature 27\n"
+    set figure [ota_figure [ota_post [dict create gm_mid [ota_pair_table 1] noise $noise]] noise_factor]
+    puts [format "      half the pair gives %.3f, the whole pair %.3f, post step %s" $hand [expr {2 * $hand}] $figure]
+    expect_near $figure $hand 0.0006
+    if {abs($figure - 2 * $hand) < 0.5 * $hand} {
+        error "$figure is the whole pair's figure"
+    }
+
+    # Halve the pair and the factor halves with it
+    set figure [ota_figure [ota_post [dict create gm_mid [ota_pair_table 0.5] noise $noise]] noise_factor]
+    puts [format "      a 4 mS pair by hand %.3f, post step %s" [expr {$hand / 2}] $figure]
+    expect_near $figure [expr {$hand / 2}] 0.0006
+}
+case "sat tables that are missing, empty or garbled stop the post step" {
+    set mid [ota_table sat_mid]
+    puts "      missing and empty sat tables"
+    expect_error "*no readable device table*sat_high.txt*" {ota_post {} sat_high}
+    expect_error "*no device in*sat_low.txt*" {ota_post [dict create sat_low ""]}
+    puts "      values that are not numbers"
+    expect_error "*value '0.2x' in *sat_mid.txt is not a finite number*" {
+        ota_post [dict create sat_mid [ota_plant $mid m.xdut.xsink.xm51.msk {vdsat 0.2x}]]
+    }
+    expect_error "ota_op: *" {ota_post [dict create sat_mid [ota_plant $mid m.xdut.xsink.xm51.msk {vdsat nan}]]}
+    expect_error "*value 'inf' in *sat_mid.txt is not a finite number*" {
+        ota_post [dict create sat_mid [ota_plant $mid m.xdut.xsink.xm51.msk {vdsat inf}]]
+    }
+    puts "      a row that matches no device line"
+    set short [regsub {(\n\s+vds(?:\s+\S+){2})\s+\S+} $mid {\1}]
+    expect_error "*line '*vds * in *sat_mid.txt does not match its device line*" {ota_post [dict create sat_mid $short]}
+}
+case "a sat table cut short in a block stops the post step" {
+    set mid [ota_table sat_mid]
+    puts "      the last block without its id row"
+    set cut [string range $mid 0 [string last "\n         id" $mid]]
+    expect_error "*device block of m.xdut.xb1s.msky130_f in *sat_mid.txt ends before its rows*" {
+        ota_post [dict create sat_mid $cut]
+    }
+    puts "      the first block without its id row"
+    set cut [regsub {\n\s+id[^\n]*} $mid ""]
+    expect_error "*device block of m.xdut.xvn_m.msky130_ in *sat_mid.txt ends before its rows*" {
+        ota_post [dict create sat_mid $cut]
+    }
+}
+case "records and gm tables that are missing or garbled stop the post step" {
+    puts "      records without low or temperature"
+    expect_error "*cm.txt has no low*" {ota_post [dict create cm "mid 0.131393\nhigh 0.132804\n"]}
+    expect_error "*noise.txt has no temperature*" {ota_post [dict create noise "input_density 4.24873E-09\n"]}
+    puts "      a gm table with no pair device"
+    set others [ota_blocks [ota_table gm_mid] {m.xdut.xvn_m.msky130_ m.xdut.xb0.msky130_fd}]
+    expect_error "*no input pair device in*gm_mid.txt*" {ota_post [dict create gm_mid $others]}
+}
+
+puts "OTA start-up post step"
+
+# Write a start-up record in the bench's layout, one CM error for each 20 ns cycle
+# PHI2 is high from 10 to 19 ns of each cycle, and the CM error is 30 mV higher outside it,
+# as the switches' kicks put it in the gaps and the sample phase.
+proc startup_record {path holds} {
+    set channel [open $path w]
+    puts $channel [format " %-15s %-15s %-15s " time cm_error v(phi2)]
+    set count [llength $holds]
+    for {set k 0} {$k <= $count * 80} {incr k} {
+        set cycle [expr {min($k / 80, $count - 1)}]
+        set phase [expr {$k % 80}]
+        if {$phase == 40 || $phase == 76} {
+            set phi2 0.9
+        } elseif {$phase > 40 && $phase < 76} {
+            set phi2 1.8
+        } else {
+            set phi2 0.0
+        }
+        set value [lindex $holds $cycle]
+        if {$phi2 < 1.8} {
+            set value [expr {$value + 0.03}]
+        }
+        puts $channel [format " %.8e % .8e % .8e " [expr {$k * 0.25e-9}] $value $phi2]
+    }
+    close $channel
+}
+
+# Return 30 cycles' CM errors, all at a base value but those given as {cycle value}
+proc startup_holds {base {changes {}}} {
+    set holds [lrepeat 30 $base]
+    foreach {cycle value} $changes {
+        lset holds $cycle $value
+    }
+    return $holds
+}
+
+# Run the post step as signoff does, on records written from CM errors or given as text
+proc startup_post {records} {
+    set dir [file join [pwd] build tests startup_post]
+    file delete -force $dir
+    file mkdir $dir
+    dict for {start source} $records {
+        set path [file join $dir cm_$start.txt]
+        if {[dict exists $source text]} {
+            set channel [open $path w]
+            puts -nonewline $channel [dict get $source text]
+            close $channel
+        } else {
+            startup_record $path $source
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/ota_startup.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+
+proc startup_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+case "start-up against a hand calculation" {
+    puts "      the CM error falls by 0.8 each cycle from 900 mV"
+    set holds {}
+    for {set k 0} {$k < 30} {incr k} {
+        lappend holds [expr {0.9 * pow(0.8, $k)}]
+    }
+    set output [startup_post [dict create high $holds low [lmap value $holds {expr {-$value}}]]]
+
+    # 0.9 x 0.8^19 lies 11.6 mV from the last sample and 0.9 x 0.8^20 lies 9.0 mV from it
+    expect_equal [startup_figure $output cm_settle_high_ns] 418.5
+    expect_equal [startup_figure $output cm_settle_low_ns] 418.5
+    expect_equal [startup_figure $output cm_final_high_mv] 1.39
+    expect_equal [startup_figure $output cm_final_low_mv] -1.39
+}
+case "kicks outside the hold phase are not read" {
+    set output [startup_post [dict create high [startup_holds 0.005] low [startup_holds -0.005]]]
+    expect_equal [startup_figure $output cm_settle_ns] 18.5
+    expect_equal [startup_figure $output cm_final_high_mv] 5.00
+}
+case "a sample just past the 10 mV band" {
+    foreach offset {0.0101 -0.0101} {
+        puts "      [expr {$offset * 1e3}] mV at cycle 10"
+        set holds [startup_holds 0.005 [list 10 [expr {0.005 + $offset}]]]
+        set output [startup_post [dict create high $holds low [startup_holds 0.005]]]
+        expect_equal [startup_figure $output cm_settle_high_ns] 238.5
+    }
+    foreach offset {0.0099 -0.0099} {
+        puts "      [expr {$offset * 1e3}] mV at cycle 10"
+        set holds [startup_holds 0.005 [list 10 [expr {0.005 + $offset}]]]
+        set output [startup_post [dict create high $holds low [startup_holds 0.005]]]
+        expect_equal [startup_figure $output cm_settle_high_ns] 18.5
+    }
+}
+case "the later start is the figure in either order" {
+    set early [startup_holds 0.002 {5 0.5}]
+    set late [startup_holds 0.002 {12 -0.5}]
+    puts "      high late, low early"
+    set output [startup_post [dict create high $late low $early]]
+    expect_equal [startup_figure $output cm_settle_high_ns] 278.5
+    expect_equal [startup_figure $output cm_settle_low_ns] 138.5
+    expect_equal [startup_figure $output cm_settle_ns] 278.5
+    puts "      high early, low late"
+    set output [startup_post [dict create high $early low $late]]
+    expect_equal [startup_figure $output cm_settle_high_ns] 138.5
+    expect_equal [startup_figure $output cm_settle_low_ns] 278.5
+    expect_equal [startup_figure $output cm_settle_ns] 278.5
+}
+case "a missing or garbled record stops the post step" {
+    set good [startup_holds 0.005]
+    puts "      a missing record"
+    expect_error "*no readable record at *cm_low.txt*" {startup_post [dict create high $good]}
+    puts "      an empty record and one with other columns"
+    expect_error "*cm_high.txt starts with '', not*" {startup_post [dict create high {text ""} low $good]}
+    expect_error "*cm_low.txt starts with 'time cm v(phi2)'*" {
+        startup_post [dict create high $good low {text " time cm v(phi2)\n 0 0.9 0\n 1e-9 0.9 0\n"}]
+    }
+    puts "      a value that is not a number, a short line and time running backwards"
+    set header " time cm_error v(phi2)\n"
+    expect_error "*value 'nan' in *cm_high.txt is not a number*" {
+        startup_post [dict create high [list text "$header 0 nan 0\n 1e-9 0.1 0\n"] low $good]
+    }
+    expect_error "*line '1e-9 0.1' in *cm_high.txt does not hold 3 values*" {
+        startup_post [dict create high [list text "$header 0 0.1 0\n 1e-9 0.1\n"] low $good]
+    }
+    expect_error "*time 0.5e-9 in *cm_low.txt runs backwards*" {
+        startup_post [dict create high $good low [list text "$header 0 0.1 0\n 1e-9 0.1 1.8\n 0.5e-9 0.1 0\n"]]
+    }
+    puts "      a record cut before PHI2 falls"
+    expect_error "*no falling edge of PHI2 in *cm_high.txt*" {
+        startup_post [dict create high [list text "$header 0 0.1 0\n 1e-9 0.1 1.8\n 2e-9 0.1 1.8\n"] low $good]
+    }
+}
+
 finish

@@ -55,6 +55,7 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | input_units, ratio, outputs | cascode_mirror | units on the input, output units for each input unit, and output count | 1, required, 1 |
 | cascode_gates | cascode_mirror | shared for one CASC gate, split for a gate port on each branch | shared |
 | inner_ports | cascode_mirror | 1 to make each branch's inner node a port, 0 to keep it inside | 0 |
+| mirror_gates | cascode_mirror | shared for one IN gate, split for the outputs' mirror gates on a port G of their own | shared |
 | dummies | diff_pair, cascode_mirror | dummy devices at each row end | 1 |
 | guard | diff_pair, cascode_mirror | auto, ptap, nwell or none | auto |
 | type | guard_ring | ptap or nwell | required |
@@ -65,11 +66,12 @@ A bad parameter stops the build with an error that names it. Fingers shorter tha
 
 ### Cascode mirrors
 
-A cascode mirror has an input branch and one branch for each output. Each branch stacks its cascodes on its mirror devices, and the node between them is the branch's inner node. By default every cascode shares the gate CASC and the inner nodes stay inside the cell. A gain-boosted stage drives each cascode gate from its own booster and needs the inner nodes, so `cascode_gates split` gives every branch its own gate port and `inner_ports 1` makes every branch's inner node a port. The input branch then serves as the bias replica, with CASC0 on its cascodes and its inner node X0 as the booster reference.
+A cascode mirror has an input branch and one branch for each output. Each branch stacks its cascodes on its mirror devices, and the node between them is the branch's inner node. By default every cascode shares the gate CASC and the inner nodes stay inside the cell. A gain-boosted stage drives each cascode gate from its own booster and needs the inner nodes, so `cascode_gates split` gives every branch its own gate port and `inner_ports 1` makes every branch's inner node a port. The input branch then serves as the bias replica, with CASC0 on its cascodes and its inner node X0 as the booster reference. Where something other than the replica drives the outputs' mirror gates, as the CMFB drives the OTA's sinks, `mirror_gates split` puts those gates on the port G and leaves IN on the input branch alone.
 
 | Port | Connects | Present |
 |---|---|---|
 | IN | the mirror gates and the input branch's cascode drains | always |
+| G | the output branches' mirror gates | with mirror_gates split |
 | OUT1 ... OUTn | the cascode drains of each output | always |
 | X0, X1 ... Xn | the inner node of the input branch and of each output | with inner_ports 1 |
 | CASC | every cascode gate | with cascode_gates shared |
@@ -77,7 +79,7 @@ A cascode mirror has an input branch and one branch for each output. Each branch
 | S | the mirror sources, on the wide rail | always |
 | B | the bulk, the ring and every dummy | always |
 
-The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. In the extracted netlists of `signoff run signoff/primitives.toml`, the capacitances on X1 and X2 sum to 302 and 311 fF in fold_ota and to 174 and 179 fF in sink_ota, the coupling to the devices' own stripes included.
+The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. In the extracted netlists of a `signoff run signoff/primitives.toml` with fold_ota's cascodes at 15 um, the capacitances on X1 and X2 summed to 302 and 311 fF in fold_ota and to 174 and 179 fF in sink_ota, the coupling to the devices' own stripes included.
 
 ### Capacitor arrays
 
@@ -198,8 +200,9 @@ set params {
 
 | Cell | Primitive | Parameters | Size |
 |---|---|---|---|
-| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 15/0.3 cascodes, 1:22 into two outputs, split gates, inner nodes as ports | 130.9 by 41.4 um |
-| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5/1 under 2 x 20/0.3 cascodes, 1:12 into two outputs, split gates, inner nodes as ports | 92.2 by 41.0 um |
+| pair_ota | diff_pair | the OTA's input pair, nfet_01v8_lvt 20 x 4/0.15 a side, ABBA | 53.1 by 12.7 um |
+| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 20/0.3 cascodes, 1:22 into two outputs, split cascode gates, inner nodes as ports | 130.9 by 46.4 um |
+| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5/1 under 2 x 20/0.3 cascodes, 1:12 into two outputs, split cascode and mirror gates, inner nodes as ports | 92.2 by 41.6 um |
 | cs_array | cap_array | two groups of four 19.175 um units, 3.0 pF each, checkerboard, dummy ring, metal1 shield | 6 by 4 units |
 | cd_array | cap_array | two groups of two 10.9 um units, 0.49 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
 | cap_small | cap_array | two groups of two 5 um units | 4 by 4 units |
@@ -235,6 +238,70 @@ The summing node may carry 150 fF besides the input pair's gate, and the sizing 
 Two faults are planted in a copy. `tests/faults/mim_spacing_cut.patch` moves the capacitor array's units 2.3 um closer, under capm.2a, and the sign-off expects DRC to fail on cs_array. `tests/faults/bootstrap_plate_open.patch` joins Cb's top plates to a net of their own in both views, and the sign-off expects boot_ron to fail.
 `signoff/sample_hold.toml` holds the sample-and-hold's specification, with every row written from the start. Rows without a bench or a layout yet stand in `signoff/pending`, each with its reason.
 
+## The OTA
+
+The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair, pfet folding sources and cascodes, and nfet cascodes and sinks, whose four cascodes are each driven by a booster of their own. Its schematic is hand-written in `netlist/ota.spice`. The input pair and both cascode mirrors are the library's cells pair_ota, fold_ota and sink_ota, so that the layout can match the schematic later, and everything else is kit devices. No ideal element is in the cell. The OTA has no layout yet, so `signoff run signoff/sample_hold.toml` holds each of its rows on the schematic, as the item ROW/schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | the summing nodes, near VCM |
+| OUTP, OUTN | output | each swings from 0.5 V to 1.3 V |
+| CMSP, CMSN | input | the CMFB's sense inputs, tied to OUTP and OUTN one level up |
+| CMFB | inout | the CMFB's control node on the sinks' gates, a port so that a bench can reach it |
+| VCM | input | 0.9 V, the refresh capacitors' reference |
+| PHI1, PHI2 | input | sample and hold phases; PHI2 refreshes Cr and PHI1 puts it across Cc |
+| IBIAS | input | 20 uA drawn into the cell from VDD |
+| VDD, VSS | supply | 1.8 V and ground |
+
+| Part | Devices | Bias |
+|---|---|---|
+| input pair | pair_ota, 20 x 4/0.15 a side | 0.5 mA a side |
+| tail | nfet_01v8 53 x 10/0.5 | about 1.0 mA, mirrored from 20 uA |
+| folding sources | fold_ota, pfet_01v8 44 x 10/0.5 a side, gate VBP | 1.25 mA a side |
+| pfet cascodes | fold_ota, pfet_01v8 44 x 20/0.3 a side | 0.75 mA a side |
+| nfet cascodes | sink_ota, nfet_01v8 24 x 20/0.3 a side | 0.75 mA a side |
+| sinks | sink_ota, nfet_01v8 24 x 5/1 a side, gate CMFB | 0.75 mA a side |
+| nfet cascode boosters | pfet_01v8 pair of 8 x 10/0.3 a side, nfet mirror load | 114 uA each |
+| pfet cascode boosters | folded cascode, nfet_01v8 pair of 8 x 10/0.3 a side | 140 uA tail, 200 uA each from VDD |
+| clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate | off in normal operation |
+| CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.05 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
+
+The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5/0.3 devices and a stack of eight pfet_01v8 10/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
+
+The common-mode feedback is switched-capacitor. Cc couples each output to CMFB, which drives both halves' sinks, so the CMFB's own noise stays common-mode. In the static benches the control node has no DC path, so a bench servo holds it through 1 TOhm at the refresh's own steady state, V(out CM) - V(CMFB) = V(VCM) - V(VBN), with a gain of 10^6 because the switches' junctions carry as much gmin as the servo's path. The servo never forces the output common mode to VCM.
+
+### Benches
+
+The static benches hold the OTA in unity DC feedback through 1 GH chokes, with DC sources in the chokes that move each output by 0 and by plus and minus 0.4 V, and with the CMFB servo. The clock ports sit in the hold phase.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| ota_ac | open-loop AC with 1 pF on each output and 1 pF across them; admittances at 5 GHz for the folding node's pole and each booster's load | dc_gain_db, ugf_mhz, second_pole_mhz (where the phase reaches -135 degrees), folding_pole_mhz, booster_p_mhz and booster_n_mhz (input gm over the load on the booster's output) |
+| ota_dc | two operating points with each output moved by plus and minus 20 mV, at reltol 1e-7 | dc_gain_db |
+| ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
+| loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, and the loop broken at the OTA inputs once | phase_margin_deg, cm_phase_margin_deg, loop_ugf_mhz, loop_broken_pm_deg |
+
+Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S2 off on each summing node, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output.
+
+ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the clamps and the mirrors' dummies, and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
+
+The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points.
+
+### Results on the schematic
+
+These figures come from `signoff run signoff/sample_hold.toml`, each at its worst corner.
+
+| Row | Figure | Limit |
+|---|---|---|
+| ota_gain | 89.6 dB at ff_hot | at least 70 dB |
+| ota_gain_perturbation | 89.6 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB |
+| phase_margin | 60.1 degrees at ff_cold | at least 55 degrees |
+| sat_margin | 59.3 mV at ff_cold | at least 50 mV |
+| cm_error | 3.8 mV at ff_hot | at most 10 mV |
+| cm_phase_margin | 113.7 degrees at ff_cold | at least 45 degrees |
+
+`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the schematic to fail. The gain only falls to 77.5 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`.
+
 ## Sizing
 
 `make sizing` recomputes the design equations of the sample-and-hold for 10 bits at 1.8 V and 50 MS/s, from `sizing/params.tcl` and one-device ngspice runs of every OTA device at each corner of the specification. It prints one table, with the paper's figures beside ours as a comparison only, and refreshes `doc/sizing.md`, which is generated and committed with its generator. The runs go to `build/sizing/` and take a few seconds. `make test` runs the script again, and the sign-off of the sample-and-hold fails if the committed page differs from the new one.
@@ -251,6 +318,8 @@ Two faults are planted in a copy. `tests/faults/mim_spacing_cut.patch` moves the
 
 Settling counts from CLK's falling edge through half of VDD at the port. The MIM corners scale Cs and Cd by the kit's own area capacitance at each corner.
 
+The `measured` entry of `sizing/params.tcl` holds the noise factor and the input capacitance that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F and beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it. Copy new values in by hand after an OTA change and run `make sizing` again.
+
 ## Tests
 
 `tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
@@ -260,6 +329,7 @@ Settling counts from CLK's falling edge through half of VDD at the port. The MIM
 | Folder | Contents |
 |---|---|
 | lib/ | the primitive procedures and their helpers, a Tcl package |
+| netlist/ | the hand-written schematics of the sample-and-hold's cells |
 | cells/ | one script a built cell, with its parameters |
 | benches/ | ngspice decks and their Tcl post steps |
 | sizing/ | the sizing script and its parameters |
