@@ -26,10 +26,13 @@ holds it.
      - The pfet cascodes get folded-cascode boosters with an nfet input
        pair, or they become pfet_01v8_lvt devices, whichever the ota_op
        bench shows in saturation with 50 mV to spare at every corner.
-     - The saturation margin of the ota_op bench at all five corners and the
-       gain of the ota_ac bench. Neither bench is built yet, because the OTA
-       is not drawn. They wait under sample_hold:spec:sat_margin and
-       sample_hold:spec:ota_gain.
+     - The pfet cascodes are pfet_01v8 at 0.3 um with folded-cascode
+       boosters of an nfet pair, since the boosters must reach 0.43 V at
+       ss_cold. On the OTA schematic in `signoff run
+       signoff/sample_hold.toml`, ota_op's least saturation margin over
+       every biased device, boosters included, is 59.3 mV at ff_cold, and
+       ota_ac's gain is 89.6 dB at ff_hot. Both rows wait for the layout
+       under sample_hold:spec:sat_margin and sample_hold:spec:ota_gain.
    * - O2
      - high
      - With folding sources weaker than the tail, a full slew cuts off one
@@ -38,11 +41,17 @@ holds it.
      - Each folding source carries at least 1.25 times the tail current
        (1.25 mA against a 1.0 mA tail in the architecture's planned split),
        and each booster's output swing is clamped.
-     - The settle bench at tt, ss_cold and ff_hot, printing the least
-       cascode current and the booster excursion. It is not built yet and
-       waits under sample_hold:spec:settling. The mirrors that set these
-       currents are held to a 1% ratio error by the primitive rows
-       mirror_fold_ratio and mirror_sink_ratio.
+     - Each booster output has a clamp, an nfet_01v8_lvt from VDD on each
+       nfet cascode gate and a pfet_01v8_lvt to VSS on each pfet cascode
+       gate, gated by the cascode references. In the ota_op runs of
+       `signoff run signoff/sample_hold.toml` every clamp carries at most 5
+       nA (ff_hot) at the quiescent output and at both ends of the swing,
+       against the 114 uA and more of its booster, so it stays off in
+       normal operation. The settle bench that prints the least cascode
+       current and the booster excursion is not built yet and waits under
+       sample_hold:spec:settling. The mirrors that set the currents are
+       held to a 1% ratio error by the primitive rows mirror_fold_ratio and
+       mirror_sink_ratio.
    * - O3
      - high
      - The noise budget took kT/Cs and a noise factor of 1, while the
@@ -70,10 +79,13 @@ holds it.
        outputs can break the common-mode loop.
      - CMSP and CMSN are ports of the ota cell, tied to the outputs one level
        up, and the sense pairs run at more than 0.3 V of overdrive.
-     - The loop bench probing the sense path at 0 V and at plus and minus
-       0.4 V, and the CM error of the ota_op bench. Neither is built yet.
-       They wait under sample_hold:spec:cm_phase_margin and
-       sample_hold:spec:cm_error.
+     - The loop bench puts a Tian probe in each sense line and reads the CM
+       margin at 0 V and at plus and minus 0.4 V. In `signoff run
+       signoff/sample_hold.toml` on the schematic, the least CM margin is
+       113.7 degrees at ff_cold and ota_op's CM error is at most 3.8 mV
+       (ff_hot). The CMFB is switched-capacitor after P2, so there are no
+       sense pairs. Both rows wait for the layout under
+       sample_hold:spec:cm_phase_margin and sample_hold:spec:cm_error.
    * - L1
      - high
      - At ss_cold a standard transmission gate reaches 2 kOhm at 0.9 V and
@@ -93,10 +105,11 @@ holds it.
        found again.
      - As for O1. An lvt cascode keeps L at 0.7 um or more, so a halved L
        still has a model.
-     - As for O1, under sample_hold:spec:sat_margin and
-       sample_hold:spec:ota_gain. The library's parameter checks already
-       refuse a pfet_01v8_lvt shorter than 0.35 um, and the project's own
-       tests try that limit just past it.
+     - As for O1. The OTA uses pfet_01v8 cascodes at 0.3 um, so the lvt
+       limit does not arise, and a halved cascode is 0.15 um, which the kit
+       models. The library's parameter checks refuse a pfet_01v8_lvt
+       shorter than 0.35 um, and the project's own tests try that limit
+       just past it.
    * - L3
      - high
      - The plan's own current split and Vdsat put the noise at 166 to
@@ -127,14 +140,18 @@ holds it.
        weakened to catch it. An lvt cascode keeps L at 0.7 um or more.
        Post-processors fail only on a missing or unreadable record and
        print failing figures otherwise.
-     - Both patched copies must show a failing figure in the signoff report,
-       not an error. Neither fault is planted yet. They wait under
-       todo:fault:cascode_l_halved and todo:fault:bootstrap_plate_open. The
-       sizing script's table prints the predicted drop and its verdict, and
-       its own tests check the drop against a hand calculation. The mirror
-       post step already follows the rule, and the project's own tests
-       check that a dead mirror gives a failing figure and that a missing
-       or garbled record fails.
+     - tests/faults/cascode_l_halved.patch draws both mirrors' cascodes at
+       0.15 um and runs ota_gain on the schematic. In `signoff run
+       signoff/sample_hold.toml` the gain falls from 89.6 to 77.5 dB at
+       ff_hot and stays over 70 dB at every corner, as `make sizing`
+       predicts (3.5 dB of drop against 8.0 dB of margin in its simpler
+       model), so the fault is the listed miss
+       sample_hold:faults:cascode_l_halved and shows a failing figure, not
+       an error. The bootstrap fault is planted against boot_ron in the
+       primitives and its SFDR half waits under
+       todo:fault:bootstrap_plate_open. The mirror and OTA post steps fail
+       only on a missing or garbled record, and the project's own tests
+       check both.
    * - B1
      - high
      - The OTA's real excess noise factor is near 4, not 1.33, which puts
@@ -156,8 +173,11 @@ holds it.
        0.46 V above the gate voltage the pfet cascode needs. This is O1
        found a third time.
      - As for O1, with 40 to 60 uA more for each folded-cascode booster.
-     - As for O1, under sample_hold:spec:sat_margin and
-       sample_hold:spec:ota_gain. The extra current counts against
+     - As for O1. Each pfet cascode booster takes 200 uA from VDD, more
+       than the review's estimate, because its branch current sets the pole
+       inside the booster. At 10 uA a branch that pole sat near the hold
+       loop's crossover and cost 25 degrees of phase margin in the loop
+       bench. The current counts in the sizing page's 3.61 mA and against
        sample_hold:spec:supply_current.
    * - B3
      - high
@@ -259,9 +279,13 @@ holds it.
        because a wider sink raises F. The nfet cascodes are sized for
        0.10 V or less at ss_hot (after Q3), and the sizing script checks
        both stacks at both ends of the swing.
-     - ota_op's least saturation margin at five corners at 0 V and plus and
-       minus 0.4 V, and the sizing script's stack lines. Neither exists yet,
-       because the OTA is not drawn. They wait under
+     - VREFN and VREFP are the inner nodes of the mirrors' input branches,
+       whose cascode gates come from stacks of ten nfet and eight pfet 0.3
+       um devices, so each reference follows its device's Vdsat plus 60 to
+       70 mV. `make sizing` prints both stacks at both ends of the swing
+       (0.460 V and 0.479 V against 0.5 V at ss_hot). On the schematic,
+       ota_op's least margin is 59.3 mV at ff_cold over the quiescent point
+       and both ends of the swing. The row waits for the layout under
        sample_hold:spec:sat_margin.
    * - P2
      - high
@@ -306,12 +330,15 @@ holds it.
        half of what they add on each side, and the spare 0.5 mA goes to the
        tail if settling is still short.
      - The cs_array cell, signed off in signoff/primitives.toml with its
-       metal1 shield. Its extraction in that run puts 101 fF from BOTA and
-       106 fF from BOTB to the shield net, more than the review's 0.06 pF, because the
-       dummy units and the shield tracks sit beside the bottom plates as
-       well. Feeding that load and S4's into `make sizing`, and the loop
-       bench's closed-loop bandwidth, wait under sample_hold:spec:settling
-       and sample_hold:spec:phase_margin.
+       metal1 shield, whose extraction puts about 0.1 pF from each bottom
+       plate to the shield net. `make sizing` now counts S4, the plate, the
+       cascode drains and Cc in CLeff and cuts Cd by half of what they add
+       at tt. With the measured noise factor the load also had to rise, so
+       Cd is 1.7 pF less the 0.72 pF cut, 0.976 pF, drawn as cd_array's
+       four 10.9 um units. The page gives 7.64 ns of settling at ss_hot
+       against 8.0 ns and a closed-loop bandwidth of 216 MHz, and the loop
+       bench reads a crossover of 219 MHz at ss_hot. Settling itself waits
+       under sample_hold:spec:settling.
    * - Q1
      - high
      - A servo that forces the output common mode to VCM holds a state that
@@ -344,6 +371,8 @@ holds it.
      - The sizing script checks VREFN + Vdsat(cascode) + 50 mV + 10 mV
        within 0.5 V at every corner, which sizes the nfet cascode for
        0.10 V or less at ss_hot, with its larger drain counted in CLeff.
-     - The sizing script's stack line and ota_op's least saturation margin
-       at the bottom of the swing. Neither exists yet. They wait under
-       sample_hold:spec:sat_margin.
+     - The nfet cascodes are 24 fingers of 20/0.3 a side. `make sizing`
+       gives a nfet stack of 0.460 V at ss_hot and an nfet cascode margin
+       of 89.5 mV at a 0.49 V output. On the schematic ota_op's least
+       margin at either end of the swing is 59.3 mV (ff_cold). The row
+       waits for the layout under sample_hold:spec:sat_margin.

@@ -127,6 +127,31 @@ case "inner ports other than 0 or 1" {
         rechold::cascode_mirror::plan m [dict merge $mirror {inner_ports yes}]
     }
 }
+case "own mirror gates for the outputs" {
+    set own [dict merge $mirror {ratio 1 outputs 2 cascode_gates split inner_ports 1 mirror_gates split}]
+    set plan [rechold::cascode_mirror::plan m $own]
+    expect_equal [dict get $plan ports] {IN G OUT1 OUT2 X0 X1 X2 CASC0 CASC1 CASC2 S B}
+
+    # Check that only the input branch's mirror device keeps IN on its gate
+    set gates {}
+    foreach line [split [rechold::subckt_text $plan] \n] {
+        if {[regexp {^XM\d+ (X\d) (\S+) S B } $line -> drain gate]} {
+            dict lappend gates $drain $gate
+        }
+    }
+    expect_equal [dict get $gates X0] {IN}
+    expect_equal [dict get $gates X1] {G}
+    expect_equal [dict get $gates X2] {G}
+    expect_equal [dict get [rechold::cascode_mirror::plan m $mirror] ports] {IN OUT1 CASC S B}
+}
+case "mirror gates other than shared or split" {
+    expect_error "mirror_gates: 'splits' is not one of shared, split" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {mirror_gates splits}]
+    }
+    expect_error "mirror_gates: '1' is not one of shared, split" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {mirror_gates 1}]
+    }
+}
 case "contact pitch just under the rule" {
     rechold::diff_pair::plan p [dict merge $pair {pitch 0.36}]
     expect_error "pitch: 0.355 um is under*" {

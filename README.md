@@ -283,7 +283,7 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 
 Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S2 off on each summing node, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output.
 
-ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the clamps and the mirrors' dummies, and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
+ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
 
 The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points.
 
