@@ -1,12 +1,12 @@
 OTA common-mode start-up from both rails, clocked in the hold network
 
 * The OTA runs clocked at 50 MHz in the flip-around network of both sides, with a zero
-* differential input: PHI1 samples 0.9 V onto the Cs bottom plates, holds the summing
-* nodes at VCM through S2 and shorts the outputs through S3, and PHI2 flips each Cs onto
-* its output through S4. The clock starts in PHI1. The outputs, CMFB and both plates of
-* each Cr start at one rail, so that Cc and Cr start empty, and each run lasts 30 cycles.
-* The post step reads the output CM late in each hold phase, because the switches' kicks
-* in the gaps and the sample phase move it by more than the 10 mV band.
+* differential input. In PHI1 the Cs bottom plates sample 0.9 V, S2 holds the summing nodes
+* at VCM and S3 shorts the outputs. In PHI2 S4 flips each Cs onto its output. The clock
+* starts in PHI1. The outputs, CMFB and both plates of each Cr start at one rail, so that
+* Cc and Cr start empty, and each run lasts 30 cycles. The post step reads the output CM
+* late in each hold phase, because the switches' kicks in the gaps and the sample phase
+* move it by more than the settling band.
 .param start=1
 .options reltol=1e-4 vntol=1e-6
 
@@ -33,7 +33,7 @@ Xphi1b phi1b_in phi1b vdd clock_stage
 Xphi2 phi2_in phi2 vdd clock_stage
 Xphi2b phi2b_in phi2b vdd clock_stage
 
-* Sampling switches onto the bottom plates
+* Sampling switches onto the bottom plates, lvt nfets in place of the bootstrapped S1
 XS1p in phi1 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
 XS1n in phi1 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
 

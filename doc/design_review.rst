@@ -296,10 +296,20 @@ holds it.
        to the shared sink gates, refresh capacitors sit between VCM and the
        sink bias, and the static benches hold the control node with a
        bench-only servo (after Q1). Cc counts in CLeff.
-     - ota_op's CM error, the loop bench's CM phase margin with the servo
-       open and the clocked start-up from both rails. None is built yet.
-       They wait under sample_hold:spec:cm_error,
-       sample_hold:spec:cm_phase_margin and sample_hold:spec:startup.
+     - On the OTA schematic in `signoff run signoff/sample_hold.toml`,
+       ota_op's CM error is at most 3.8 mV (ff_hot) and the loop bench's
+       least CM margin, with the servo open at the loop's frequencies, is
+       113.7 degrees (ff_cold). `signoff sim signoff/sample_hold.toml
+       ota_startup` clocks the OTA in the hold network from both rails with
+       Cc and Cr empty. With Cr / Cc = 0.25 it had not settled after 30
+       cycles at tt, ss_cold or ff_hot, partly because the nfet_01v8_lvt
+       refresh switches pass no more than about 1.06 V from an output near
+       the top rail (a diagnostic run at ss_cold), so Cr is 0.2 pF, as
+       large as Cc. The output CM then comes within 10 mV and stays there
+       by 358.7 ns at worst (ss_cold, from the bottom rail) against the
+       startup row's 400 ns. The rows wait under sample_hold:spec:cm_error,
+       sample_hold:spec:cm_phase_margin and sample_hold:spec:startup, the
+       last on the sample_hold cell's own bench.
    * - P3
      - high
      - A bootstrap capacitor charged to exactly VDD is kicked to 1.81 to
@@ -348,9 +358,16 @@ holds it.
      - The bench servo holds V(out CM) - V(CMFB) = V(VCM) - V(sink bias)
        through 1 TOhm with high gain, and cm_error_mv is read there. A
        replica bias at the sinks' own Vds brings the error to about 2 mV.
-     - ota_op's CM error at five corners, compared once with the end of the
-       settle bench's stretched hold. Not built yet. It waits under
-       sample_hold:spec:cm_error.
+     - ota_op's bench servo holds that state with a gain of 10^6, and the
+       sink bias is the sink mirror's input branch at VREFN, the sinks' own
+       Vds. In `signoff run signoff/sample_hold.toml` on the schematic the
+       CM error is +0.13, +3.17, -0.11, +0.08 and -3.82 mV at tt, ss_cold,
+       ss_hot, ff_cold and ff_hot. The settle bench is not built yet, so
+       the comparison runs once against the end of the ota_startup runs, a
+       clocked steady state read late in hold: +0.91, +4.87, -0.41, +1.86
+       and -3.86 mV, within 1.8 mV and of the same sign. The row waits
+       under sample_hold:spec:cm_error, and the comparison with settle
+       under sample_hold:spec:settling.
    * - Q2
      - high
      - From a plain operating point every clocked bench starts with its
@@ -359,10 +376,12 @@ holds it.
      - The clocked benches solve their operating point with the Q1 servo
        and open it through a bench switch at 1 ns, before the first clock
        edge. Only the start-up bench starts from a rail.
-     - Each clocked bench prints the output common mode at the start of its
-       record. None is built yet. They wait under sample_hold:spec:settling,
-       sample_hold:spec:sfdr and the other clocked rows, and the start-up
-       case under sample_hold:spec:startup.
+     - The only clocked bench so far, ota_startup, starts from the rails on
+       purpose and prints its start-up time and final CM. The clocked
+       benches that start from the servo's operating point and print the
+       output CM at the start of their record are not built yet. They wait
+       under sample_hold:spec:settling, sample_hold:spec:sfdr and the other
+       clocked rows, and the start-up case under sample_hold:spec:startup.
    * - Q3
      - medium
      - With VREFN tracking the sink at 0.34 V and a cascode Vdsat of

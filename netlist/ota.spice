@@ -92,8 +92,8 @@ XVN_K VSS VCP0 GPN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
 * Common-mode sense and refresh
 XCCP CMSP CMFB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN CMSN CMFB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCRP RPA RPB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCRN RNA RNB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRP RPA RPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCRN RNA RNB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XW1 RPA PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 XW2 RPB PHI2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 XW3 RPA PHI1 CMSP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15

@@ -16,7 +16,6 @@ set sizing {
     cd 0.976e-12
     cd_tolerance 10e-15
     cc 0.2e-12
-    cr 0.05e-12
     plate 0.06e-12
     parasitic 0.15e-12
     wiring 0.1e-12

@@ -264,7 +264,7 @@ The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair,
 | nfet cascode boosters | pfet_01v8 pair of 8 x 10/0.3 a side, nfet mirror load | 114 uA each |
 | pfet cascode boosters | folded cascode, nfet_01v8 pair of 8 x 10/0.3 a side | 140 uA tail, 200 uA each from VDD |
 | clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate | off in normal operation |
-| CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.05 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
+| CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.2 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
 
 The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5/0.3 devices and a stack of eight pfet_01v8 10/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
 
@@ -280,10 +280,13 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 | ota_dc | two operating points with each output moved by plus and minus 20 mV, at reltol 1e-7 | dc_gain_db |
 | ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
 | loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, and the loop broken at the OTA inputs once | phase_margin_deg, cm_phase_margin_deg, loop_ugf_mhz, loop_broken_pm_deg |
+| ota_startup | the same network clocked at 50 MHz with S2, S3 and S4 switching, 30 cycles from each rail with Cc and Cr empty | cm_settle_ns, cm_settle_high_ns, cm_settle_low_ns, cm_final_high_mv, cm_final_low_mv |
 
 Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S2 off on each summing node, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output.
 
 ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
+
+No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
 The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points.
 
@@ -299,6 +302,8 @@ These figures come from `signoff run signoff/sample_hold.toml`, each at its wors
 | sat_margin | 59.3 mV at ff_cold | at least 50 mV |
 | cm_error | 3.8 mV at ff_hot | at most 10 mV |
 | cm_phase_margin | 113.7 degrees at ff_cold | at least 45 degrees |
+
+`signoff sim signoff/sample_hold.toml ota_startup` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
 `tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the schematic to fail. The gain only falls to 77.5 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`.
 

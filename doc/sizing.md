@@ -60,7 +60,7 @@ A stack fits when the reference's drop from its rail, the cascode's Vdsat, the 5
 
 ## Drawn loads
 
-CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's far terminal is the Cs bottom plate, which S4 ties to the output through at most 100 ohms of its own, so S4 counts whole, with all of its gate capacitance and both junctions, from runs of its two devices with the gate on and both terminals at 0.9 V. Each cascode's drain counts ngspice's cdd, which is the intrinsic part alone, with the overlap cgdo and the junction capbd. The runs give every finger of S4 and the cascodes its drain strip as the extracted rows draw it. The Cs bottom plate adds 0.06 pF over its metal1 shield, and the CMFB's sense capacitor Cc adds 0.20 pF, which scales with the MIM corner like Cs and Cd. The refresh capacitor Cr is left out until the CMFB's phases are drawn, because it loads an output only while it sits across Cc.
+CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's far terminal is the Cs bottom plate, which S4 ties to the output through at most 100 ohms of its own, so S4 counts whole, with all of its gate capacitance and both junctions, from runs of its two devices with the gate on and both terminals at 0.9 V. Each cascode's drain counts ngspice's cdd, which is the intrinsic part alone, with the overlap cgdo and the junction capbd. The runs give every finger of S4 and the cascodes its drain strip as the extracted rows draw it. The Cs bottom plate adds 0.06 pF over its metal1 shield, and the CMFB's sense capacitor Cc adds 0.20 pF, which scales with the MIM corner like Cs and Cd. The refresh capacitor Cr is left out, because it sits across Cc only in the sample phase, while S3 holds the outputs together, and loads neither output in hold.
 
 Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.
 
