@@ -175,10 +175,16 @@ holds it.
      - As for O1, with 40 to 60 uA more for each folded-cascode booster.
      - As for O1. Each pfet cascode booster takes 200 uA from VDD, more
        than the review's estimate, because its branch current sets the pole
-       inside the booster. At 10 uA a branch that pole sat near the hold
-       loop's crossover and cost 25 degrees of phase margin in the loop
-       bench. The current counts in the sizing page's 3.61 mA and against
-       sample_hold:spec:supply_current.
+       inside the booster. With 10 uA in each branch, `signoff sim
+       signoff/sample_hold.toml loop` read a least phase margin of 48.8
+       degrees (ff_cold) against 65.8 degrees with 30 uA, both with the
+       input pair at its earlier 10 fingers a side. In `signoff sim
+       signoff/sample_hold.toml ota_ac` the pfet and nfet cascode boosters
+       reach 246 to 338 MHz and 252 to 364 MHz, above the loop bench's
+       crossover of 219 to 332 MHz and below the OTA's second pole of 846
+       to 1134 MHz at each corner, though only by 2% at ff_cold for the
+       pfet booster. The current counts in the sizing page's 3.61 mA and
+       against sample_hold:spec:supply_current.
    * - B3
      - high
      - With standard devices the flip switch S4 costs at least 27 degrees
