@@ -31,7 +31,7 @@ set sizing {
     current_limit 4e-3
     tail 1e-3
     source 1.25e-3
-    boosters 0.512e-3
+    boosters 0.626e-3
     cmfb 0
     bias 0.2e-3
     clock 0.4e-3
@@ -40,6 +40,7 @@ set sizing {
     measured {
         noise_factor {tt 5.05 ss_cold 4.85 ss_hot 5.43 ff_cold 4.97 ff_hot 5.58}
         input_capacitance {tt 97.1e-15 ss_cold 96.8e-15 ss_hot 95.6e-15 ff_cold 100.0e-15 ff_hot 98.1e-15}
+        ota_current {tt 3.354e-3 ss_cold 3.329e-3 ss_hot 3.413e-3 ff_cold 3.299e-3 ff_hot 3.402e-3}
     }
 }
 

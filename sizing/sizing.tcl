@@ -198,6 +198,19 @@ proc ::sizing::current_budget {params} {
     return $total
 }
 
+# Add the clock's planned current to the OTA's worst measured current, and say where it is
+proc ::sizing::measured_current {params} {
+    set values {}
+    dict for {corner value} [dict get $params measured ota_current] {
+        dict set values $corner [positive "measured ota_current at $corner" $value]
+    }
+    if {![dict size $values]} {
+        error "measured ota_current holds no corner"
+    }
+    lassign [worst $values max] where current
+    return [list $where [expr {$current + [param $params clock]}]]
+}
+
 proc ::sizing::status {value sense limit} {
     if {($sense eq "max" && $value <= $limit) || ($sense eq "min" && $value >= $limit)} {
         return met
@@ -322,6 +335,10 @@ proc ::sizing::table {params figures} {
     set current [current_budget $params]
     set limit [param $params current_limit]
     lappend rows [list "supply current (mA)" [format %.2f [expr {$current * 1e3}]] "plan" "at most [expr {$limit * 1e3}]" [status $current max $limit] "6.5 mW at 1.2 V"]
+    if {[dict exists $params measured ota_current]} {
+        lassign [measured_current $params] where current
+        lappend rows [list "supply current, OTA measured by ota_op plus clock (mA)" [format %.2f [expr {$current * 1e3}]] $where "at most [expr {$limit * 1e3}]" [status $current max $limit] ""]
+    }
     set ratio [expr {[param $params source] / double([param $params tail])}]
     lappend rows [list "folding source over tail" [format %.2f $ratio] "plan" "at least [param $params fold_ratio_min]" [status $ratio min [param $params fold_ratio_min]] ""]
 

@@ -766,6 +766,24 @@ case "budgets just past their limits are misses" {
     dict set plan bias 0.66e-3
     expect_equal [sizing::status [sizing::current_budget $plan] max 4e-3] miss
 }
+case "measured OTA current adds the clock at its worst corner" {
+    # 3.60 mA at ss_hot and 0.4 mA of clock make 4.00 mA, met, and 3.61 mA makes 4.01, a miss
+    set params {clock 0.4e-3 measured {ota_current {tt 3.2e-3 ss_hot 3.6e-3}}}
+    lassign [sizing::measured_current $params] where current
+    expect_equal $where ss_hot
+    expect_near $current 4.0e-3 1e-12
+    expect_equal [sizing::status $current max 4e-3] met
+    dict set params measured ota_current {ss_hot 3.61e-3 tt 3.2e-3}
+    lassign [sizing::measured_current $params] where current
+    expect_equal $where ss_hot
+    expect_equal [sizing::status $current max 4e-3] miss
+    expect_error "measured ota_current at tt: 'x' is not a number" {
+        sizing::measured_current {clock 0.4e-3 measured {ota_current {tt x}}}
+    }
+    expect_error "measured ota_current holds no corner" {
+        sizing::measured_current {clock 0.4e-3 measured {ota_current {}}}
+    }
+}
 case "missing parameter stops with its name" {
     expect_error "parameter cmfb is missing*" {sizing::current_budget {source 1e-3 boosters 0 bias 0 clock 0}}
 }

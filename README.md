@@ -278,7 +278,7 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 |---|---|---|
 | ota_ac | open-loop AC with 1 pF on each output and 1 pF across them; admittances at 5 GHz for the folding node's pole and each booster's load | dc_gain_db, ugf_mhz, second_pole_mhz (where the phase reaches -135 degrees), folding_pole_mhz, booster_p_mhz and booster_n_mhz (input gm over the load on the booster's output) |
 | ota_dc | two operating points with each output moved by plus and minus 20 mV, at reltol 1e-7 | dc_gain_db |
-| ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
+| ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz, and the VDD current in its log | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
 | loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, and the loop broken at the OTA inputs once | phase_margin_deg, cm_phase_margin_deg, loop_ugf_mhz, loop_broken_pm_deg |
 | ota_startup | the same network clocked at 50 MHz with S2, S3 and S4 switching, 30 cycles from each rail with Cc and Cr empty | cm_settle_ns, cm_settle_high_ns, cm_settle_low_ns, cm_final_high_mv, cm_final_low_mv |
 
@@ -323,7 +323,7 @@ These figures come from `signoff run signoff/sample_hold.toml`, each at its wors
 
 Settling counts from CLK's falling edge through half of VDD at the port. The MIM corners scale Cs and Cd by the kit's own area capacitance at each corner.
 
-The `measured` entry of `sizing/params.tcl` holds the noise factor and the input capacitance that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F and beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it. Copy new values in by hand after an OTA change and run `make sizing` again.
+The `measured` entry of `sizing/params.tcl` holds the noise factor, the input capacitance and the VDD current that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F, beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it and a second current row, the OTA's worst measured current plus the clock's planned 0.4 mA. Copy new values in by hand after an OTA change and run `make sizing` again.
 
 ## Tests
 

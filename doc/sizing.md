@@ -48,7 +48,8 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | least Vds - Vdsat, outputs at both ends of the swing (mV) | 55.8 | ss_hot, sink at either end | at least 50 | met |  |
 | worst gain margin over 70 dB (dB) | 8.0 | ff_hot |  |  |  |
 | halved cascode fault on ota_gain | not caught, a listed miss |  |  |  |  |
-| supply current (mA) | 3.61 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
+| supply current (mA) | 3.73 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
+| supply current, OTA measured by ota_op plus clock (mA) | 3.81 | ss_hot | at most 4.0 | met |  |
 | folding source over tail | 1.25 | plan | at least 1.25 | met |  |
 | input pair chosen | nfet_01v8_lvt | lower worst F |  |  |  |
 
