@@ -263,7 +263,7 @@ The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair,
 | sinks | sink_ota, nfet_01v8 24 x 5/1 a side, gate CMFB | 0.75 mA a side |
 | nfet cascode boosters | pfet_01v8 pair of 8 x 10/0.3 a side, nfet mirror load | 114 uA each |
 | pfet cascode boosters | folded cascode, nfet_01v8 pair of 8 x 10/0.3 a side | 140 uA tail, 200 uA each from VDD |
-| clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate | off in normal operation |
+| clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate, each on the side that would cut its cascode off | off in normal operation |
 | CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.2 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
 
 The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5/0.3 devices and a stack of eight pfet_01v8 10/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
