@@ -1,8 +1,7 @@
 * Gain-boosted folded-cascode OTA
 
-* The cell's own devices are kit devices with m= or repeated instances. The input
-* pair and both cascode mirrors are the library's subcircuits, fold_ota, sink_ota
-* and pair_ota, so that the layout can match this netlist.
+* The input pair and both cascode mirrors come from the library's cells pair_ota,
+* fold_ota and sink_ota, whose subcircuits make writes to build/spice.
 .subckt ota INP INN OUTP OUTN CMSP CMSN CMFB VCM PHI1 PHI2 IBIAS VDD VSS
 
 * Reference current and tail
