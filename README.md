@@ -288,7 +288,7 @@ ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The sat
 
 No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
-The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points. The same bench breaks the loop once more at the OTA inputs, at the quiescent output, with a voltage source between each summing node and its gate, and prints loop_broken_pm_deg as a second simulation of the margin. In the fresh-clone CI run of `signoff run signoff/sample_hold.toml` it read 2.8 to 3.5 degrees more than the probe at the same point at every corner (63.9 against 60.4 degrees at ff_cold), because the OTA's input capacitance loads the break a little.
+The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points. The same bench breaks the loop once more at the OTA inputs, at the quiescent output, with a voltage source between each summing node and its gate, and prints loop_broken_pm_deg as a second simulation of the margin. In the fresh-clone CI run of `signoff run signoff/sample_hold.toml` it read 2.8 to 3.5 degrees more than the probe at the same point at every corner (63.9 against 60.4 degrees at ff_cold).
 
 ### Results on the schematic
 
