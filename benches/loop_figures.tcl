@@ -9,57 +9,17 @@
 # "frequency vv vv iv iv vi vi ii ii" and each line holds the frequency and the real and imaginary
 # part of each vector. The loop gain is T = D / (1 - D), with D = 2 (iv vi - vv ii) + vv + ii.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval ::loop {}
 
 # Read a complex wrdata table as rows of frequency and real, imaginary pairs
 proc ::loop::read_record {path names} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        error "no readable loop record at $path"
-    }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
-    if {$text eq ""} {
-        error "loop record $path is empty"
-    }
-    set lines [split $text \n]
-
-    # Check the header against the vectors asked for
-    set expected [list frequency]
+    set header [list frequency]
     foreach name $names {
-        lappend expected $name $name
+        lappend header $name $name
     }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $expected} {
-        error "loop record $path has header '[join $header]', not '[join $expected]'"
-    }
-
-    # Take every line as numbers, in rising frequency
-    set rows {}
-    set previous 0.0
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $expected]} {
-            error "loop record $path line $number has [llength $values] values, not [llength $expected]"
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                error "loop record $path line $number: '$value' is not a number"
-            }
-        }
-        set frequency [lindex $values 0]
-        if {$frequency <= $previous} {
-            error "loop record $path line $number: frequency $frequency does not rise"
-        }
-        set previous $frequency
-        lappend rows $values
-    }
-    if {[llength $rows] < 2} {
-        error "loop record $path holds fewer than two frequencies"
-    }
-    return $rows
+    return [::wrdata::read_table $path $header rising]
 }
 
 # Return the loop gain at each frequency as {frequency real imaginary}

@@ -38,7 +38,7 @@ proc ::ota_op::read_table {path {keys {vds vdsat id}}} {
             }
             default {
                 if {$key ni $keys} {
-                    if {[string match Note* $line] || [string match -nocase *model* $line]} {
+                    if {[string match Note* $key]} {
                         continue
                     }
                     error "line '$line' in $path is not part of a device table"

@@ -1,5 +1,7 @@
 # OTA start-up post step
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval ::ota_startup {
     # Each sample is read this long before PHI2 falls, late in the hold phase
     variable strobe_lead 0.5e-9
@@ -10,40 +12,7 @@ namespace eval ::ota_startup {
 # Read a record written by wrdata as rows of time, CM error and PHI2
 proc ::ota_startup::read_record {path} {
     variable columns
-    if {![file readable $path]} {
-        error "no readable record at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "record $path starts with '[join $header]', not '[join $columns]'"
-    }
-    set rows {}
-    set last ""
-    foreach line [lrange $lines 1 end] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $columns]} {
-            error "line '[string trim $line]' in $path does not hold [llength $columns] values"
-        }
-        foreach value $values {
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-                error "value '$value' in $path is not a number"
-            }
-        }
-        set time [lindex $values 0]
-        if {$last ne "" && $time < $last} {
-            error "time $time in $path runs backwards"
-        }
-        set last $time
-        lappend rows $values
-    }
-    if {[llength $rows] < 2} {
-        error "record $path holds fewer than two rows"
-    }
-    return $rows
+    return [::wrdata::read_table $path $columns ordered]
 }
 
 # Return the CM error as {time value} at the strobe before each falling edge of PHI2

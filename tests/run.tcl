@@ -1147,7 +1147,7 @@ case "a loop of the wrong sign counts 0 degrees" {
     expect_near [loop_figure $output cm_phase_margin_deg] 70 0.02
 }
 case "loop records that are missing, empty or garbled stop the post step" {
-    expect_error "*no readable loop record*cm_low.txt*" {loop_post [dict remove $loops cm_low]}
+    expect_error "*no readable record*cm_low.txt*" {loop_post [dict remove $loops cm_low]}
     expect_error "*cm_low.txt is empty*" {loop_post [dict replace $loops cm_low {text ""}]}
     expect_error "*dm_high.txt line 4 has 8 values, not 9*" {
         loop_post [dict replace $loops dm_high {copy tests/cases/loop_garbled.txt}]
@@ -1158,6 +1158,26 @@ case "loop records that are missing, empty or garbled stop the post step" {
     expect_error "*dm_mid.txt line 2: 'nan' is not a number*" {
         loop_post [dict replace $loops dm_mid {text " frequency vv vv iv iv vi vi ii ii\n 1e3 nan 0 0 0 0 0 0 0\n"}]
     }
+}
+
+case "wrdata tables keep their first column in order" {
+    set dir [file join [pwd] build tests wrdata]
+    file mkdir $dir
+    set path [file join $dir table.txt]
+    proc write_table {path text} {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+    }
+    puts "      a repeated scale value passes as ordered and fails as rising"
+    write_table $path " time x\n 0 1\n 1e-9 2\n 1e-9 3"
+    expect_equal [llength [wrdata::read_table $path {time x} ordered]] 3
+    expect_error "*line 4: 1e-9 does not rise*" {wrdata::read_table $path {time x} rising}
+    puts "      a single row and an infinite value"
+    write_table $path " time x\n 0 1"
+    expect_error "*holds fewer than two rows*" {wrdata::read_table $path {time x} ordered}
+    write_table $path " time x\n 0 1\n 1e-9 inf"
+    expect_error "*line 3: 'inf' is not a number*" {wrdata::read_table $path {time x} ordered}
 }
 
 case "known loop from ngspice against the hand figures" {
@@ -1575,19 +1595,19 @@ case "a missing or garbled record stops the post step" {
     puts "      a missing record"
     expect_error "*no readable record at *cm_low.txt*" {startup_post [dict create high $good]}
     puts "      an empty record and one with other columns"
-    expect_error "*cm_high.txt starts with '', not*" {startup_post [dict create high {text ""} low $good]}
-    expect_error "*cm_low.txt starts with 'time cm v(phi2)'*" {
+    expect_error "*cm_high.txt is empty*" {startup_post [dict create high {text ""} low $good]}
+    expect_error "*cm_low.txt has header 'time cm v(phi2)'*" {
         startup_post [dict create high $good low {text " time cm v(phi2)\n 0 0.9 0\n 1e-9 0.9 0\n"}]
     }
     puts "      a value that is not a number, a short line and time running backwards"
     set header " time cm_error v(phi2)\n"
-    expect_error "*value 'nan' in *cm_high.txt is not a number*" {
+    expect_error "*cm_high.txt line 2: 'nan' is not a number*" {
         startup_post [dict create high [list text "$header 0 nan 0\n 1e-9 0.1 0\n"] low $good]
     }
-    expect_error "*line '1e-9 0.1' in *cm_high.txt does not hold 3 values*" {
+    expect_error "*cm_high.txt line 3 has 2 values, not 3*" {
         startup_post [dict create high [list text "$header 0 0.1 0\n 1e-9 0.1\n"] low $good]
     }
-    expect_error "*time 0.5e-9 in *cm_low.txt runs backwards*" {
+    expect_error "*cm_low.txt line 4: 0.5e-9 runs backwards*" {
         startup_post [dict create high $good low [list text "$header 0 0.1 0\n 1e-9 0.1 1.8\n 0.5e-9 0.1 0\n"]]
     }
     puts "      a record cut before PHI2 falls"
