@@ -2,14 +2,16 @@
 set primitive cascode_mirror
 set params {
     device nfet_01v8
-    w 5
+    w 5.1
     l 1
     unit_fingers 2
-    cascode_w 20
+    cascode_w 19.6
     cascode_l 0.3
     ratio 12
     outputs 2
     cascode_gates split
     inner_ports 1
+    inner_stripes shared
+    inner_width 2.5
     mirror_gates split
 }

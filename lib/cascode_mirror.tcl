@@ -15,6 +15,8 @@ namespace eval ::rechold::cascode_mirror {
         cascode_gates shared
         mirror_gates shared
         inner_ports 0
+        inner_stripes outer
+        inner_width ""
         dummies 1
         guard auto
         ring_width 0.34
@@ -84,6 +86,20 @@ proc ::rechold::cascode_mirror::plan {cell params} {
     set split [expr {[::rechold::require_choice $params cascode_gates {shared split}] eq "split"}]
     set inner_ports [::rechold::require_choice $params inner_ports {0 1}]
     set own_gate [expr {[::rechold::require_choice $params mirror_gates {shared split}] eq "split"}]
+    set shared [expr {[::rechold::require_choice $params inner_stripes {outer shared}] eq "shared"}]
+    if {$shared && $unit % 2} {
+        error "inner_stripes: shared needs an even unit_fingers, so that both end stripes carry the drain, not $unit"
+    }
+    set rails [::rechold::source_rail $params]
+    if {[dict get $params inner_width] ne ""} {
+        if {!$inner_ports} {
+            error "inner_width: the inner nodes have tracks of their own only with inner_ports 1"
+        }
+        set width [::rechold::rail_width $params inner_width]
+        for {set k 0} {$k <= $outputs} {incr k} {
+            dict set rails X$k $width
+        }
+    }
     set guard [::rechold::choose_guard $params]
 
     # Interleave the input and output units
@@ -116,7 +132,8 @@ proc ::rechold::cascode_mirror::plan {cell params} {
         }
         set mirror_gate [expr {$own_gate && $label ne "I" ? "G" : "IN"}]
         lappend mirror [::rechold::make_slot $params $device $w $l $unit $mirror_gate S $inner]
-        lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit $gate $inner $drain]
+        lappend upper [::rechold::make_slot $params $cascode $cw $cl $unit $gate $inner $drain 0 \
+            [expr {$shared ? "odd" : "even"}]]
     }
     set rows [list \
         [::rechold::dummy_row $params $device $w $l bottom $mirror B] \
@@ -144,7 +161,7 @@ proc ::rechold::cascode_mirror::plan {cell params} {
     }
     lappend ports S B
     return [dict create cell $cell primitive cascode_mirror params $params \
-        ports $ports bulk B rows $rows rails [::rechold::source_rail $params] locals $locals \
+        ports $ports bulk B rows $rows rails $rails locals $locals \
         guard [dict create type $guard width [dict get $params ring_width] \
             pitch [dict get $params pitch] net B]]
 }

@@ -8,6 +8,9 @@ namespace eval ::rechold {
         pfet_01v8     {kit sky130_fd_pr__pfet_01v8     polarity p lmin 0.15 lmax 20 wmin 0.42 wmax 100}
         pfet_01v8_lvt {kit sky130_fd_pr__pfet_01v8_lvt polarity p lmin 0.35 lmax 20 wmin 0.42 wmax 100}
     }
+
+    # The kit's generator draws every source and drain stripe 0.29 um long, beside a gate or between two
+    variable stripe 0.29
 }
 
 proc ::rechold::device_info {device {key ""}} {

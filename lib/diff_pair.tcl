@@ -54,19 +54,24 @@ proc ::rechold::choose_guard {params} {
 
 # Widen the source track, which carries the group's whole current
 proc ::rechold::source_rail {params} {
-    set width [::rechold::require_number $params rail_width]
-    if {$width < 0.36} {
-        error "rail_width: $width um is under the 0.36 um of a plain track"
-    }
-    if {abs($width * 100 - round($width * 100)) > 1e-6} {
-        error "rail_width: $width um is off the 10 nm grid"
-    }
-    return [dict create S $width]
+    return [dict create S [rail_width $params rail_width]]
 }
 
-proc ::rechold::make_slot {params device w l nf gate source drain {dummy 0}} {
+proc ::rechold::rail_width {params key} {
+    set width [::rechold::require_number $params $key]
+    if {$width < 0.36} {
+        error "$key: $width um is under the 0.36 um of a plain track"
+    }
+    if {abs($width * 100 - round($width * 100)) > 1e-6} {
+        error "$key: $width um is off the 10 nm grid"
+    }
+    return $width
+}
+
+# Make a row slot; sources odd puts the source on the odd stripes, which lie between gates in a device of even fingers
+proc ::rechold::make_slot {params device w l nf gate source drain {dummy 0} {sources even}} {
     return [dict create device $device w $w l $l nf $nf gate $gate source $source \
-        drain $drain dummy $dummy]
+        drain $drain dummy $dummy sources $sources]
 }
 
 # Wrap a row of units with its dummies

@@ -137,6 +137,22 @@ proc ::rechold::track_half_of {net widths} {
     return $track_half
 }
 
+# Return half the width of a net's jumper, as wide as the net's track where that is a rail
+proc ::rechold::jumper_half {net widths} {
+    variable via_cut
+    if {[dict exists $widths $net]} {
+        return [expr {max($via_cut, [dict get $widths $net])}]
+    }
+    return $via_cut
+}
+
+# Draw a via1 array over a box, with both metals covering it
+proc ::rechold::wide_via1 {x1 y1 x2 y2} {
+    paint_rect metal1 $x1 $y1 $x2 $y2
+    paint_rect metal2 $x1 $y1 $x2 $y2
+    paint_rect via1 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
+}
+
 proc ::rechold::add_net {list net} {
     if {$net ni $list} {
         lappend list $net
@@ -292,7 +308,8 @@ proc ::rechold::draw_plan {plan} {
             set index 0
             foreach stripe $stripes {
                 lassign $stripe sx1 sy1 sx2 sy2
-                set net [dict get $slot [expr {$index % 2 ? "drain" : "source"}]]
+                set odd [expr {($index % 2) != ([dict get $slot sources] eq "odd")}]
+                set net [dict get $slot [expr {$odd ? "drain" : "source"}]]
                 incr index
                 set sx [expr {($sx1 + $sx2) / 2}]
                 set ty [expr {$edge + $sense * [dict get $sides [level_of $net $locals]]}]
@@ -333,11 +350,16 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
         }
         set count [llength [lsearch -all -index 0 [dict keys $tracks] $net]]
         if {$count > 1} {
-            dict set jumpers $net $column
-            incr column $jumper_pitch
+            set half [jumper_half $net $widths]
+            set x [expr {$column + $half - $via_cut}]
+            dict set jumpers $net $x
+            set far [expr {$x + $half + $via_long - $via_cut}]
+            set column [expr {$x + $half + $jumper_pitch - $via_cut}]
         }
     }
-    set far [expr {[dict size $jumpers] ? $column - $jumper_pitch + $via_long : $right}]
+    if {![dict size $jumpers]} {
+        set far $right
+    }
     foreach key [dict keys $tracks] {
         lassign $key net y
         set half [track_half_of $net $widths]
@@ -387,8 +409,15 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
             via1 $ring_x $y
         }
         if {[dict exists $jumpers $net]} {
-            set x2 [expr {[dict get $jumpers $net] + $via_long}]
-            via1 [dict get $jumpers $net] $y
+            set x [dict get $jumpers $net]
+            set jh [jumper_half $net $widths]
+            set x2 [expr {$x + $jh + $via_long - $via_cut}]
+            if {$jh > $via_cut} {
+                wide_via1 [expr {$x - $jh}] [expr {$y - [track_half_of $net $widths]}] \
+                    [expr {$x + $jh}] [expr {$y + [track_half_of $net $widths]}]
+            } else {
+                via1 $x $y
+            }
         }
         set half [track_half_of $net $widths]
         paint_rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -404,8 +433,9 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
                 lappend ys [lindex $key 1]
             }
         }
-        paint_rect metal1 [expr {$x - $via_cut}] [tcl::mathfunc::min {*}$ys] \
-            [expr {$x + $via_cut}] [tcl::mathfunc::max {*}$ys]
+        set jh [jumper_half $net $widths]
+        paint_rect metal1 [expr {$x - $jh}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$x + $jh}] [tcl::mathfunc::max {*}$ys]
     }
 
     # Label every port on its first track

@@ -24,15 +24,43 @@ proc ::rechold::mos_lines {plan {count 0}} {
         foreach slot [dict get $row slots] {
             set kit [device_info [dict get $slot device] kit]
             set prefix [expr {[dict get $slot dummy] ? "XD" : "XM"}]
-            for {set finger 0} {$finger < [dict get $slot nf]} {incr finger} {
+            set nf [dict get $slot nf]
+            for {set finger 0} {$finger < $nf} {incr finger} {
                 incr count
-                lappend lines [format "%s%d %s %s %s %s %s w=%s l=%s" $prefix $count \
+                set junctions [finger_junctions [dict get $slot w] $nf $finger [dict get $slot sources]]
+                lappend lines [format "%s%d %s %s %s %s %s w=%s l=%s %s" $prefix $count \
                     [dict get $slot drain] [dict get $slot gate] [dict get $slot source] \
-                    $bulk $kit [dict get $slot w] [dict get $slot l]]
+                    $bulk $kit [dict get $slot w] [dict get $slot l] $junctions]
             }
         }
     }
     return $lines
+}
+
+# Return one finger's ad, as, pd and ps as the row draws them
+# Finger k of a device lies between stripes k and k + 1, the even stripes are sources and the odd
+# ones drains unless sources is odd, and a stripe between two gates is shared, so each of its
+# fingers takes half of it.
+proc ::rechold::finger_junctions {w nf finger {sources even}} {
+    variable stripe
+    set values {}
+    foreach index [list $finger [expr {$finger + 1}]] {
+        set share [expr {$index == 0 || $index == $nf ? 1.0 : 0.5}]
+        set area [expr {$share * $w * $stripe}]
+        set perimeter [expr {$share * 2.0 * ($w + $stripe)}]
+        set odd [expr {($index % 2) != ($sources eq "odd")}]
+        dict set values [expr {$odd ? "d" : "s"}] [list $area $perimeter]
+    }
+    lassign [dict get $values d] ad pd
+    lassign [dict get $values s] as ps
+    return [format "ad=%s as=%s pd=%s ps=%s" [trim_um $ad] [trim_um $as] [trim_um $pd] [trim_um $ps]]
+}
+
+# Write a length or area to the 0.1 nm, without trailing zeros
+proc ::rechold::trim_um {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
 }
 
 proc ::rechold::write_subckt {plan path} {

@@ -213,6 +213,38 @@ case "split cascode mirror subcircuit" {
         [read_file tests/cases/mirror_split.spice]
     expect_equal [dict get [rechold::cascode_mirror::plan m $split] locals] {}
 }
+case "shared inner stripes put the folding node between the cascode gates" {
+    set shared [dict merge $mirror {ratio 1 unit_fingers 2 cascode_gates split inner_ports 1 inner_stripes shared}]
+    expect_equal [rechold::subckt_text [rechold::cascode_mirror::plan mirror_shared $shared]] \
+        [read_file tests/cases/mirror_shared.spice]
+}
+case "shared inner stripes need an even unit" {
+    expect_error "inner_stripes: shared needs an even unit_fingers*" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {unit_fingers 3 inner_stripes shared}]
+    }
+    expect_error "inner_stripes: 'middle' is not one of outer, shared" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {inner_stripes middle}]
+    }
+}
+case "inner track width just under a plain track, and without inner ports" {
+    set wide [dict merge $mirror {inner_ports 1 inner_width 0.35}]
+    expect_error "inner_width: 0.35 um is under the 0.36 um of a plain track" {
+        rechold::cascode_mirror::plan m $wide
+    }
+    expect_equal [dict get [rechold::cascode_mirror::plan m [dict merge $wide {inner_width 0.36}]] rails X1] 0.36
+    expect_error "inner_width: the inner nodes have tracks of their own only with inner_ports 1" {
+        rechold::cascode_mirror::plan m [dict merge $mirror {inner_width 2.5}]
+    }
+}
+case "finger junctions by hand" {
+    # One finger owns both end stripes, 10 x 0.29 um each with 2 (10 + 0.29) um of edge
+    expect_equal [rechold::finger_junctions 10 1 0] "ad=2.9 as=2.9 pd=20.58 ps=20.58"
+
+    # Of four fingers, the second has drain stripe 1 and source stripe 2, both between gates
+    expect_equal [rechold::finger_junctions 10 4 1] "ad=1.45 as=1.45 pd=10.29 ps=10.29"
+    expect_equal [rechold::finger_junctions 10 4 3] "ad=1.45 as=2.9 pd=10.29 ps=20.58"
+    expect_equal [rechold::finger_junctions 10 4 3 odd] "ad=2.9 as=1.45 pd=20.58 ps=10.29"
+}
 case "guard ring probe subcircuit" {
     expect_equal [rechold::subckt_text [rechold::guard_ring::plan ring_small $ring]] \
         [read_file tests/cases/ring_small.spice]
@@ -221,6 +253,126 @@ case "device counts by kind" {
     set plan [rechold::cascode_mirror::plan m $mirror]
     expect_equal [rechold::device_count $plan active] 6
     expect_equal [rechold::device_count $plan dummy] 4
+}
+
+puts "junctions against the built layout"
+
+# Take the layout readers, which the package loads only inside Magic
+source lib/draw.tcl
+
+# Return the diffusion stripes of a device cell as {area perimeter} in um, left to right
+proc layout_stripes {path} {
+    set rects [rechold::read_mag $path]
+    set tiles {}
+    foreach layer {ndiff ndiffc pdiff pdiffc} {
+        if {[dict exists $rects $layer]} {
+            lappend tiles {*}[dict get $rects $layer]
+        }
+    }
+    if {![llength $tiles]} {
+        error "no diffusion in $path"
+    }
+
+    # Join touching tiles into stripes, since a gate splits the diffusion between them
+    set stripes {}
+    while {[llength $tiles]} {
+        set group [list [lindex $tiles 0]]
+        set tiles [lrange $tiles 1 end]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            set rest {}
+            foreach tile $tiles {
+                set hit 0
+                foreach member $group {
+                    if {[rechold::touches $tile $member]} {
+                        set hit 1
+                        break
+                    }
+                }
+                if {$hit} {
+                    lappend group $tile
+                    set grown 1
+                } else {
+                    lappend rest $tile
+                }
+            }
+            set tiles $rest
+        }
+        set area 0
+        foreach tile $group {
+            lassign $tile x1 y1 x2 y2
+            incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        }
+        lassign [rechold::bounds $group] x1 y1 x2 y2
+        if {$area != ($x2 - $x1) * ($y2 - $y1)} {
+            error "a stripe of $path is not a rectangle"
+        }
+
+        # Read the cell's 5 nm units as um
+        lappend stripes [list $x1 [expr {$area * 0.005 * 0.005}] [expr {2.0 * ($x2 - $x1 + $y2 - $y1) * 0.005}]]
+    }
+    return [lmap stripe [lsort -integer -index 0 $stripes] {lrange $stripe 1 2}]
+}
+
+# Find a built device cell by its generator parameters
+proc device_mag {cell device w l nf} {
+    foreach path [glob -nocomplain [file join build mag $cell sky130_fd_pr__${device}_*.mag]] {
+        set text [read_file $path]
+        if {[regexp {string parameters w (\S+) l (\S+) m \S+ nf (\S+)} $text -> pw pl pnf]
+                && $pw == $w && $pl == $l && $pnf == $nf} {
+            return $path
+        }
+    }
+    error "no $device $w/$l cell of $nf fingers in build/mag/$cell"
+}
+
+# Return the ad, as, pd and ps of a subcircuit line
+proc line_junctions {line} {
+    set values {}
+    foreach key {ad as pd ps} {
+        if {![regexp "\\m$key=(\\S+)" $line -> value]} {
+            error "no $key in '$line'"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+case "fold_ota cascode finger against its drawn stripes" {
+    source cells/fold_ota.tcl
+    set stripes [layout_stripes [device_mag fold_ota [dict get $params cascode_device] \
+        [dict get $params cascode_w] [dict get $params cascode_l] [dict get $params unit_fingers]]]
+    puts "      stripes of a cascode unit, area and perimeter: $stripes"
+    expect_equal [llength $stripes] 3
+
+    # Put the folding node on the middle stripe, which both fingers share, and the output on the ends
+    set line [lsearch -inline -regexp [split [read_file build/spice/fold_ota.spice] \n] {^XM\d+ OUT1 CASC1 X1 }]
+    set junctions [line_junctions $line]
+    puts "      subcircuit: $junctions"
+    expect_near [dict get $junctions ad] [lindex $stripes 0 0] 1e-6
+    expect_near [dict get $junctions pd] [lindex $stripes 0 1] 1e-6
+    expect_near [dict get $junctions as] [expr {[lindex $stripes 1 0] / 2.0}] 1e-6
+    expect_near [dict get $junctions ps] [expr {[lindex $stripes 1 1] / 2.0}] 1e-6
+}
+case "pair_ota finger against its drawn stripes" {
+    set stripes [layout_stripes [device_mag pair_ota nfet_01v8_lvt 4 0.15 1]]
+    expect_equal [llength $stripes] 2
+    set line [lsearch -inline -regexp [split [read_file build/spice/pair_ota.spice] \n] {^XM\d+ DA GA S }]
+    set junctions [line_junctions $line]
+    puts "      stripes $stripes, subcircuit $junctions"
+    expect_near [dict get $junctions ad] [lindex $stripes 1 0] 1e-6
+    expect_near [dict get $junctions as] [lindex $stripes 0 0] 1e-6
+    expect_near [dict get $junctions ps] [lindex $stripes 0 1] 1e-6
+}
+case "stripes of a missing or empty cell stop the check" {
+    expect_error "*no such file*" {layout_stripes build/tests/none.mag}
+    file mkdir build/tests
+    set channel [open build/tests/empty.mag w]
+    puts $channel "magic\n<< metal1 >>\nrect 0 0 10 10\n<< end >>"
+    close $channel
+    expect_error "no diffusion in *" {layout_stripes build/tests/empty.mag}
+    expect_error "no pfet_01v8 7/0.3 cell*" {device_mag fold_ota pfet_01v8 7 0.3 2}
 }
 
 puts "unit placement"
@@ -796,6 +948,128 @@ case "device records that are missing or garbled" {
     set params {devices {other {device nfet_01v8 w 1 l 1 fingers 1 role in}}}
     expect_error "*printed no id_other" {sizing::read_run tests/cases/sizing_run.txt $params}
 }
+case "two-pole loop has the measured crossover and margin" {
+    # T(s) = K / (s (1 + s/p)) has the phase -90 - atan(w/p) degrees, so its margin at the crossover wc
+    # is 90 - atan(wc/p), and p = wc tan(PM). |T(j wc)| = 1 then sets K = wc sqrt(1 + (wc/p)^2).
+    # The closed loop T / (1 + T) is K p / (s^2 + p s + K p), so wn^2 = K p and its poles decay at p/2.
+    # At 60 degrees and 100 MHz, p = sqrt(3) wc = 1.08828e9/s and K = 2 wc / sqrt(3) = 7.25520e8/s.
+    set loop [sizing::two_pole_loop 100e6 60]
+    expect_near [expr {[dict get $loop pole] / 1.08828e9}] 1.0 1e-5
+    expect_near [expr {[dict get $loop gain] / 7.25520e8}] 1.0 1e-5
+    expect_near [expr {[dict get $loop decay] / 5.44140e8}] 1.0 1e-5
+    foreach {crossover margin} {100e6 60 287.52e6 56.35 50e6 80} {
+        set loop [sizing::two_pole_loop $crossover $margin]
+        set w [expr {2 * acos(-1) * $crossover}]
+        set pole [dict get $loop pole]
+        expect_near [expr {[dict get $loop gain] / ($w * hypot(1, $w / $pole))}] 1.0 1e-12
+        expect_near [expr {90 - atan($w / $pole) * 180 / acos(-1)}] $margin 1e-9
+    }
+}
+case "two-pole step with overshoot at 60 degrees, by hand" {
+    # At 60 degrees wn^2 = 2 wc^2, the poles decay at p/2 = 0.8660 wc and ring at sqrt(wn^2 - (p/2)^2) = 1.1180 wc,
+    # so a unit step leaves the error e(t) = exp(-0.8660 wc t) (cos(1.1180 wc t) + 0.7746 sin(1.1180 wc t)).
+    # At 100 MHz e(2 ns) is 0.31290, and the first peak, at pi / (1.1180 wc) = 4.4721 ns, overshoots by 8.773%.
+    # Each peak is exp(-0.7746 pi) = 0.08773 of the one before, so the third, 0.0675% at 13.42 ns, is the last
+    # outside 0.05%, and e(t) comes back to -0.05% at 14.400 ns. One pole at 100 MHz takes ln(2000) / wc, 12.10 ns.
+    set loop [sizing::two_pole_loop 100e6 60]
+    expect_near [sizing::two_pole_error $loop 2e-9] 0.31290 1e-5
+    expect_near [sizing::two_pole_error $loop 4.4721e-9] -0.08773 1e-5
+    expect_near [expr {[sizing::two_pole_settle $loop 5e-4] * 1e9}] 14.400 0.001
+}
+case "overdamped two-pole step at 80 degrees, by hand" {
+    # At 80 degrees and 100 MHz p = 3.56337e9/s and K = 6.38011e8/s, so wn = 1.50780e9/s and the decay
+    # p/2 = 1.78169e9/s is above it. The poles are real, a = 8.32511e8/s and b = 2.73086e9/s, and
+    # e(t) = (b exp(-a t) - a exp(-b t)) / (b - a) falls through 0.05% once, at ln(1.43854 / 5e-4) / a = 9.5669 ns.
+    set loop [sizing::two_pole_loop 100e6 80]
+    expect_near [sizing::two_pole_error $loop 2e-9] 0.27029 1e-5
+    expect_near [sizing::two_pole_error $loop 5e-9] 0.022394 1e-6
+    expect_near [expr {[sizing::two_pole_settle $loop 5e-4] * 1e9}] 9.5669 0.001
+}
+case "two-pole step with slewing first, by hand" {
+    # At 60 degrees and 100 MHz the step response is steepest at atan(1.1180 / 0.8660) / (1.1180 wc) = 1.298 ns,
+    # at 0.43851/ns. 0.5 mA into 4 pF slews at 0.125 V/ns, so the linear phase starts 0.28505 V from the end,
+    # after (0.4 - 0.28505) / 0.125 = 0.9196 ns of slewing. 0.05% of 0.4 V is 0.07016% of 0.28505 V, which
+    # the error leaves for the last time after its second peak, 0.770%, at 11.661 ns, 12.580 ns in all.
+    set loop [sizing::two_pole_loop 100e6 60]
+    expect_near [expr {[sizing::two_pole_slope $loop] / 4.38514e8}] 1.0 1e-5
+    lassign [sizing::settle_time_two_pole 0.4 1e-3 4e-12 $loop 5e-4] slew total
+    expect_near [expr {$slew * 1e9}] 0.9196 0.0001
+    expect_near [expr {$total * 1e9}] 12.580 0.001
+    lassign [sizing::settle_time_two_pole 0.05 1e-3 4e-12 $loop 5e-4] slew total
+    expect_near $slew 0.0 1e-15
+    expect_near [expr {$total * 1e9}] 14.400 0.001
+}
+case "two poles settle as one when the margin nears 90 degrees" {
+    # At 89.99 degrees the second pole is 5730 times the crossover, so the loop is one pole with tau = 1 / wc
+    set tau [expr {1.0 / (2 * acos(-1) * 100e6)}]
+    set loop [sizing::two_pole_loop 100e6 89.99]
+    foreach step {0.4 0.05} {
+        lassign [sizing::settle_time $step 1e-3 4e-12 $tau 5e-4] slew_one total_one
+        lassign [sizing::settle_time_two_pole $step 1e-3 4e-12 $loop 5e-4] slew_two total_two
+        expect_near [expr {$total_two / $total_one}] 1.0 0.001
+        expect_near [expr {($slew_two - $slew_one) * 1e9}] 0.0 0.005
+    }
+}
+case "ringing just past and just short of the band" {
+    # The first peak overshoots by exp(-pi zeta / sqrt(1 - zeta^2)), 0.05% at zeta = 0.92417. With x = cot(PM),
+    # zeta^2 = 1 / (4 x sqrt(1 + x^2)), so x = 0.28172 and PM = 74.265 degrees. At 74.255 degrees and 100 MHz
+    # the peak at 6.804 ns reaches 0.0502% and the step settles after it, at 6.977 ns. At 74.275 degrees the
+    # peak at 6.828 ns stays at 0.0498%, and the step settles when it first enters the band, at 5.730 ns.
+    set loop [sizing::two_pole_loop 100e6 74.255]
+    expect_near [expr {[sizing::two_pole_settle $loop 5e-4] * 1e9}] 6.977 0.001
+    set loop [sizing::two_pole_loop 100e6 74.275]
+    expect_near [expr {[sizing::two_pole_settle $loop 5e-4] * 1e9}] 5.730 0.001
+}
+case "tightest settling corner in either order" {
+    expect_equal [sizing::tightest_settle {a {available 8e-9 settle 7e-9} b {available 7.5e-9 settle 6.6e-9}}] {b 6.6e-9 7.5e-9}
+    expect_equal [sizing::tightest_settle {b {available 7.5e-9 settle 6.6e-9} a {available 8e-9 settle 7e-9}}] {b 6.6e-9 7.5e-9}
+    expect_equal [sizing::tightest_settle {a {available 8e-9 settle 7e-9} b {available 8e-9 settle 7.1e-9}}] {b 7.1e-9 8e-9}
+    expect_equal [sizing::tightest_settle {b {available 8e-9 settle 7.1e-9} a {available 8e-9 settle 7e-9}}] {b 7.1e-9 8e-9}
+    expect_error "settling: no corners to pick from" {sizing::tightest_settle {}}
+
+    # The corner with the least margin need not settle last: 0.4 V through 53.69 degrees at 337.03 MHz
+    # takes 6.826 ns, and through 61.35 degrees at 222.83 MHz 7.143 ns
+    foreach {corner crossover margin} {fast 337.03e6 53.69 slow 222.83e6 61.35} {
+        set loop [sizing::two_pole_loop $crossover $margin]
+        dict set figures $corner [dict create available 8e-9 \
+            settle [lindex [sizing::settle_time_two_pole 0.4 1e-3 4e-12 $loop 5e-4] 1]]
+    }
+    expect_near [expr {[dict get $figures fast settle] * 1e9}] 6.826 0.001
+    expect_near [expr {[dict get $figures slow settle] * 1e9}] 7.143 0.001
+    expect_equal [lindex [sizing::tightest_settle $figures] 0] slow
+    expect_equal [lindex [sizing::tightest_settle [dict create slow [dict get $figures slow] fast [dict get $figures fast]]] 0] slow
+}
+case "loop entries that are missing or garbled" {
+    expect_equal [sizing::measured_loop {measured {noise_factor {tt 5}}} tt] ""
+    set params {measured {loop_crossover {tt 287.52 ss_hot 222.83} loop_margin {tt 56.35 ss_hot 61.35}}}
+    lassign [sizing::measured_loop $params ss_hot] crossover margin
+    expect_near $crossover 222.83e6 1e-3
+    expect_near $margin 61.35 1e-12
+    expect_error "measured loop_margin has no value for ss_cold" {
+        sizing::measured_loop {measured {loop_crossover {ss_cold 325.87} loop_margin {tt 56.35}}} ss_cold
+    }
+    expect_error "measured loop_crossover at tt: 'x' is not a number" {
+        sizing::measured_loop {measured {loop_crossover {tt x} loop_margin {tt 56.35}}} tt
+    }
+    expect_error "measured loop_margin at tt: 0 must be above zero" {
+        sizing::measured_loop {measured {loop_crossover {tt 287.52} loop_margin {tt 0}}} tt
+    }
+    expect_error "measured loop_margin at tt: 90 must be under 90 degrees" {
+        sizing::measured_loop {measured {loop_crossover {tt 287.52} loop_margin {tt 90}}} tt
+    }
+    expect_error "measured loop_crossover is given without loop_margin" {
+        sizing::measured_loop {measured {loop_crossover {tt 287.52}}} tt
+    }
+    expect_error "measured loop_margin is given without loop_crossover" {
+        sizing::measured_loop {measured {loop_margin {tt 56.35}}} tt
+    }
+    expect_error "measured loop_margin: 'tt 56.35 ss_hot' is not a list of corners and values" {
+        sizing::measured_loop {measured {loop_crossover {tt 287.52} loop_margin {tt 56.35 ss_hot}}} tt
+    }
+    expect_error "loop margin: -5 must be between 0 and 90 degrees" {sizing::two_pole_loop 100e6 -5}
+    expect_error "loop crossover: 0 must be above zero" {sizing::two_pole_loop 0 60}
+    expect_error "loop margin: 'nan' is not a number" {sizing::two_pole_loop 100e6 nan}
+}
 case "corners from the locked limits" {
     set corners [sizing::read_corners signoff/sample_hold.limits.toml]
     expect_equal [lmap c $corners {dict get $c name}] {tt ss_cold ss_hot ff_cold ff_hot}
@@ -1042,16 +1316,20 @@ proc loop_figure {output name} {
 }
 
 set loops [dict create dm_mid [designed_loop 100e6 60] dm_high [designed_loop 120e6 62] \
-    dm_low [designed_loop 110e6 64] cm_mid [designed_loop 50e6 70] cm_high [designed_loop 50e6 72] \
-    cm_low [designed_loop 50e6 74]]
+    dm_low [designed_loop 110e6 64] dm_gate [designed_loop 100e6 60] cm_mid [designed_loop 50e6 70] \
+    cm_high [designed_loop 50e6 72] cm_low [designed_loop 50e6 74] cm_sample [designed_loop 150e6 76]]
 
-case "loop post step prints three figures and a log line a case" {
+case "loop post step prints four figures and a log line a case" {
     set output [loop_post $loops]
-    expect_equal [llength [regexp -all -line -inline {^\S+ = \S+$} $output]] 3
-    expect_equal [llength [regexp -all -line -inline {^loop: [dc]m_(?:mid|high|low) crossover} $output]] 6
+    expect_equal [llength [regexp -all -line -inline {^\S+ = \S+$} $output]] 4
+    expect_equal [llength [regexp -all -line -inline {^loop: [dc]m_(?:mid|high|low|gate|sample) crossover} $output]] 8
     expect_near [loop_figure $output phase_margin_deg] 60 0.02
     expect_near [loop_figure $output cm_phase_margin_deg] 70 0.02
     expect_near [loop_figure $output loop_ugf_mhz] 100 0.1
+    expect_near [loop_figure $output loop_gate_pm_deg] 60 0.02
+    if {![regexp -line {^loop: common mode least 70.0 deg in the hold phase and 76.0 deg in the sample phase$} $output]} {
+        error "no log line for both phases in '$output'"
+    }
 }
 case "differential margin just past 55 degrees" {
     foreach margin {55.1 54.9} {
@@ -1065,6 +1343,48 @@ case "common-mode margin just past 45 degrees" {
         set figure [loop_figure [loop_post [dict replace $loops cm_high [designed_loop 50e6 $margin]]] cm_phase_margin_deg]
         puts "      a $margin deg loop reads $figure"
         expect_near $figure $margin 0.02
+    }
+}
+case "gate-probe margin just past 55 degrees" {
+    foreach margin {55.1 54.9} {
+        set output [loop_post [dict replace $loops dm_gate [designed_loop 100e6 $margin]]]
+        puts "      a $margin deg loop at the gates reads [loop_figure $output loop_gate_pm_deg]"
+        expect_near [loop_figure $output loop_gate_pm_deg] $margin 0.02
+        expect_near [loop_figure $output phase_margin_deg] 60 0.02
+    }
+}
+case "sample-phase common-mode margin just past 45 degrees" {
+    foreach margin {45.1 44.9} {
+        set figure [loop_figure [loop_post [dict replace $loops cm_sample [designed_loop 150e6 $margin]]] cm_phase_margin_deg]
+        puts "      a $margin deg sample-phase loop reads $figure"
+        expect_near $figure $margin 0.02
+    }
+}
+case "least common-mode margin from either phase, in both orders" {
+    set hold_worse [dict replace $loops cm_mid [designed_loop 50e6 70] cm_high [designed_loop 50e6 66] \
+        cm_low [designed_loop 50e6 74] cm_sample [designed_loop 150e6 68]]
+    set sample_worse [dict replace $loops cm_mid [designed_loop 50e6 70] cm_high [designed_loop 50e6 68] \
+        cm_low [designed_loop 50e6 74] cm_sample [designed_loop 150e6 66]]
+    foreach cases [list $hold_worse $sample_worse] hold {66.0 68.0} sample {68.0 66.0} {
+        set output [loop_post $cases]
+        puts "      hold $hold deg, sample $sample deg, figure [loop_figure $output cm_phase_margin_deg]"
+        expect_near [loop_figure $output cm_phase_margin_deg] 66 0.02
+        if {![regexp -line "^loop: common mode least $hold deg in the hold phase and $sample deg in the sample phase\$" $output]} {
+            error "no log line for hold $hold and sample $sample in '$output'"
+        }
+    }
+}
+case "gate probe against the output probe, in both orders" {
+    foreach output_margin {60 59.5} gate_margin {59.5 60} difference {-0.50 0.50} {
+        set output [loop_post [dict replace $loops dm_mid [designed_loop 100e6 $output_margin] \
+            dm_gate [designed_loop 100e6 $gate_margin]]]
+        set line [lindex [regexp -inline -line {^loop: dm_gate margin .*$} $output] 0]
+        puts "      $line"
+        if {![string match "* a difference of $difference deg" $line]} {
+            error "no difference of $difference deg in '$line'"
+        }
+        expect_near [loop_figure $output loop_gate_pm_deg] $gate_margin 0.02
+        expect_near [loop_figure $output phase_margin_deg] $output_margin 0.02
     }
 }
 case "least margin and crossover whichever case holds them" {
@@ -1159,6 +1479,18 @@ case "loop records that are missing, empty or garbled stop the post step" {
         loop_post [dict replace $loops dm_mid {text " frequency vv vv iv iv vi vi ii ii\n 1e3 nan 0 0 0 0 0 0 0\n"}]
     }
 }
+case "gate and sample-phase records that are missing or garbled stop the post step" {
+    foreach name {dm_gate cm_sample} {
+        puts "      $name missing, short a value, and with a nan"
+        expect_error "*no readable record*$name.txt*" {loop_post [dict remove $loops $name]}
+        expect_error "*$name.txt line 4 has 8 values, not 9*" {
+            loop_post [dict replace $loops $name {copy tests/cases/loop_garbled.txt}]
+        }
+        expect_error "*$name.txt line 2: 'nan' is not a number*" {
+            loop_post [dict replace $loops $name {text " frequency vv vv iv iv vi vi ii ii\n 1e3 nan 0 0 0 0 0 0 0\n"}]
+        }
+    }
+}
 
 case "wrdata tables keep their first column in order" {
     set dir [file join [pwd] build tests wrdata]
@@ -1212,13 +1544,30 @@ case "known loop from ngspice against the hand figures" {
     # x = 95.30 MHz and 180 - 89.40 - 17.62 = 72.98 deg
     set cm_ugf [expr {sqrt((-90001 + sqrt(90001.0 ** 2 + 4 * 90000 * 9999)) / 2)}]
     set cm_margin [expr {180 - (atan($cm_ugf) + atan($cm_ugf / 300)) * 180 / acos(-1)}]
+    # The sample phase's common-mode loop of 300 gives x^2 = (-90001 + sqrt(90001^2 + 4 x 90000 x 89999)) / 2
+    # = 55622, x = 235.84 MHz and 180 - 89.76 - 38.17 = 52.07 deg
+    set sample_ugf [expr {sqrt((-90001 + sqrt(90001.0 ** 2 + 4 * 90000 * 89999)) / 2)}]
+    set sample_margin [expr {180 - (atan($sample_ugf) + atan($sample_ugf / 300)) * 180 / acos(-1)}]
 
-    puts [format "      by hand %.2f deg at %.2f MHz, common mode %.2f deg at %.2f MHz" $margin $ugf $cm_margin $cm_ugf]
-    puts [format "      probe   %.2f deg at %.2f MHz, common mode %.2f deg" [loop_figure $output phase_margin_deg] \
-        [loop_figure $output loop_ugf_mhz] [loop_figure $output cm_phase_margin_deg]]
+    puts [format "      by hand %.2f deg at %.2f MHz, common mode %.2f deg at %.2f MHz, sample phase %.2f deg at %.2f MHz" \
+        $margin $ugf $cm_margin $cm_ugf $sample_margin $sample_ugf]
+    puts [format "      probe   %.2f deg at %.2f MHz, at the inputs %.2f deg, common mode %.2f deg" \
+        [loop_figure $output phase_margin_deg] [loop_figure $output loop_ugf_mhz] \
+        [loop_figure $output loop_gate_pm_deg] [loop_figure $output cm_phase_margin_deg]]
     expect_near [loop_figure $output phase_margin_deg] $margin 0.5
     expect_near [loop_figure $output loop_ugf_mhz] $ugf [expr {0.01 * $ugf}]
-    expect_near [loop_figure $output cm_phase_margin_deg] $cm_margin 0.5
+    expect_near [loop_figure $output loop_gate_pm_deg] $margin 0.5
+    expect_near [loop_figure $output cm_phase_margin_deg] $sample_margin 0.5
+
+    # Read each record of the probe at the inputs and of both phases on its own
+    foreach name {dm_gate cm_mid cm_sample} hand_margin [list $margin $cm_margin $sample_margin] \
+        hand_ugf [list $ugf $cm_ugf $sample_ugf] {
+        set assessment [loop::assess [loop::tian [loop::read_record [file join $dir $name.txt] {vv iv vi ii}]]]
+        set crossover [expr {[dict get $assessment crossover] / 1e6}]
+        puts [format "      %s %.2f deg at %.2f MHz" $name [dict get $assessment margin] $crossover]
+        expect_near [dict get $assessment margin] $hand_margin 0.5
+        expect_near $crossover $hand_ugf [expr {0.01 * $hand_ugf}]
+    }
 
     # Read the loop broken open, whose record holds T itself
     foreach mode {dm cm} hand_margin [list $margin $cm_margin] hand_ugf [list $ugf $cm_ugf] {
@@ -1229,6 +1578,225 @@ case "known loop from ngspice against the hand figures" {
         expect_near [dict get $broken margin] $hand_margin 0.5
         expect_near $crossover $hand_ugf [expr {0.01 * $hand_ugf}]
     }
+}
+
+puts "mismatch of a device with m and mult"
+
+# Run a deck with ngspice in a folder of its own under build/tests and return the log
+proc ngspice_in_folder {folder name text} {
+    set dir [file join [pwd] build tests $folder]
+    file mkdir $dir
+    file copy -force .spiceinit $dir
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $dir
+    set code [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    if {$code} {
+        error "ngspice failed on $path: $log"
+    }
+    return $log
+}
+
+# Put the kit's tt models before the deck, with the mismatch switch and seed set as signoff sets them.
+# Only the parameter and model files that a core nfet needs are included, which keeps a run to a
+# quarter of a second.
+proc mult_deck {switch seed} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set lines [split [string trimright [read_file tests/cases/mult_fingers.sp]] \n]
+    set header [list [lindex $lines 0]]
+    foreach {name value} [list MC_MM_SWITCH $switch MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1] {
+        lappend header ".param $name=$value"
+    }
+    foreach file {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet} {
+        lappend header ".include [file join $kit $file.spice]"
+    }
+    lappend header ".option seed=$seed" ".temp 27"
+    return "[join [concat $header [lrange $lines 1 end]] \n]\n"
+}
+
+# Read the drain currents of the three arrangements from a log
+proc mult_currents {log} {
+    set currents {}
+    foreach {key source} {mult vmult alone valone} {
+        if {![regexp "\\mi\\($source\\)\\s*=\\s*(\\S+)" $log -> value]} {
+            error "no current in $source"
+        }
+        dict set currents $key [expr {-$value}]
+    }
+    set fingers {}
+    for {set finger 1} {$finger <= 20} {incr finger} {
+        if {![regexp "\\mi\\(vf$finger\\)\\s*=\\s*(\\S+)" $log -> value]} {
+            error "no current in finger $finger"
+        }
+        lappend fingers [expr {-$value}]
+    }
+    dict set currents fingers $fingers
+    dict set currents separate [tcl::mathop::+ {*}$fingers]
+    return $currents
+}
+
+# Return the sample standard deviation over the mean
+proc relative_spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1)) / $mean}]
+}
+
+# Fail when two spreads differ by more than the band's factor either way
+proc spreads_agree {name spread reference band} {
+    set ratio [expr {$spread / $reference}]
+    if {$ratio > $band || $ratio < 1.0 / $band} {
+        error [format "%s spread %.3f%% against %.3f%%, ratio %.2f outside %.2f to %.2f" \
+            $name [expr {100 * $spread}] [expr {100 * $reference}] $ratio [expr {1.0 / $band}] $band]
+    }
+}
+
+file delete -force [file join build tests mult]
+set mult_seeds {}
+for {set seed 1} {$seed <= 48} {incr seed} {
+    lappend mult_seeds $seed
+}
+
+# Over N seeds ln(s) of a sample standard deviation has a standard error of 1 / sqrt(2 (N - 1)),
+# so ln(s1 / s2) of two independent ones has 1 / sqrt(N - 1). Three of those give a factor of 1.55
+# either way over 48 seeds, where a missing mult moves the ratio by sqrt(20) = 4.47.
+set mult_band [expr {exp(3 / sqrt([llength $mult_seeds] - 1))}]
+
+case "m alone, m with mult and 20 fingers carry one current without mismatch" {
+    puts "      ngspice -b in build/tests/mult, MC_MM_SWITCH=0"
+    set log [ngspice_in_folder mult nominal [mult_deck 0 1]]
+    set currents [mult_currents $log]
+    set separate [dict get $currents separate]
+    puts [format "      %.4f mA with mult, %.4f mA alone, %.4f mA in 20 fingers" \
+        [expr {1e3 * [dict get $currents mult]}] [expr {1e3 * [dict get $currents alone]}] [expr {1e3 * $separate}]]
+    expect_near [dict get $currents mult] $separate [expr {1e-4 * $separate}]
+    expect_near [dict get $currents alone] $separate [expr {1e-4 * $separate}]
+    foreach quantity {gm id} {
+        if {![regexp "\\\[$quantity\\\]\\s*=\\s*(\\S+)" $log -> $quantity]} {
+            error "no $quantity of the device with m alone"
+        }
+    }
+    set ::mult_gm_over_id [expr {$gm / $id}]
+}
+
+case "mismatch draw follows the seed and differs between devices" {
+    puts "      ngspice -b in build/tests/mult, MC_MM_SWITCH=1, seeds [lindex $mult_seeds 0] to [lindex $mult_seeds end]"
+    set ::mult_runs {}
+    foreach seed $mult_seeds {
+        dict set ::mult_runs $seed [mult_currents [ngspice_in_folder mult seed_$seed [mult_deck 1 $seed]]]
+    }
+    foreach key {mult alone separate} {
+        set ::mult_spread($key) [relative_spread [lmap seed $mult_seeds {dict get $::mult_runs $seed $key}]]
+    }
+    puts [format "      spread %.3f%% with m and mult, %.3f%% with m alone, %.3f%% in 20 fingers" \
+        [expr {100 * $::mult_spread(mult)}] [expr {100 * $::mult_spread(alone)}] [expr {100 * $::mult_spread(separate)}]]
+
+    # Repeat the first seed and expect its draw again
+    set seed [lindex $mult_seeds 0]
+    set again [mult_currents [ngspice_in_folder mult again [mult_deck 1 $seed]]]
+    expect_equal $again [dict get $::mult_runs $seed]
+
+    # Expect a new draw at every seed and on every finger
+    set alone [lmap seed $mult_seeds {dict get $::mult_runs $seed alone}]
+    set draws [llength [lsort -unique -real $alone]]
+    if {$draws != [llength $mult_seeds]} {
+        error "[llength $mult_seeds] seeds give $draws draws"
+    }
+    dict for {seed currents} $::mult_runs {
+        if {[llength [lsort -unique -real [dict get $currents fingers]]] != 20} {
+            error "fingers share a draw at seed $seed"
+        }
+    }
+
+    # Compare the fingers' spread within each run with one finger's spread over the seeds
+    set sum 0.0
+    dict for {seed currents} $::mult_runs {
+        set sum [expr {$sum + [relative_spread [dict get $currents fingers]] ** 2}]
+    }
+    set within [expr {sqrt($sum / [dict size $::mult_runs])}]
+    puts [format "      one finger spreads %.3f%% within a run" [expr {100 * $within}]]
+    spreads_agree "within a run" $within $::mult_spread(alone) $::mult_band
+}
+
+case "device with m and mult spreads as its separate fingers" {
+    expect_near [relative_spread {1 2 3}] 0.5 1e-12
+    puts [format "      ratio %.3f, band %.2f to %.2f" [expr {$::mult_spread(mult) / $::mult_spread(separate)}] \
+        [expr {1.0 / $::mult_band}] $::mult_band]
+    spreads_agree "m and mult" $::mult_spread(mult) $::mult_spread(separate) $::mult_band
+}
+
+case "device with m alone spreads as one finger" {
+    # The kit draws a vth0 shift of 5.456 mV / sqrt(l w mult) with l and w in um, 7.044 mV for one
+    # 4/0.15 finger, and the drain current moves by gm / id of it
+    set hand [expr {$::mult_gm_over_id * 5.456e-3 / sqrt(4 * 0.15)}]
+    puts [format "      gm/id %.2f /V gives %.3f%% by hand, ratio to the fingers %.3f against sqrt(20) = %.3f" \
+        $::mult_gm_over_id [expr {100 * $hand}] [expr {$::mult_spread(alone) / $::mult_spread(separate)}] [expr {sqrt(20)}]]
+    spreads_agree "m alone" $::mult_spread(alone) $hand $::mult_band
+    spreads_agree "m alone" $::mult_spread(alone) [expr {sqrt(20) * $::mult_spread(separate)}] $::mult_band
+    expect_error "m alone spread *outside*" {
+        spreads_agree "m alone" $::mult_spread(alone) $::mult_spread(separate) $::mult_band
+    }
+}
+
+puts "design-time loop margins"
+source sizing/designtime.tcl
+
+# Write a run's text to a file under build/tests and return its path
+proc run_text {name text} {
+    file mkdir build/tests
+    set path [file join build tests $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+case "design-time table from two runs, with the least margin of each" {
+    set schematic [designtime::read_run tests/cases/designtime_schematic.txt]
+    set extracted [designtime::read_run tests/cases/designtime_extracted.txt]
+    set text [designtime::report $schematic $extracted]
+    puts [join [lmap line [split $text \n] {string cat "      " $line}] \n]
+    expect_equal [llength [regexp -all -inline {\| tt \|} $text]] 2
+    if {![string match "*| ff_cold | extracted | 61.5 | 290 | 73.1 | 350 | 92.4 |*" $text]} {
+        error "the extracted ff_cold row is not in the table"
+    }
+    if {![string match "*schematic cells: 66.9 deg at ff_cold.*extracted cells: 61.5 deg at ff_cold.*" $text]} {
+        error "the least margins are not ff_cold's"
+    }
+}
+case "least margin whichever corner comes first" {
+    foreach text [list \
+            "loop tt: phase_margin_deg=50.1\nloop ff_cold: phase_margin_deg=50.2\n" \
+            "loop ff_cold: phase_margin_deg=50.2\nloop tt: phase_margin_deg=50.1\n"] {
+        set run [designtime::read_run [run_text designtime_order.txt $text]]
+        expect_equal [designtime::least $run order loop phase_margin_deg [designtime::corners $run]] {tt 50.1}
+    }
+}
+case "design-time runs that are missing, garbled or unmatched stop the report" {
+    expect_error "no readable run at *" {designtime::read_run build/tests/no_run.txt}
+    expect_error "no loop or ota_ac figures in *" {
+        designtime::read_run [run_text designtime_empty.txt "row phase_margin, met\n"]
+    }
+    expect_error "figure 'phase_margin_deg=nan' of loop at tt *" {
+        designtime::read_run [run_text designtime_nan.txt "loop tt: phase_margin_deg=nan\n"]
+    }
+    expect_error "figure 'phase_margin_deg 60' of loop at tt *" {
+        designtime::read_run [run_text designtime_garbled.txt "loop tt: phase_margin_deg 60\n"]
+    }
+    set schematic [designtime::read_run tests/cases/designtime_schematic.txt]
+    set short [designtime::read_run [run_text designtime_short.txt \
+        "loop tt: phase_margin_deg=63.2, cm_phase_margin_deg=71.0, loop_ugf_mhz=243.9\nloop ff_cold: phase_margin_deg=61.5, cm_phase_margin_deg=73.1, loop_ugf_mhz=290.2\n"]]
+    expect_error "the extracted run has no ota_ac ugf_mhz at tt" {designtime::report $schematic $short}
+    set one [designtime::read_run [run_text designtime_one.txt "loop tt: phase_margin_deg=63.2\n"]]
+    expect_error "the runs hold different corners, tt, ff_cold against tt" {designtime::report $schematic $one}
 }
 
 puts "OTA operating point post step"
