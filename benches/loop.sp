@@ -1,19 +1,33 @@
-Hold loop with Tian probes, differential and common mode
+Loop margins with Tian probes, hold and sample phases
 
 * The hold-phase network of one side: S4 from the OTA output to the Cs bottom plate,
-* Cs to the summing node, which is the OTA input of the other sign. Cs, Cd and S4 are
-* kit devices at the sizes of the sampling network's cells; S2 sits off on each summing
-* node, and the plates' and routes' extracted parasitics are capacitors. 1 GH chokes with
+* Cs to the summing node, which is the OTA input of the other sign. S1, S2, S3, S4, Cs
+* and Cd are kit devices at the sizes of the sampling network's cells, S1, S2 and S3 sit
+* off, and the plates' and routes' extracted parasitics are capacitors. 1 GH chokes with
 * DC sources across each Cs set the operating point and move each output by 0 and
 * plus and minus 0.4 V; the CMFB servo holds the refresh's steady state.
-* Probes: Vprobe from each OTA output to its network in the differential path, and from
-* each output node to the CMSP or CMSN pin in the common-mode sense path.
+* For the sample phase the control block sets the phase sources so that S4 is off, S1,
+* S2 and S3 are on, PHI1 is high and PHI2 low.
+* Probes: Vprobe from each OTA output to its network and Vgate from each summing node to
+* its OTA input in the differential path, and from each output node to the CMSP or CMSN
+* pin in the common-mode sense path.
 .param swing=0
 
-Xdut inp inn outp outn cmsp cmsn cmfb vcm 0 vdd ibias vdd 0 ota
+Xdut inp inn outp outn cmsp cmsn cmfb vcm phi1 phi2 ibias vdd 0 ota
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
+Vinput input 0 0.9
 Ibias vdd ibias 20u
+
+* Phase sources, set for the hold phase
+Vphi1 phi1 0 0
+Vphi2 phi2 0 {vdd}
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Vs3b s3b 0 {vdd}
+Vs4 s4 0 {vdd}
+Vs4b s4b 0 0
 
 * Differential probes at the outputs
 Vprobep outp yp 0
@@ -28,26 +42,36 @@ Vsensen yn cmsn 0
 Isensen 0 yn 0
 
 * S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35
-XS4np yp vdd bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
-XS4pp yp 0 bp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
-XS4nn yn vdd bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
-XS4pn yn 0 bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
+XS4np yp s4 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS4pp yp s4b bp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS4nn yn s4 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS4pn yn s4b bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* S3, nfet_01v8_lvt 2 x 10/0.15 and pfet_01v8_lvt 4 x 10/0.35, across the outputs
+XS3n yp s3 yn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3p yp s3b yn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cs of 3 pF, four 19.175 um units a side, top plate on the summing node
-XCsp sn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
-XCsn sp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
-
-* Breaks between each summing node and its OTA input, for the broken-loop check
-Vbreakn sn inn 0
-Vbreakp sp inp 0
+XCsp sn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4 mult=4
+XCsn sp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4 mult=4
 Cbp bp 0 60f
 Cbn bn 0 60f
 
-* Summing-node parasitics and S2 off, nfet_01v8_lvt 6 x 10/0.15
+* S1 onto each bottom plate, nfet_01v8 4 x 10/0.15 as in boot_s1, from a VCM-level input
+XS1p bp s1 input 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS1n bn s1 input 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Differential probes at the OTA gates
+Vgaten sn inn 0
+Igaten 0 sn 0
+Vgatep sp inp 0
+Igatep 0 sp 0
+
+* Summing-node parasitics and S2, nfet_01v8_lvt 6 x 10/0.15
 Csp sp 0 83f
 Csn sn 0 83f
-XS2p sp 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
-XS2n sn 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+XS2p sp s2 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2n sn s2 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DC paths across each Cs
 Lp bp fbn 1G
@@ -56,8 +80,8 @@ Ln bn fbp 1G
 Vsn fbp sp dc {swing}
 
 * Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
-XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
-XCdb yn yp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
+XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
+XCdb yn yp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
 Clp yp 0 1p
 Cln yn 0 1p
 
@@ -65,6 +89,9 @@ Cln yn 0 1p
 Ecm servo 0 value={1e6*((v(yp)+v(yn))/2 - v(vcm) + v(xdut.vbn) - v(cmfb))}
 Rcm servo cmfb 1e12
 
+
+* Solve with KLU, which gives the same AC result and runs an extracted OTA several times faster
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -110,20 +137,25 @@ wrdata cm_mid.txt vv iv vi ii
 alter @isensep[acmag] = 0
 alter @isensen[acmag] = 0
 
-* Break the loop at the OTA inputs, whose gates load the Cs side far less than it drives them,
-* and read the same differential margin for comparison with the probe's
-alter @vbreakn[acmag] = 0.5
-alter @vbreakp[acmag] = -0.5
+* Probe the same loop at the OTA gates
+alter @vgatep[acmag] = 1
+alter @vgaten[acmag] = -1
 ac dec 100 1k 10g
-let broken = -(v(sn) - v(sp))/(v(inn) - v(inp))
-let broken_db = db(broken)
-let broken_phase = 180/pi*cph(broken)
-meas ac broken_crossing when broken_db=0 fall=1
-meas ac broken_phase_at find broken_phase at=broken_crossing
-let loop_broken_pm_deg = 180 + broken_phase_at
-print loop_broken_pm_deg
-alter @vbreakn[acmag] = 0
-alter @vbreakp[acmag] = 0
+set voltage_plot = $curplot
+let vv = (v(sp) - v(sn)) / 2
+let iv = (i(vgatep) - i(vgaten)) / 2
+alter @vgatep[acmag] = 0
+alter @vgaten[acmag] = 0
+alter @igatep[acmag] = 1
+alter @igaten[acmag] = -1
+ac dec 100 1k 10g
+let vi = (v(sp) - v(sn)) / 2
+let ii = (i(vgatep) - i(vgaten)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata dm_gate.txt vv iv vi ii
+alter @igatep[acmag] = 0
+alter @igaten[acmag] = 0
 
 * high output
 alterparam swing=0.4
@@ -206,5 +238,38 @@ let iv = {$voltage_plot}.iv
 wrdata cm_low.txt vv iv vi ii
 alter @isensep[acmag] = 0
 alter @isensen[acmag] = 0
+
+* sample phase, at the quiescent output
+* Set the phase sources after reset, which would undo them. S1's gate sits VDD above its
+* input, the most that the bootstrap lifts it.
+alterparam swing=0
+reset
+let supply = @vdd[dc]
+let boosted = supply + @vinput[dc]
+alter @vphi1[dc] = supply
+alter @vphi2[dc] = 0
+alter @vs1[dc] = boosted
+alter @vs2[dc] = supply
+alter @vs3[dc] = supply
+alter @vs3b[dc] = 0
+alter @vs4[dc] = 0
+alter @vs4b[dc] = supply
+op
+alter @vsensep[acmag] = 1
+alter @vsensen[acmag] = 1
+ac dec 100 1k 10g
+set voltage_plot = $curplot
+let vv = (v(yp) + v(yn)) / 2
+let iv = (i(vsensep) + i(vsensen)) / 2
+alter @vsensep[acmag] = 0
+alter @vsensen[acmag] = 0
+alter @isensep[acmag] = 1
+alter @isensen[acmag] = 1
+ac dec 100 1k 10g
+let vi = (v(yp) + v(yn)) / 2
+let ii = (i(vsensep) + i(vsensen)) / 2
+let vv = {$voltage_plot}.vv
+let iv = {$voltage_plot}.iv
+wrdata cm_sample.txt vv iv vi ii
 .endc
 .end

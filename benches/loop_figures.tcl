@@ -8,6 +8,8 @@
 # with vv and iv from the 1 V injection and vi and ii from the 1 A injection, so the header is
 # "frequency vv vv iv iv vi vi ii ii" and each line holds the frequency and the real and imaginary
 # part of each vector. The loop gain is T = D / (1 - D), with D = 2 (iv vi - vv ii) + vv + ii.
+# The cases are dm and cm at the mid, high and low output in the hold phase, dm_gate from a second
+# pair of probes at the OTA gates at the mid output, and cm_sample in the sample phase.
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
@@ -132,23 +134,38 @@ proc ::loop::main {} {
     }
 
     # Assess every case before printing any figure
+    set results {}
+    foreach name {dm_mid dm_high dm_low dm_gate cm_mid cm_high cm_low cm_sample} {
+        set rows [read_record [file join $::env(SIGNOFF_DIR) $name.txt] {vv iv vi ii}]
+        dict set results $name [report $name [assess [tian $rows]]]
+    }
+
+    # Take the least over the output points and over both phases
     set least {}
-    foreach mode {dm cm} {
-        foreach side {mid high low} {
-            set name ${mode}_$side
-            set rows [read_record [file join $::env(SIGNOFF_DIR) $name.txt] {vv iv vi ii}]
-            lassign [report $name [assess [tian $rows]]] crossover margin
-            foreach key [list ${mode}_margin ${mode}_crossover] value [list $margin $crossover] {
-                if {![dict exists $least $key] || $value < [dict get $least $key]} {
-                    dict set least $key $value
+    foreach {key names} {dm {dm_mid dm_high dm_low} hold {cm_mid cm_high cm_low} sample {cm_sample}} {
+        foreach name $names {
+            lassign [dict get $results $name] crossover margin
+            foreach item [list ${key}_margin ${key}_crossover] value [list $margin $crossover] {
+                if {![dict exists $least $item] || $value < [dict get $least $item]} {
+                    dict set least $item $value
                 }
             }
         }
     }
+    set hold [dict get $least hold_margin]
+    set sample [dict get $least sample_margin]
+    puts [format "loop: common mode least %.1f deg in the hold phase and %.1f deg in the sample phase" $hold $sample]
+
+    # Compare the gate probe with the output probe at the same point
+    set gate [lindex [dict get $results dm_gate] 1]
+    set output [lindex [dict get $results dm_mid] 1]
+    puts [format "loop: dm_gate margin %.2f deg against %.2f deg for dm_mid, a difference of %.2f deg" \
+        $gate $output [expr {$gate - $output}]]
 
     puts [format "phase_margin_deg = %.6g" [dict get $least dm_margin]]
-    puts [format "cm_phase_margin_deg = %.6g" [dict get $least cm_margin]]
+    puts [format "cm_phase_margin_deg = %.6g" [expr {min($hold, $sample)}]]
     puts [format "loop_ugf_mhz = %.6g" [expr {[dict get $least dm_crossover] / 1e6}]]
+    puts [format "loop_gate_pm_deg = %.6g" $gate]
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "loop_figures.tcl"} {
