@@ -94,6 +94,109 @@ proc ::sizing::settle_time {step tail cleff tau error} {
     return [list $slew [expr {$slew + $linear}]]
 }
 
+# Return the closed loop of T(s) = gain / (s (1 + s / pole)) that crosses 1 at the crossover, in Hz, with the margin in degrees
+proc ::sizing::two_pole_loop {crossover margin} {
+    positive "loop crossover" $crossover
+    number "loop margin" $margin
+    if {$margin <= 0 || $margin >= 90} {
+        error "loop margin: $margin must be between 0 and 90 degrees"
+    }
+    set unity [expr {2.0 * acos(-1) * $crossover}]
+    set pole [expr {$unity * tan($margin * acos(-1) / 180.0)}]
+    set gain [expr {$unity * hypot(1.0, $unity / $pole)}]
+    set natural [expr {sqrt($gain * $pole)}]
+    set decay [expr {$pole / 2.0}]
+    return [dict create gain $gain pole $pole natural $natural decay $decay \
+        split [expr {$decay * $decay - $natural * $natural}]]
+}
+
+# Return the error left at a time after a unit step, as a fraction of the step
+proc ::sizing::two_pole_error {loop time} {
+    set decay [dict get $loop decay]
+    set split [dict get $loop split]
+    if {$split < 0} {
+        set ring [expr {sqrt(-$split)}]
+        return [expr {exp(-$decay * $time) * (cos($ring * $time) + $decay * sin($ring * $time) / $ring)}]
+    }
+    if {$split > 0} {
+        set spread [expr {sqrt($split)}]
+        set slow [expr {$decay - $spread}]
+        set fast [expr {$decay + $spread}]
+        return [expr {($fast * exp(-$slow * $time) - $slow * exp(-$fast * $time)) / (2.0 * $spread)}]
+    }
+    return [expr {exp(-$decay * $time) * (1.0 + $decay * $time)}]
+}
+
+# Return the steepest slope of the unit step response, in 1/s
+proc ::sizing::two_pole_slope {loop} {
+    set decay [dict get $loop decay]
+    set split [dict get $loop split]
+    set square [expr {pow([dict get $loop natural], 2)}]
+    if {$split < 0} {
+        set ring [expr {sqrt(-$split)}]
+        set time [expr {atan2($ring, $decay) / $ring}]
+        return [expr {$square * exp(-$decay * $time) * sin($ring * $time) / $ring}]
+    }
+    if {$split > 0} {
+        set spread [expr {sqrt($split)}]
+        set time [expr {0.5 * log(($decay + $spread) / ($decay - $spread)) / $spread}]
+        return [expr {$square * exp(-$decay * $time) * sinh($spread * $time) / $spread}]
+    }
+    return [expr {$square * exp(-1.0) / $decay}]
+}
+
+# Return the last time that the error of a unit step leaves the band of the given fraction
+proc ::sizing::two_pole_settle {loop error} {
+    positive error $error
+    if {$error >= 1} {
+        return 0.0
+    }
+    set decay [dict get $loop decay]
+    set split [dict get $loop split]
+
+    # Bracket the last exit between the last ringing peak that reaches the band and the next zero
+    if {$split < 0} {
+        set ring [expr {sqrt(-$split)}]
+        set half [expr {acos(-1) / $ring}]
+        set peaks [expr {int(floor(log(1.0 / $error) / ($decay * $half)))}]
+        set low [expr {$peaks * $half}]
+        set high [expr {$low + (acos(-1) - atan2($ring, $decay)) / $ring}]
+    } else {
+        set low 0.0
+        set high [expr {1.0 / $decay}]
+        while {[two_pole_error $loop $high] >= $error} {
+            set high [expr {2.0 * $high}]
+        }
+    }
+
+    # Bisect for the edge of the band
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {abs([two_pole_error $loop $middle]) >= $error} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# Return the slew time and the whole settling time of a step through a two-pole loop
+# The linear phase starts where the step response's steepest slope falls to the slew rate, which for
+# one pole is the rate times tau.
+proc ::sizing::settle_time_two_pole {step tail cleff loop error} {
+    positive tail $tail
+    positive error $error
+    set rate [expr {0.5 * $tail / $cleff}]
+    set linear_from [expr {$rate / [two_pole_slope $loop]}]
+    if {$step <= $linear_from} {
+        return [list 0.0 [two_pole_settle $loop $error]]
+    }
+    set slew [expr {($step - $linear_from) / $rate}]
+    set linear [two_pole_settle $loop [expr {$error * $step / $linear_from}]]
+    return [list $slew [expr {$slew + $linear}]]
+}
+
 # Return the drop in gain when one side's cascode gm/gds falls from before to after
 proc ::sizing::halved_drop_db {r_side r_other before after} {
     set k [expr {double($after) / $before}]

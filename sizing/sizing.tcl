@@ -116,7 +116,20 @@ proc ::sizing::corner_figures {params corner devices} {
     set tau [expr {$cleff / ($b * $gm(input))}]
     set tau_paper [hold_tau_paper [expr {$load + 2.0 * $cd_c + $wiring + $drawn}] $cin $cs_c $gm(input)]
     lassign [settle_time $swing $tail $cleff $tau $settle_error] slew settle
+    set settle_single $settle
     set available [expr {$hold_time - $clock_delay}]
+
+    # Settle through a two-pole loop where the loop bench has measured its crossover and margin
+    set loop_figures {}
+    set measured_loop [measured_loop $params $name]
+    if {$measured_loop ne ""} {
+        lassign $measured_loop crossover margin
+        set loop [two_pole_loop $crossover $margin]
+        lassign [settle_time_two_pole $swing $tail $cleff $loop $settle_error] slew settle
+        set loop_figures [dict create loop_crossover $crossover loop_margin $margin \
+            linear_two [two_pole_settle $loop $settle_error]]
+    }
+
     # Find the least gm at this tail, and the least tail at this gm, that settle in the time left
     set low [expr {$gm(input) / 100.0}]
     set high [expr {$gm(input) * 100.0}]
@@ -156,25 +169,63 @@ proc ::sizing::corner_figures {params corner devices} {
         unity $unity gain_needed [gain_needed_db $bits $b] a0 $a0 \
         cascode_gain $gain(ncascode) halved_gain $gain(nhalved) drop $drop \
         tau $tau tau_paper $tau_paper seven_tau [expr {7.0 * $tau}] \
-        linear_settle [expr {log(1.0 / $settle_error) * $tau}] slew $slew settle $settle \
+        linear_settle [expr {log(1.0 / $settle_error) * $tau}] slew $slew settle $settle settle_single $settle_single \
         available $available gm_needed $gm_needed tail_needed $high \
         gm_per_id [expr {[dict get $devices input gm] / [dict get $devices input id]}] \
         tau_sample $tau_sample r_sample_allowed [expr {$sample_tau_max / $cs_c}] \
-        row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}]]
+        row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}] \
+        {*}$loop_figures]
 }
 
-# Return a figure that the ota_op bench measured at a corner, or nothing where none is given
+# Return a figure that a bench measured at a corner, or nothing where none is given
 proc ::sizing::measured {params key corner} {
     if {![dict exists $params measured $key]} {
         return ""
     }
     set values [dict get $params measured $key]
+    if {[catch {dict size $values}]} {
+        error "measured $key: '$values' is not a list of corners and values"
+    }
     if {![dict exists $values $corner]} {
         error "measured $key has no value for $corner"
     }
     set value [dict get $values $corner]
     positive "measured $key at $corner" $value
     return $value
+}
+
+# Return the loop crossover in Hz and the margin in degrees that the loop bench measured at a corner, or nothing
+proc ::sizing::measured_loop {params corner} {
+    set crossover [measured $params loop_crossover $corner]
+    set margin [measured $params loop_margin $corner]
+    if {$crossover eq "" && $margin eq ""} {
+        return ""
+    }
+    if {$crossover eq ""} {
+        error "measured loop_margin is given without loop_crossover"
+    }
+    if {$margin eq ""} {
+        error "measured loop_crossover is given without loop_margin"
+    }
+    if {$margin >= 90} {
+        error "measured loop_margin at $corner: $margin must be under 90 degrees"
+    }
+    return [list [expr {$crossover * 1e6}] $margin]
+}
+
+# Pick the corner with the least time left after settling, as corner, settling time and time allowed
+proc ::sizing::tightest_settle {figures} {
+    set tightest ""
+    dict for {corner f} $figures {
+        set left [expr {[dict get $f available] - [dict get $f settle]}]
+        if {$tightest eq "" || $left < [lindex $tightest 3]} {
+            set tightest [list $corner [dict get $f settle] [dict get $f available] $left]
+        }
+    }
+    if {$tightest eq ""} {
+        error "settling: no corners to pick from"
+    }
+    return [lrange $tightest 0 2]
 }
 
 # Cut Cd by half of the drawn loads at tt, and hold the parameter file to the result
@@ -228,6 +279,7 @@ proc ::sizing::table {params figures} {
     lappend rows [list "Cs per side (pF)" [format %.2f [expr {1e12 * [param $params cs]}]] "nominal" "" "" "1.5"]
 
     # Corner figures, each at its worst corner
+    set two_pole [dict exists [lindex [dict values $figures] 0] loop_margin]
     foreach {label key sense scale digits limit paper} {
         "beta" beta min 1 3 "" ""
         "CLeff (pF)" cleff max 1e12 2 "" ""
@@ -252,7 +304,11 @@ proc ::sizing::table {params figures} {
         "7 tau, the paper's rule (ns)" seven_tau max 1e9 2 "" ""
         "ln(2000) tau (ns)" linear_settle max 1e9 2 "" ""
         "slewing at half the tail a side (ns)" slew max 1e9 2 "" ""
-        "settling to 0.05% (ns)" settle max 1e9 2 available ""
+        "settling to 0.05%, one pole (ns)" settle_single max 1e9 2 "" ""
+        "loop crossover, measured by loop (MHz)" loop_crossover min 1e-6 1 "" ""
+        "loop phase margin, measured by loop (deg)" loop_margin min 1 1 "" ""
+        "linear settling to 0.05%, two poles (ns)" linear_two max 1e9 2 "" ""
+        "settling to 0.05%, two poles (ns)" settle max 1e9 2 available ""
         "least gm that settles in time (mS)" gm_needed max 1e3 2 "" ""
         "gm of each input device (mS)" gm_input min 1e3 2 "" ""
         "gm/Id of the input devices (1/V)" gm_per_id min 1 1 "" ""
@@ -260,6 +316,14 @@ proc ::sizing::table {params figures} {
         "closed-loop bandwidth (MHz)" unity min 1e-6 0 "" "390 GBW"
         "halved nfet cascode, gain drop (dB)" drop min 1 1 "" ""
     } {
+        # Give the single-pole settling alone where the loop bench has measured no loop
+        if {!$two_pole && $key in {settle_single loop_crossover loop_margin linear_two}} {
+            continue
+        }
+        if {!$two_pole && $key eq "settle"} {
+            set label "settling to 0.05%, one pole (ns)"
+        }
+
         set values {}
         dict for {corner f} $figures {
             dict set values $corner [dict get $f $key]
@@ -268,17 +332,7 @@ proc ::sizing::table {params figures} {
         set limit_text ""
         set state ""
         if {$limit eq "available"} {
-            set allowed [dict get [dict get $figures $where] available]
-            set worst_margin ""
-            dict for {corner f} $figures {
-                set margin [expr {[dict get $f available] - [dict get $f settle]}]
-                if {$worst_margin eq "" || $margin < $worst_margin} {
-                    set worst_margin $margin
-                    set where $corner
-                    set value [dict get $f settle]
-                    set allowed [dict get $f available]
-                }
-            }
+            lassign [tightest_settle $figures] where value allowed
             set limit_text [format "at most %.2f" [expr {$allowed * 1e9}]]
             set state [status $value max $allowed]
         } elseif {$limit ne ""} {
@@ -371,7 +425,14 @@ proc ::sizing::main {} {
     set main [format_table {Quantity Value Where Limit Status Paper} $rows]
     puts $main
 
-    # Tabulate the noise, the stacks and the loads at each corner
+    # Tabulate the noise, the stacks, the loads and the settling at each corner
+    set settling {"settling, one pole (ns)" settle 1e9 2}
+    if {[dict exists [lindex [dict values $figures] 0] loop_margin]} {
+        set settling {
+            "loop crossover (MHz)" loop_crossover 1e-6 1 "loop phase margin (deg)" loop_margin 1 1
+            "settling, one pole (ns)" settle_single 1e9 2 "settling, two poles (ns)" settle 1e9 2
+        }
+    }
     set ends [dict get [lindex [dict values $figures] 0] ends]
     set low [format %.2f [dict get $ends low]]
     set high [format %.2f [dict get $ends high]]
@@ -393,7 +454,7 @@ proc ::sizing::main {} {
         "S4 on (pF)" s4_load 1e12 3 "cascode drains (pF)" drains 1e12 3 "Cc (pF)" cc 1e12 3 \
         "drawn loads (pF)" drawn 1e12 3 "CLeff (pF)" cleff 1e12 2 \
         "input gm/Id (1/V)" gm_per_id 1 1 \
-        "total noise (uVrms)" total 1e6 1 "settling (ns)" settle 1e9 2] {
+        "total noise (uVrms)" total 1e6 1 {*}$settling] {
         set row [list $label]
         foreach corner $corners {
             lappend row [format %.${digits}f [expr {[dict get $figures [dict get $corner name] {*}$key] * $scale}]]
@@ -422,6 +483,8 @@ proc ::sizing::main {} {
     puts $channel "## Drawn loads\n"
     puts $channel "CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's far terminal is the Cs bottom plate, which S4 ties to the output through at most [format %.0f [dict get $sizing r4]] ohms of its own, so S4 counts whole, with all of its gate capacitance and both junctions, from runs of its two devices with the gate on and both terminals at 0.9 V. Each cascode's drain counts ngspice's cdd, which is the intrinsic part alone, with the overlap cgdo and the junction capbd. The runs give every finger of S4 and the cascodes its drain strip as the extracted rows draw it. The Cs bottom plate adds $plate pF over its metal1 shield, and the CMFB's sense capacitor Cc adds $cc pF, which scales with the MIM corner like Cs and Cd. The refresh capacitor Cr is left out, because it sits across Cc only in the sample phase, while S3 holds the outputs together, and loads neither output in hold.\n"
     puts $channel "Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.\n"
+    puts $channel "## Settling\n"
+    puts $channel "The one-pole figure slews at half the tail current a side until the linear step's slope falls to the slew rate, then settles with tau = CLeff / (beta gm). Where the measured entry of sizing/params.tcl gives the loop bench's crossover and phase margin at each corner, the settling row takes the hold loop as an integrator with one more pole, placed so that the loop has the measured margin at the measured crossover. Its linear phase starts where the steepest slope of its step response falls to the slew rate, and it ends when the error last leaves the 0.05% band, so a ringing peak that reaches the band counts. The least gm and the least tail that settle in time come from the one-pole figure.\n"
     puts $channel "## At each corner\n"
     puts $channel "gamma is each device's drain noise density over 4kT gm at [expr {$::sizing::noise_frequency / 1e6}] MHz. F takes the planned current split.\n"
     puts $channel $corner_table
