@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(filter-out cells/build.tcl,$(wildcard cells/*.tcl
 LIBRARY := $(wildcard lib/*.tcl)
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: all test own-tests signoff sizing lock clean
+.PHONY: all test own-tests signoff sizing designtime lock clean
 
 all: $(GDS)
 
@@ -38,6 +38,18 @@ sizing: build/sizing/sizing.md
 
 build/sizing/sizing.md: sizing/sizing.tcl sizing/equations.tcl sizing/devices.tcl sizing/params.tcl
 	tclsh sizing/sizing.tcl
+
+# Hold the loop and ota_ac benches on the extracted library cells beside their schematics; design time only
+DESIGN_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+designtime: all
+	@mkdir -p build/designtime
+	signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota
+	signoff sim signoff/sample_hold.toml loop ota_ac --corner $(DESIGN_CORNERS) \
+		--out build/designtime/schematic > build/designtime/schematic.txt
+	signoff sim signoff/sample_hold.toml loop ota_ac --corner $(DESIGN_CORNERS) -D library=build/extracted \
+		--out build/designtime/extracted > build/designtime/extracted.txt
+	tclsh sizing/designtime.tcl build/designtime/schematic.txt build/designtime/extracted.txt \
+		| tee build/designtime/margins.md
 
 # Refresh the locked specification copy; CI never runs this
 lock:

@@ -30,6 +30,9 @@ Iboostn 0 xdut.gnp dc 0 ac 0
 Ecm servo 0 value={1e6*((v(outp)+v(outn))/2 - v(vcm) + v(xdut.vbn) - v(cmfb))}
 Rcm servo cmfb 1e12
 
+
+* Solve with KLU, which gives the same AC result and runs an extracted OTA several times faster
+.options klu
 .control
 op
 ac dec 40 10 10G

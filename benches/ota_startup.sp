@@ -13,8 +13,8 @@ OTA common-mode start-up from both rails, clocked in the hold network
 .subckt clock_stage a y vdd
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 XN1 m a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8
-XN2 y m 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=4
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XN2 y m 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 .ends
 
 Xdut inp inn outp outn outp outn cmfb vcm phi1 phi2 ibias vdd 0 ota
@@ -34,34 +34,34 @@ Xphi2 phi2_in phi2 vdd clock_stage
 Xphi2b phi2b_in phi2b vdd clock_stage
 
 * Sampling switches onto the bottom plates, lvt nfets in place of the bootstrapped S1
-XS1p in phi1 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
-XS1n in phi1 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+XS1p in phi1 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+XS1n in phi1 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 
 * S4, nfet_01v8_lvt 8 x 10/0.15 and pfet_01v8_lvt 16 x 10/0.35
-XS4np outp phi2 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
-XS4pp outp phi2b bp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
-XS4nn outn phi2 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=8
-XS4pn outn phi2b bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=16
+XS4np outp phi2 bp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XS4pp outp phi2b bp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
+XS4nn outn phi2 bn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XS4pn outn phi2b bn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
 
 * Cs of 3 pF, four 19.175 um units a side, top plate on the summing node
-XCsp inn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
-XCsn inp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4
+XCsp inn bp sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4 mult=4
+XCsn inp bn sky130_fd_pr__cap_mim_m3_1 w=19.175 l=19.175 m=4 mult=4
 Cbp bp 0 60f
 Cbn bn 0 60f
 
 * Summing-node parasitics and S2, nfet_01v8_lvt 6 x 10/0.15
 Csp inp 0 83f
 Csn inn 0 83f
-XS2p inp phi1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
-XS2n inn phi1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6
+XS2p inp phi1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+XS2n inn phi1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 
 * S3, nfet_01v8_lvt 2 x 10/0.15 and pfet_01v8_lvt 4 x 10/0.35
-XS3n outp phi1 outn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2
-XS3p outp phi1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4
+XS3n outp phi1 outn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+XS3p outp phi1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 
 * Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
-XCda outp outn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
-XCdb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2
+XCda outp outn sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
+XCdb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
 Clp outp 0 1p
 Cln outn 0 1p
 
