@@ -80,8 +80,8 @@ Ln bn fbp 1G
 Vsn fbp sp dc {swing}
 
 * Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
-XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
-XCdb yn yp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
+XCda yp yn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2 mult=2
+XCdb yn yp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2 mult=2
 Clp yp 0 1p
 Cln yn 0 1p
 

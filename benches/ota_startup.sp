@@ -60,8 +60,8 @@ XS3n outp phi1 outn 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=2
 XS3p outp phi1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 
 * Loads, Cd across the outputs as the cd_array cell's two anti-parallel halves, and 1 pF each
-XCda outp outn sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
-XCdb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25 m=2 mult=2
+XCda outp outn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2 mult=2
+XCdb outn outp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 m=2 mult=2
 Clp outp 0 1p
 Cln outn 0 1p
 

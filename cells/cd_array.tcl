@@ -1,8 +1,8 @@
 # Output capacitor, two halves joined anti-parallel one level up
 set primitive cap_array
 set params {
-    w 10.25
-    l 10.25
+    w 10.9
+    l 10.9
     rows 4
     columns 4
     groups {A 2 B 2}

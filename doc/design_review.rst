@@ -4,8 +4,9 @@ Design review
 This table lists the findings of the design review of the sample-and-hold
 plan (O, L and B, from its sections Ordinary operation, Limits and mode
 changes and Budgets), of a second review (R), of the review of the sizing
-point (P) and of the review of the switched-capacitor CMFB (Q), each with
-its fix and the test or run that covers it. Where that test or run comes with a part that is
+point (P), of the review of the switched-capacitor CMFB (Q) and of the
+review of the design against its parasitics (E), each with its fix and the
+test or run that covers it. Where that test or run comes with a part that is
 not built yet, the last column says so and gives you the pending row key that
 holds it.
 
@@ -401,3 +402,102 @@ holds it.
        of 89.5 mV at a 0.49 V output. On the schematic ota_op's least
        margin at either end of the swing is 59.3 mV (ff_cold). The row
        waits for the layout under sample_hold:spec:sat_margin.
+   * - E1
+     - high
+     - The hold loop loses about 21 degrees to its parasitics, 63.1 on the
+       schematic at tt, 55.8 with each finger's junctions and 42.0 with the
+       library cells extracted.
+     - Every primitive subcircuit carries each finger's drawn ad, as, pd and
+       ps, the OTA's hand-written devices the kit's estimate, and the OTA
+       is designed against its schematic with junctions and a design-time
+       run with the extracted cells.
+     - The subcircuit writer's cases and "fold_ota cascode finger against
+       its drawn stripes" in tests/run.tcl. The folding nodes moved to the
+       cascodes' shared stripes on 2.5 um tracks, the cascodes to 19.6 um
+       fingers, and the pfet cascode boosters got a faster folded branch
+       and a smaller pair. `make designtime` reads 66.9 degrees at ff_cold
+       on the schematic with junctions and 61.3 with the three cells
+       extracted, 4.3 to 5.6 degrees apart at every corner (the page "The
+       hold loop with its parasitics" in doc/). CI holds the loop bench on
+       the schematic with junctions at five corners. The rows on the
+       extracted OTA wait under sample_hold:spec:phase_margin and
+       todo:cell:ota.
+   * - E2
+     - high
+     - The sizing page's settling assumes one pole, while a two-pole loop
+       settles 1.07 times slower at 63 degrees and 1.6 times at 55.
+     - The sizing script settles a two-pole model built from the loop
+       bench's measured crossover and margin at each corner, and the
+       design closes on settling.
+     - `make sizing` with the extracted run's crossover and margin gives
+       7.56 ns at ff_hot against 8.0 ns, noise 146.7 uV and 3.81 mA. A
+       10 mV transient step of the loop's network (tests/cases/settle_step.tcl)
+       takes 4.44 ns at tt on the schematic where the model gives 3.30 ns,
+       because the model misses the booster's slow doublet. The cases from
+       "two-pole loop has the measured crossover and margin" to "tightest
+       settling corner in either order" in tests/run.tcl test the model
+       against hand figures. The settle bench on the extracted circuit waits under
+       sample_hold:spec:settling.
+   * - E3
+     - high
+     - boot_stress steps the input while S1 is still on, which hides the
+       worst case, and the switch passes only through its layout's
+       parasitics, with Y pulled down while G is still boosted.
+     - Hold each end of the input through the opening, release Y only
+       after G falls, and meet the row on both the subcircuit and the
+       layout.
+     - Not built yet. The held-input bench and the ordered release wait
+       under todo:bench:boot_held_input, and the block's row under
+       sample_hold:spec:switch_stress.
+   * - E4
+     - high
+     - S1 is still on for 0.25 to 0.9 ns after S4 closes, which ties each
+       output to its input.
+     - A primitive row holds S1's turn-off delay to 0.4 ns on the extracted
+       cell, and the block's boot bench prints the gap from S1 off to S4
+       on, at least 100 ps.
+     - Not built yet, under todo:row:boot_turn_off and
+       sample_hold:spec:switch_stress.
+   * - E5
+     - medium
+     - A kit inverter's overshoot on a lightly loaded clock port puts a
+       port capacitor or a device on a full rail above 1.8 V.
+     - Port loads and the devices that a port drives sit on the reduced
+       rails, and the bench reads every such pair behind a last stage like
+       the clock generator's.
+     - boot_stress in signoff/primitives.toml drives the clock ports
+       through two kit inverters each, and the devices that a port drives
+       sit on VH and VL. Its pairs leave out the port capacitors, so that
+       part waits under todo:bench:boot_held_input and
+       sample_hold:spec:switch_stress.
+   * - E6
+     - high
+     - A clocked run of the OTA with its cells extracted by Magic takes 28 s
+       a cycle, 5.1 to 5.3 s with KLU, so the block's transients can't fit
+       in CI.
+     - The clocked benches run on the project's reduced extraction, with
+       KLU in the transient decks only.
+     - Not built yet, under todo:make:reduction. The loop and ota_ac decks
+       set KLU, which gave the same AC result as the default solver to the
+       printed digit, and the extracted loop bench took 13 minutes for five
+       corners with it where one corner took 18 minutes without.
+   * - E7
+     - medium
+     - A kit device line with m alone shows the mismatch of one finger,
+       because the kit's mismatch term reads mult.
+     - Every kit device line with m= also carries mult= with the same count.
+     - The cases of "mismatch of a device with m and mult" in
+       tests/run.tcl. Over seeds 1 to 48 the drain current of
+       nfet_01v8_lvt 4/0.15 spreads 1.25% with m=20 mult=20, 1.36% as 20
+       separate fingers and 5.36% with m=20 alone.
+   * - E8
+     - medium
+     - The loop bench's series-source break at the gates reads about 3.5
+       degrees high, and the common-mode margin covers the hold phase only.
+     - A Tian probe at the gates is the second simulation, and the CM
+       margin is the worse of the hold and sample phases.
+     - The loop bench in `signoff run signoff/sample_hold.toml`, where the
+       gate probe agrees with the output probe at the quiescent point
+       within 0.005 degree at every corner, and the sample phase sets the
+       CM margin at every corner. The row waits for the layout under
+       sample_hold:spec:cm_phase_margin.

@@ -12,7 +12,7 @@ set sizing {
     reference_margin 0.06
     load 1e-12
     cs 3e-12
-    cd_bare 1.7e-12
+    cd_bare 1.805e-12
     cd 0.976e-12
     cd_tolerance 10e-15
     cc 0.2e-12
@@ -31,16 +31,18 @@ set sizing {
     current_limit 4e-3
     tail 1e-3
     source 1.25e-3
-    boosters 0.626e-3
+    boosters 0.65e-3
     cmfb 0
     bias 0.2e-3
     clock 0.4e-3
     booster_gain_db 30
     fold_ratio_min 1.25
     measured {
-        noise_factor {tt 5.05 ss_cold 4.85 ss_hot 5.43 ff_cold 4.97 ff_hot 5.58}
-        input_capacitance {tt 97.1e-15 ss_cold 96.8e-15 ss_hot 95.6e-15 ff_cold 100.0e-15 ff_hot 98.1e-15}
-        ota_current {tt 3.354e-3 ss_cold 3.329e-3 ss_hot 3.413e-3 ff_cold 3.299e-3 ff_hot 3.402e-3}
+        noise_factor {tt 5.378 ss_cold 5.163 ss_hot 5.688 ff_cold 5.481 ff_hot 5.988}
+        input_capacitance {tt 97.9e-15 ss_cold 97.6e-15 ss_hot 95.8e-15 ff_cold 100.6e-15 ff_hot 98.5e-15}
+        ota_current {tt 3.347e-3 ss_cold 3.323e-3 ss_hot 3.406e-3 ff_cold 3.292e-3 ff_hot 3.396e-3}
+        loop_crossover {tt 234.86 ss_cold 261.41 ss_hot 181.64 ff_cold 279.05 ff_hot 200.04}
+        loop_margin {tt 63.699 ss_cold 62.875 ss_hot 66.987 ff_cold 61.348 ff_hot 65.146}
     }
 }
 
@@ -50,12 +52,12 @@ set sizing {
 # ad and pd give each finger's drain strip as the extracted rows draw it.
 dict set sizing devices {
     source   {device pfet_01v8     w 10 l 0.5  fingers 44 vd 1.3    vs 1.8    vb 1.8 role source}
-    sink     {device nfet_01v8     w 5  l 1    fingers 24 vd 0.5    vs 0      vb 0   role sink}
+    sink     {device nfet_01v8     w 5.1 l 1    fingers 24 vd 0.5    vs 0      vb 0   role sink}
     input    {device nfet_01v8_lvt w 4  l 0.15 fingers 20 vd source vs 0.35   vb 0   role in}
     pinput   {device pfet_01v8     w 8  l 0.15 fingers 10 vd sink   vs 1.45   vb 1.8 role in}
-    ncascode {device nfet_01v8     w 20 l 0.3  fingers 24 vd 0.9    vs sink   vb 0   role cascode ad 2.9 pd 20.29}
-    nhalved  {device nfet_01v8     w 20 l 0.15 fingers 24 vd 0.9    vs sink   vb 0   role cascode ad 2.9 pd 20.29}
-    pcascode {device pfet_01v8     w 20 l 0.3  fingers 44 vd 0.9    vs source vb 1.8 role cascode ad 2.9 pd 20.29}
+    ncascode {device nfet_01v8     w 19.6 l 0.3 fingers 24 vd 0.9  vs sink   vb 0   role cascode ad 5.684 pd 39.78}
+    nhalved  {device nfet_01v8     w 19.6 l 0.15 fingers 24 vd 0.9 vs sink   vb 0   role cascode ad 5.684 pd 39.78}
+    pcascode {device pfet_01v8     w 19.6 l 0.3 fingers 44 vd 0.9  vs source vb 1.8 role cascode ad 5.684 pd 39.78}
     s4n      {device nfet_01v8_lvt w 10 l 0.15 fingers 8  vd 0.9    vs 0.9    vb 0   vg 1.8 role switch ad 2.9 pd 20.58}
     s4p      {device pfet_01v8_lvt w 10 l 0.35 fingers 16 vd 0.9    vs 0.9    vb 1.8 vg 0   role switch ad 1.45 pd 10.29}
 }

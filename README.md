@@ -22,6 +22,7 @@ Two commands cover the normal work.
 ```
 make signoff     # build every cell and sign the library off
 make test        # build, run the project's tests and both sign-off runs
+make designtime  # the loop and ota_ac benches with the OTA's library cells extracted, outside CI
 ```
 
 `make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
@@ -55,6 +56,8 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | input_units, ratio, outputs | cascode_mirror | units on the input, output units for each input unit, and output count | 1, required, 1 |
 | cascode_gates | cascode_mirror | shared for one CASC gate, split for a gate port on each branch | shared |
 | inner_ports | cascode_mirror | 1 to make each branch's inner node a port, 0 to keep it inside | 0 |
+| inner_stripes | cascode_mirror | outer to put the inner node on the cascodes' outer stripes, shared to put it on the stripes between their gates | outer |
+| inner_width | cascode_mirror | width of the inner nodes' tracks in um, with inner_ports 1 | a plain track |
 | mirror_gates | cascode_mirror | shared for one IN gate, split for the outputs' mirror gates on a port G of their own | shared |
 | dummies | diff_pair, cascode_mirror | dummy devices at each row end | 1 |
 | guard | diff_pair, cascode_mirror | auto, ptap, nwell or none | auto |
@@ -63,6 +66,14 @@ A guard ring built as a cell of its own encloses one probe device, so that LVS c
 | rail_width | diff_pair, cascode_mirror | width of the source rail in um | 2.5 |
 
 A bad parameter stops the build with an error that names it. Fingers shorter than 0.26 um are drawn one to a device, because the kit's generator alternates their gate contacts between the top and the bottom. Fingers are at most 20 um wide, so that the middle of every row stays within the latch-up distance of a tap. Wide devices are best drawn as few wide fingers, since every finger is a device in the extracted netlist.
+
+### Junctions in the subcircuits
+
+Every finger in a subcircuit carries the ad, as, pd and ps that its layout draws, so that a simulation of the subcircuit sees the same junctions as one of the extraction. The kit's generator draws each source and drain stripe 0.29 um long and as wide as the finger. A finger owns each stripe at the end of its device whole, with 2 (w + 0.29) um of edge, and half of each stripe that it shares with the next finger. These are also the figures that Magic's extraction gives each device. The hand-written devices of the sample-and-hold's schematics carry the kit's own estimate for one finger of their width, and every kit device line with m= carries mult= with the same count, because the kit's mismatch term reads mult and not m.
+
+### Finger widths that Magic reads correctly
+
+Magic's resistance extraction puts each device terminal at one point, halfway along the gate's edge. On a stripe with a gate on one side only, that point falls between two contact cuts when the stripe's licon row has an even number of cuts, and Magic then carries the finger's whole current through the diffusion to the cuts nearest the middle. A 20 um finger with 58 cuts reads about 205 ohms from its pin to its track, where the silicon has about 20. The row has floor((w - 0.29) / 0.34) + 1 cuts, so choose finger widths with an odd count for any device whose outer stripes carry signal, such as 4, 5.1, 10 or 19.6 um, and not 5, 9.5, 15 or 20 um. The width changes only what Magic reads, not the silicon.
 
 ### Cascode mirrors
 
@@ -79,7 +90,9 @@ A cascode mirror has an input branch and one branch for each output. Each branch
 | S | the mirror sources, on the wide rail | always |
 | B | the bulk, the ring and every dummy | always |
 
-The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. In the extracted netlists of a `signoff run signoff/primitives.toml` with fold_ota's cascodes at 15 um, the capacitances on X1 and X2 summed to 302 and 311 fF in fold_ota and to 174 and 179 fF in sink_ota, the coupling to the devices' own stripes included.
+The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. `inner_width` widens both tracks and the jumper, and the jumper then meets each track through a via array. The OTA's folding nodes run on 2.5 um tracks. In fold_ota's extraction every pin of X1 then sits 29 to 39 ohms from the port, most of it in the pin's own licon row and via, where plain metal2 tracks added 1 to 98 ohms of track.
+
+With `inner_stripes shared` each cascode unit puts the inner node on the stripes between its gates, which neighbouring fingers share, and the drain on the outer stripes. The folding node then carries half the junction that it would on the outer stripes, and the output carries the rest, where it adds to a load that is large anyway. A shared stripe needs an even unit_fingers. In the extraction of fold_ota and sink_ota by `signoff extract signoff/primitives.toml`, the wiring capacitances on X1 and X2 sum to 325 and 333 fF in fold_ota and to 169 and 173 fF in sink_ota, the coupling to the devices' own stripes included.
 
 ### Capacitor arrays
 
@@ -129,7 +142,7 @@ A transmission gate draws its nfet row in a p-tap ring and its pfet row in an n-
 | ring_width, pitch | ring width and contact pitch in um | 0.34, 0.38 |
 | rail_width | width of the A and B tracks in um | 1.0 |
 
-Keep switch fingers at 10 um or less. Magic's resistance extraction reads a long source or drain stripe with far more resistance than its metal1 has. A 20 um pfet finger added over 100 ohms to a 190 ohm gate where 10 um fingers add about 25 ohms.
+Keep switch fingers at widths whose licon rows have an odd count of cuts, as the section on finger widths explains. The 10 um fingers of tg_s4 have 29.
 
 ### Bootstrapped switches
 
@@ -201,8 +214,8 @@ set params {
 | Cell | Primitive | Parameters | Size |
 |---|---|---|---|
 | pair_ota | diff_pair | the OTA's input pair, nfet_01v8_lvt 20 x 4/0.15 a side, ABBA | 53.1 by 12.7 um |
-| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 20/0.3 cascodes, 1:22 into two outputs, split cascode gates, inner nodes as ports | 130.9 by 46.4 um |
-| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5/1 under 2 x 20/0.3 cascodes, 1:12 into two outputs, split cascode and mirror gates, inner nodes as ports | 92.2 by 41.6 um |
+| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 19.6/0.3 cascodes, 1:22 into two outputs, split cascode gates, inner nodes as ports on the cascodes' shared stripes and 2.5 um tracks | 137.6 by 58.9 um |
+| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5.1/1 under 2 x 19.6/0.3 cascodes, 1:12 into two outputs, split cascode and mirror gates, inner nodes as ports on the cascodes' shared stripes and 2.5 um tracks | 99.0 by 54.1 um |
 | cs_array | cap_array | two groups of four 19.175 um units, 3.0 pF each, checkerboard, dummy ring, metal1 shield | 6 by 4 units |
 | cd_array | cap_array | two groups of two 10.9 um units, 0.49 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
 | cap_small | cap_array | two groups of two 5 um units | 4 by 4 units |
@@ -258,15 +271,17 @@ The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair,
 | input pair | pair_ota, 20 x 4/0.15 a side | 0.5 mA a side |
 | tail | nfet_01v8 53 x 10/0.5 | about 1.0 mA, mirrored from 20 uA |
 | folding sources | fold_ota, pfet_01v8 44 x 10/0.5 a side, gate VBP | 1.25 mA a side |
-| pfet cascodes | fold_ota, pfet_01v8 44 x 20/0.3 a side | 0.75 mA a side |
-| nfet cascodes | sink_ota, nfet_01v8 24 x 20/0.3 a side | 0.75 mA a side |
-| sinks | sink_ota, nfet_01v8 24 x 5/1 a side, gate CMFB | 0.75 mA a side |
-| nfet cascode boosters | pfet_01v8 pair of 8 x 10/0.3 a side, nfet mirror load | 114 uA each |
-| pfet cascode boosters | folded cascode, nfet_01v8 pair of 8 x 10/0.3 a side | 140 uA tail, 200 uA each from VDD |
+| pfet cascodes | fold_ota, pfet_01v8 44 x 19.6/0.3 a side | 0.75 mA a side |
+| nfet cascodes | sink_ota, nfet_01v8 24 x 19.6/0.3 a side | 0.75 mA a side |
+| sinks | sink_ota, nfet_01v8 24 x 5.1/1 a side, gate CMFB | 0.75 mA a side |
+| nfet cascode boosters | pfet_01v8 pair of 8 x 10/0.3 a side, nfet mirror load | 119 uA each at tt |
+| pfet cascode boosters | folded cascode, nfet_01v8 pair of 2 x 10/0.3 a side, pfet_01v8 20/0.3 cascodes, nfet_01v8 2 x 2/0.5 mirror load | 140 uA tail, 196 uA each from VDD at tt |
 | clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate, each on the side that would cut its cascode off | off in normal operation |
 | CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.2 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
 
 The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5/0.3 devices and a stack of eight pfet_01v8 10/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
+
+The pfet cascodes' boosters set the hold loop's margin. Each drives about 1.5 pF of cascode gate from a high-impedance output, so above the booster's unity-gain frequency the gate follows the folding node through Cgs and the cascode's transconductance falls. The booster's folded branch therefore has a single 20/0.3 cascode and a 2/0.5 mirror load, which keep its own poles well above the loop's crossover, and its input pair is 2 x 10/0.3, which puts little capacitance on the folding node. A larger pair lowers the noise factor and costs margin, and a capacitor on the booster's output raises the margin but leaves a slow settling tail. The page "The hold loop with its parasitics" in doc/ gives the runs behind these choices.
 
 The common-mode feedback is switched-capacitor. Cc couples each output to CMFB, which drives both halves' sinks, so the CMFB's own noise stays common-mode. In the static benches the control node has no DC path, so a bench servo holds it through 1 TOhm at the refresh's own steady state, V(out CM) - V(CMFB) = V(VCM) - V(VBN), with a gain of 10^6 because the switches' junctions carry as much gmin as the servo's path. The servo never forces the output common mode to VCM.
 
@@ -279,33 +294,47 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 | ota_ac | open-loop AC with 1 pF on each output and 1 pF across them; admittances at 5 GHz for the folding node's pole and each booster's load | dc_gain_db, ugf_mhz, second_pole_mhz (where the phase reaches -135 degrees), folding_pole_mhz, booster_p_mhz and booster_n_mhz (input gm over the load on the booster's output) |
 | ota_dc | two operating points with each output moved by plus and minus 20 mV, at reltol 1e-7 | dc_gain_db |
 | ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz, and the VDD current in its log | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
-| loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, and the loop broken at the OTA inputs once | phase_margin_deg, cm_phase_margin_deg, loop_ugf_mhz, loop_broken_pm_deg |
+| loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, a second differential probe at the OTA gates at the quiescent output, and the sense-path probe once more in the sample phase | phase_margin_deg, cm_phase_margin_deg (the worse of both phases), loop_ugf_mhz, loop_gate_pm_deg |
 | ota_startup | the same network clocked at 50 MHz with S2, S3 and S4 switching, 30 cycles from each rail with Cc and Cr empty | cm_settle_ns, cm_settle_high_ns, cm_settle_low_ns, cm_final_high_mv, cm_final_low_mv |
 
-Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S2 off on each summing node, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output.
+Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S1, S2 and S3 off in the hold phase, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output. The loop and ota_ac decks solve with KLU, which gave the same AC figures as the default solver and runs the extracted cells several times faster. ngspice refuses .noise under KLU, so ota_op keeps the default solver.
 
 ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
 
 No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
-The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points. The same bench breaks the loop once more at the OTA inputs, at the quiescent output, with a voltage source between each summing node and its gate, and prints loop_broken_pm_deg as a second simulation of the margin. In the fresh-clone CI run of `signoff run signoff/sample_hold.toml` it read 2.8 to 3.5 degrees more than the probe at the same point at every corner (63.9 against 60.4 degrees at ff_cold).
+The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points. A second pair of probes sits between each summing node and its OTA gate, and the post step prints the margin that they read at the quiescent output as loop_gate_pm_deg, with its difference from the output probe at the same point. A loop has one return ratio, so the two probes must agree. A voltage source that breaks the loop at the gates drives the OTA's gate capacitance from an ideal source instead, and in the fresh-clone CI run of `signoff run signoff/sample_hold.toml` such a break read 2.8 to 3.5 degrees more than the output probe, so the bench probes the gates rather than breaking them.
+
+The same bench also probes the sense path in the sample phase. There S4 is off, S3 shorts the outputs, S2 holds each summing node at VCM, S1 connects each Cs bottom plate to a 0.9 V bench source, and PHI1 is high and PHI2 low, so Cr sits across Cc. The bench holds S3 as kit lvt devices at tg_s3's size and S1 as nfet_01v8 4 x 10/0.15, with S1's gate VDD above its input, and both sit off in the hold phase. Bench sources drive every switch gate and the OTA's PHI1 and PHI2, and the control block sets them with `alter` after a reset, runs op and then the common-mode probe. cm_phase_margin_deg is the least of the three hold-phase points and the sample phase, and the post step prints a log line for each case and the least of each phase. Every kit device line with m also carries mult with the same count, because the kit's mismatch term reads mult and not m, and each transistor carries the kit's junction estimate for one finger of its width.
+
+The schematic run of `make designtime` read these figures. At the quiescent output the two differential probes agreed within 0.005 degree at every corner, and the sample phase set the common-mode margin at every corner.
+
+| Corner | phase_margin_deg | loop_gate_pm_deg | CM margin in hold | CM margin in sample |
+|---|---|---|---|---|
+| tt | 68.8 | 68.8 | 112.2 | 71.8 |
+| ss_cold | 68.3 | 68.3 | 113.9 | 72.3 |
+| ss_hot | 71.3 | 71.3 | 113.4 | 71.5 |
+| ff_cold | 66.9 | 67.3 | 111.6 | 74.0 |
+| ff_hot | 69.5 | 69.5 | 112.4 | 75.1 |
 
 ### Results on the schematic
 
-These figures come from `signoff run signoff/sample_hold.toml`, each at its worst corner.
+These figures come from `signoff run signoff/sample_hold.toml`, on the schematic with each finger's junctions, each at its worst corner. The last column gives the extracted run of `make designtime` where it has the figure.
 
-| Row | Figure | Limit |
-|---|---|---|
-| ota_gain | 89.6 dB at ff_hot | at least 70 dB |
-| ota_gain_perturbation | 89.6 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB |
-| phase_margin | 60.1 degrees at ff_cold | at least 55 degrees |
-| sat_margin | 59.3 mV at ff_cold | at least 50 mV |
-| cm_error | 3.8 mV at ff_hot | at most 10 mV |
-| cm_phase_margin | 113.7 degrees at ff_cold | at least 45 degrees |
+| Row | Figure | Limit | Library cells extracted |
+|---|---|---|---|
+| ota_gain | 88.4 dB at ff_hot | at least 70 dB | 88.3 dB at ff_hot |
+| ota_gain_perturbation | 88.4 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB | |
+| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 61.3 degrees at ff_cold |
+| sat_margin | 56.4 mV at ss_cold | at least 50 mV | |
+| cm_error | 3.9 mV at ff_hot | at most 10 mV | |
+| cm_phase_margin | 71.5 degrees at ss_hot, in the sample phase | at least 45 degrees | 71.7 degrees at ss_cold |
+
+The OTA draws 3.29 to 3.41 mA in ota_op, 3.41 mA at ss_hot, and its noise factor is 5.16 to 5.99, 5.99 at ff_hot.
 
 `signoff sim signoff/sample_hold.toml ota_startup` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
-`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the schematic to fail. The gain only falls to 77.5 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`.
+`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the schematic to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. The gain only falls to 75.6 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`.
 
 ## Sizing
 
@@ -317,17 +346,19 @@ These figures come from `signoff run signoff/sample_hold.toml`, each at its wors
 | beta and the gain asked | Cs / (Cs + Cin + Cp), and 2^(N+1) / beta |
 | noise factor F | gamma_in + (gamma_source gm_source + gamma_sink gm_sink) / gm_in, with each gamma from .noise |
 | total noise | 2kT / (beta Cs) sampled, 2kT F / (beta CLeff) from the OTA, and 4kT R4 for both flip switches over pi/2 times the closed-loop bandwidth |
-| settling | slewing at half the tail current a side, then linear settling to 0.05%, against 9 ns less the delay from CLK to S4 |
+| settling | slewing at half the tail current a side, then linear settling to 0.05% through a two-pole loop with the loop bench's measured crossover and margin, against 9 ns less the delay from CLK to S4, with the one-pole figure beside it |
 | current | twice the folding source plus boosters, CMFB, bias and clock, against 4 mA |
 | halved cascode | the gain drop from the nfet cascode's gm/gds at L and L/2, against the worst gain margin |
 
 Settling counts from CLK's falling edge through half of VDD at the port. The MIM corners scale Cs and Cd by the kit's own area capacitance at each corner.
 
-The `measured` entry of `sizing/params.tcl` holds the noise factor, the input capacitance and the VDD current that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F, beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it and a second current row, the OTA's worst measured current plus the clock's planned 0.4 mA. Copy new values in by hand after an OTA change and run `make sizing` again.
+The `measured` entry of `sizing/params.tcl` holds the noise factor, the input capacitance and the VDD current that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F, beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it and a second current row, the OTA's worst measured current plus the clock's planned 0.4 mA. The entry also holds the loop's crossover (`loop_crossover`, MHz) and phase margin (`loop_margin`, degrees) at each corner, taken from the extracted run of `make designtime`, so that the page settles the loop with the margins that the layout will leave. The settling row treats the hold loop as two poles with that crossover and margin and counts until the step's error last leaves the 0.05% band, ringing included. Copy new values in by hand after an OTA change and run `make sizing` again.
+
+The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh tests/cases/settle_step.tcl RUN OUT` steps the loop bench's network by 10 mV on a loop run's cells and prints the transient's settling beside both models. On the schematic cells of `make designtime` at tt the step settles in 4.44 ns, the two-pole model gives 3.30 ns and one pole 4.91 ns.
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 

@@ -10,45 +10,49 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | kT/C bound on Cs at 398 K (fF) | 27.0 |  |  |  |  |
 | Cs per side (pF) | 3.00 | nominal |  |  | 1.5 |
 | beta | 0.914 | ff_cold |  |  |  |
-| CLeff (pF) | 5.02 | ss_hot |  |  |  |
+| CLeff (pF) | 5.25 | ss_hot |  |  |  |
 | S4 on at 0.9 V, whole switch (pF) | 0.680 | ff_hot |  |  |  |
-| cascode drains, nfet and pfet (pF) | 0.553 | ss_hot |  |  |  |
-| drawn loads on each output (pF) | 1.512 | ss_hot |  |  |  |
+| cascode drains, nfet and pfet (pF) | 0.787 | ss_hot |  |  |  |
+| drawn loads on each output (pF) | 1.747 | ss_hot |  |  |  |
 | gain that 2^(N+1)/beta asks (dB) | 67.0 | ff_cold |  |  |  |
 | 70 dB row above what 2^(N+1)/beta asks (dB) | 3.0 | ff_cold |  |  |  |
 | sampling time constant (Ron1 + Ron2) Cs (ns) | 0.539 | ss_cold | at most 0.9 | met |  |
 | Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
 | estimated boosted DC gain (dB) | 78.0 | ff_hot | at least 70 | met | 78 |
-| F, nfet_01v8_lvt input | 4.73 | ss_hot |  |  |  |
-| F, pfet_01v8 input | 8.29 | ff_hot |  |  |  |
-| F in the noise terms, measured by ota_op | 5.58 | ff_hot |  |  |  |
-| OTA input capacitance a side, measured by ota_op (fF) | 100.0 | ff_cold |  |  |  |
+| F, nfet_01v8_lvt input | 4.75 | ss_hot |  |  |  |
+| F, pfet_01v8 input | 8.36 | ff_hot |  |  |  |
+| F in the noise terms, measured by ota_op | 5.99 | ff_hot |  |  |  |
+| OTA input capacitance a side, measured by ota_op (fF) | 100.6 | ff_cold |  |  |  |
 | sampled noise (uVrms) | 67.1 | ff_hot |  |  |  |
-| OTA hold-phase noise (uVrms) | 122.4 | ff_hot |  |  |  |
-| S4 noise (uVrms) | 41.0 | ff_hot |  |  |  |
-| total noise (uVrms) | 145.4 | ff_hot | at most 150 | met |  |
-| hold time constant (ns) | 0.738 | ss_hot |  |  |  |
-| hold time constant by the paper's formula (ns) | 0.738 | ss_hot |  |  |  |
-| 7 tau, the paper's rule (ns) | 5.17 | ss_hot |  |  |  |
-| ln(2000) tau (ns) | 5.61 | ss_hot |  |  |  |
-| slewing at half the tail a side (ns) | 3.40 | ss_cold |  |  |  |
-| settling to 0.05% (ns) | 7.64 | ss_hot | at most 8.00 | met |  |
-| least gm that settles in time (mS) | 6.74 | ss_hot |  |  |  |
+| OTA hold-phase noise (uVrms) | 124.1 | ff_hot |  |  |  |
+| S4 noise (uVrms) | 40.1 | ff_hot |  |  |  |
+| total noise (uVrms) | 146.7 | ff_hot | at most 150 | met |  |
+| hold time constant (ns) | 0.773 | ss_hot |  |  |  |
+| hold time constant by the paper's formula (ns) | 0.773 | ss_hot |  |  |  |
+| 7 tau, the paper's rule (ns) | 5.41 | ss_hot |  |  |  |
+| ln(2000) tau (ns) | 5.88 | ss_hot |  |  |  |
+| slewing at half the tail a side (ns) | 3.20 | ss_cold |  |  |  |
+| settling to 0.05%, one pole (ns) | 8.00 | ss_hot |  |  |  |
+| loop crossover, measured by loop (MHz) | 181.6 | ss_hot |  |  |  |
+| loop phase margin, measured by loop (deg) | 61.3 | ff_cold |  |  |  |
+| linear settling to 0.05%, two poles (ns) | 5.93 | ss_hot |  |  |  |
+| settling to 0.05%, two poles (ns) | 7.56 | ff_hot | at most 8.00 | met |  |
+| least gm that settles in time (mS) | 7.29 | ss_hot |  |  |  |
 | gm of each input device (mS) | 7.29 | ss_hot |  |  |  |
 | gm/Id of the input devices (1/V) | 14.6 | ss_hot |  |  |  |
-| least tail that settles in time (mA) | 0.90 | ss_hot |  |  |  |
-| closed-loop bandwidth (MHz) | 216 | ss_hot |  |  | 390 GBW |
+| least tail that settles in time (mA) | 1.00 | ss_hot |  |  |  |
+| closed-loop bandwidth (MHz) | 206 | ss_hot |  |  | 390 GBW |
 | halved nfet cascode, gain drop (dB) | 3.5 | ss_hot |  |  |  |
-| Cd before the drawn loads (pF) | 1.700 | nominal |  |  |  |
-| cut, half the drawn loads at tt (pF) | 0.724 | nominal |  |  |  |
+| Cd before the drawn loads (pF) | 1.805 | nominal |  |  |  |
+| cut, half the drawn loads at tt (pF) | 0.829 | nominal |  |  |  |
 | Cd less the cut (pF) | 0.976 | nominal |  |  |  |
 | Cd in sizing/params.tcl (pF) | 0.976 | nominal | within 10 fF of Cd less the cut | met |  |
-| nfet stack, VREFN + Vdsat + 60 mV (V) | 0.460 | ss_hot | at most 0.500 | met |  |
-| pfet stack, VDD - VREFP + Vdsat + 60 mV (V) | 0.466 | ss_hot | at most 0.500 | met |  |
-| least Vds - Vdsat, outputs at both ends of the swing (mV) | 55.8 | ss_hot, sink at either end | at least 50 | met |  |
+| nfet stack, VREFN + Vdsat + 60 mV (V) | 0.459 | ss_hot | at most 0.500 | met |  |
+| pfet stack, VDD - VREFP + Vdsat + 60 mV (V) | 0.467 | ss_hot | at most 0.500 | met |  |
+| least Vds - Vdsat, outputs at both ends of the swing (mV) | 55.9 | ss_hot, sink at either end | at least 50 | met |  |
 | worst gain margin over 70 dB (dB) | 8.0 | ff_hot |  |  |  |
 | halved cascode fault on ota_gain | not caught, a listed miss |  |  |  |  |
-| supply current (mA) | 3.73 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
+| supply current (mA) | 3.75 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
 | supply current, OTA measured by ota_op plus clock (mA) | 3.81 | ss_hot | at most 4.0 | met |  |
 | folding source over tail | 1.25 | plan | at least 1.25 | met |  |
 | input pair chosen | nfet_01v8_lvt | lower worst F |  |  |  |
@@ -65,6 +69,10 @@ CLeff counts the loads that the drawn circuit adds on each output. In hold, S4's
 
 Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.
 
+## Settling
+
+The one-pole figure slews at half the tail current a side until the linear step's slope falls to the slew rate, then settles with tau = CLeff / (beta gm). Where the measured entry of sizing/params.tcl gives the loop bench's crossover and phase margin at each corner, the settling row takes the hold loop as an integrator with one more pole, placed so that the loop has the measured margin at the measured crossover. Its linear phase starts where the steepest slope of its step response falls to the slew rate, and it ends when the error last leaves the 0.05% band, so a ringing peak that reaches the band counts. The least gm and the least tail that settle in time come from the one-pole figure.
+
 ## At each corner
 
 gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the planned current split.
@@ -75,27 +83,30 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 | gamma, pfet_01v8 input | 1.16 | 1.04 | 1.11 | 1.27 | 1.34 |
 | gamma, pfet source | 0.98 | 0.96 | 1.02 | 0.96 | 1.02 |
 | gamma, nfet sink | 2.27 | 2.24 | 2.36 | 2.24 | 2.36 |
-| F, nfet input | 4.31 | 4.08 | 4.73 | 4.09 | 4.71 |
-| F, pfet input | 7.11 | 6.80 | 7.24 | 7.47 | 8.29 |
+| F, nfet input | 4.33 | 4.09 | 4.75 | 4.11 | 4.74 |
+| F, pfet input | 7.17 | 6.84 | 7.30 | 7.54 | 8.36 |
 | source Vdsat (V) | 0.199 | 0.177 | 0.230 | 0.174 | 0.225 |
-| sink Vdsat (V) | 0.197 | 0.160 | 0.251 | 0.157 | 0.246 |
-| nfet cascode Vdsat (V) | 0.070 | 0.055 | 0.094 | 0.054 | 0.092 |
-| pfet cascode Vdsat (V) | 0.100 | 0.087 | 0.120 | 0.084 | 0.118 |
-| VREFN (V) | 0.253 | 0.216 | 0.307 | 0.213 | 0.301 |
+| sink Vdsat (V) | 0.195 | 0.159 | 0.249 | 0.156 | 0.244 |
+| nfet cascode Vdsat (V) | 0.071 | 0.056 | 0.094 | 0.054 | 0.092 |
+| pfet cascode Vdsat (V) | 0.101 | 0.087 | 0.121 | 0.085 | 0.119 |
+| VREFN (V) | 0.251 | 0.215 | 0.305 | 0.212 | 0.300 |
 | VREFP (V) | 1.545 | 1.566 | 1.514 | 1.570 | 1.519 |
-| nfet stack (V) | 0.383 | 0.331 | 0.460 | 0.327 | 0.453 |
-| pfet stack (V) | 0.415 | 0.380 | 0.466 | 0.374 | 0.459 |
-| sink Vds - Vdsat, either end (mV) | 56.0 | 56.2 | 55.8 | 56.3 | 55.9 |
+| nfet stack (V) | 0.382 | 0.330 | 0.459 | 0.327 | 0.453 |
+| pfet stack (V) | 0.416 | 0.381 | 0.467 | 0.375 | 0.460 |
+| sink Vds - Vdsat, either end (mV) | 56.0 | 56.3 | 55.9 | 56.3 | 55.9 |
 | source Vds - Vdsat, either end (mV) | 56.3 | 56.4 | 56.2 | 56.2 | 56.1 |
-| nfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 167.1 | 218.8 | 89.5 | 222.6 | 96.8 |
-| nfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 987.1 | 1038.8 | 909.5 | 1042.6 | 916.8 |
-| pfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 955.1 | 989.7 | 903.8 | 995.9 | 911.2 |
-| pfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 135.1 | 169.7 | 83.8 | 175.9 | 91.2 |
+| nfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 168.0 | 219.7 | 90.9 | 223.2 | 97.5 |
+| nfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 988.0 | 1039.7 | 910.9 | 1043.2 | 917.5 |
+| pfet cascode Vds - Vdsat, outputs at 0.49 V (mV) | 954.4 | 989.1 | 903.0 | 995.3 | 910.4 |
+| pfet cascode Vds - Vdsat, outputs at 1.31 V (mV) | 134.4 | 169.1 | 83.0 | 175.3 | 90.4 |
 | S4 on (pF) | 0.668 | 0.535 | 0.676 | 0.668 | 0.680 |
-| cascode drains (pF) | 0.521 | 0.541 | 0.553 | 0.486 | 0.496 |
+| cascode drains (pF) | 0.729 | 0.764 | 0.787 | 0.667 | 0.686 |
 | Cc (pF) | 0.200 | 0.223 | 0.223 | 0.178 | 0.178 |
-| drawn loads (pF) | 1.448 | 1.359 | 1.512 | 1.391 | 1.413 |
-| CLeff (pF) | 4.73 | 4.87 | 5.02 | 4.46 | 4.48 |
+| drawn loads (pF) | 1.657 | 1.582 | 1.747 | 1.573 | 1.604 |
+| CLeff (pF) | 4.94 | 5.09 | 5.25 | 4.64 | 4.67 |
 | input gm/Id (1/V) | 18.4 | 21.3 | 14.6 | 21.8 | 14.9 |
-| total noise (uVrms) | 118.6 | 101.3 | 133.4 | 109.2 | 145.4 |
-| settling (ns) | 6.39 | 6.12 | 7.64 | 5.58 | 6.79 |
+| total noise (uVrms) | 119.1 | 101.7 | 133.2 | 111.1 | 146.7 |
+| loop crossover (MHz) | 234.9 | 261.4 | 181.6 | 279.1 | 200.0 |
+| loop phase margin (deg) | 63.7 | 62.9 | 67.0 | 61.3 | 65.1 |
+| settling, one pole (ns) | 6.68 | 6.40 | 8.00 | 5.81 | 7.08 |
+| settling, two poles (ns) | 7.33 | 7.15 | 7.18 | 6.74 | 7.56 |
