@@ -13,5 +13,5 @@ set params {
     cascode_gates split
     inner_ports 1
     inner_stripes shared
-    inner_width 2.5
+    inner_width 1.0
 }

@@ -413,11 +413,11 @@ holds it.
        run with the extracted cells.
      - The subcircuit writer's cases and "fold_ota cascode finger against
        its drawn stripes" in tests/run.tcl. The folding nodes moved to the
-       cascodes' shared stripes on 2.5 um tracks, the cascodes to 19.6 um
+       cascodes' shared stripes on 1.0 um tracks, the cascodes to 19.6 um
        fingers, and the pfet cascode boosters got a faster folded branch
        and a smaller pair. `make designtime` reads 66.9 degrees at ff_cold
-       on the schematic with junctions and 61.3 with the three cells
-       extracted, 4.3 to 5.6 degrees apart at every corner (the page "The
+       on the schematic with junctions and 60.9 with the three cells
+       extracted, 4.5 to 6.0 degrees apart at every corner (the page "The
        hold loop with its parasitics" in doc/). CI holds the loop bench on
        the schematic with junctions at five corners. The rows on the
        extracted OTA wait under sample_hold:spec:phase_margin and
@@ -430,7 +430,7 @@ holds it.
        bench's measured crossover and margin at each corner, and the
        design closes on settling.
      - `make sizing` with the extracted run's crossover and margin gives
-       7.56 ns at ff_hot against 8.0 ns, noise 146.7 uV and 3.81 mA. A
+       7.62 ns at ff_hot against 8.0 ns, noise 146.7 uV and 3.81 mA. A
        10 mV transient step of the loop's network (tests/cases/settle_step.tcl)
        takes 4.44 ns at tt on the schematic where the model gives 3.30 ns,
        because the model misses the booster's slow doublet. The cases from
@@ -479,8 +479,8 @@ holds it.
        KLU in the transient decks only.
      - Not built yet, under todo:make:reduction. The loop and ota_ac decks
        set KLU, which gave the same AC result as the default solver to the
-       printed digit, and the extracted loop bench took 13 minutes for five
-       corners with it where one corner took 18 minutes without.
+       printed digit, and the extracted loop bench took about 5 minutes for
+       five corners with it where one corner took 18 minutes without.
    * - E7
      - medium
      - A kit device line with m alone shows the mismatch of one finger,

@@ -41,8 +41,8 @@ set sizing {
         noise_factor {tt 5.378 ss_cold 5.163 ss_hot 5.688 ff_cold 5.481 ff_hot 5.988}
         input_capacitance {tt 97.9e-15 ss_cold 97.6e-15 ss_hot 95.8e-15 ff_cold 100.6e-15 ff_hot 98.5e-15}
         ota_current {tt 3.347e-3 ss_cold 3.323e-3 ss_hot 3.406e-3 ff_cold 3.292e-3 ff_hot 3.396e-3}
-        loop_crossover {tt 234.86 ss_cold 261.41 ss_hot 181.64 ff_cold 279.05 ff_hot 200.04}
-        loop_margin {tt 63.699 ss_cold 62.875 ss_hot 66.987 ff_cold 61.348 ff_hot 65.146}
+        loop_crossover {tt 234.97 ss_cold 261.87 ss_hot 181.27 ff_cold 280.68 ff_hot 199.4}
+        loop_margin {tt 63.477 ss_cold 62.508 ss_hot 66.842 ff_cold 60.934 ff_hot 64.959}
     }
 }
 

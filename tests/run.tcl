@@ -363,6 +363,7 @@ case "pair_ota finger against its drawn stripes" {
     puts "      stripes $stripes, subcircuit $junctions"
     expect_near [dict get $junctions ad] [lindex $stripes 1 0] 1e-6
     expect_near [dict get $junctions as] [lindex $stripes 0 0] 1e-6
+    expect_near [dict get $junctions pd] [lindex $stripes 1 1] 1e-6
     expect_near [dict get $junctions ps] [lindex $stripes 0 1] 1e-6
 }
 case "stripes of a missing or empty cell stop the check" {

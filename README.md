@@ -90,9 +90,9 @@ A cascode mirror has an input branch and one branch for each output. Each branch
 | S | the mirror sources, on the wide rail | always |
 | B | the bulk, the ring and every dummy | always |
 
-The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. `inner_width` widens both tracks and the jumper, and the jumper then meets each track through a via array. The OTA's folding nodes run on 2.5 um tracks. In fold_ota's extraction every pin of X1 then sits 29 to 39 ohms from the port, most of it in the pin's own licon row and via, where plain metal2 tracks added 1 to 98 ohms of track.
+The ports come in the order of the table. An inner node that is a port runs on a metal2 track of its own above the mirror row and another below the cascode row, and a metal1 jumper at the right-hand side joins the two. Each inner node therefore carries two tracks the length of the cell. `inner_width` widens both tracks and the jumper, and the jumper then meets each track through a via array. Every wide track pushes the two rows apart, and the middle of each row must stay within 15 um of the ring or the tap strip. With three inner nodes and 19.6 um cascode fingers, 1.0 um tracks keep fold_ota and sink_ota clean in Magic's DRC, while 1.5 um tracks broke LU.3 and LU.2. The OTA's folding nodes run on 1.0 um tracks. In fold_ota's extraction every pin of X1 then sits 32 to 55 ohms from the port, about 20 ohms of it in the pin's own licon row and via, where plain metal2 tracks added 1 to 98 ohms of track.
 
-With `inner_stripes shared` each cascode unit puts the inner node on the stripes between its gates, which neighbouring fingers share, and the drain on the outer stripes. The folding node then carries half the junction that it would on the outer stripes, and the output carries the rest, where it adds to a load that is large anyway. A shared stripe needs an even unit_fingers. In the extraction of fold_ota and sink_ota by `signoff extract signoff/primitives.toml`, the wiring capacitances on X1 and X2 sum to 325 and 333 fF in fold_ota and to 169 and 173 fF in sink_ota, the coupling to the devices' own stripes included.
+With `inner_stripes shared` each cascode unit puts the inner node on the stripes between its gates, which neighbouring fingers share, and the drain on the outer stripes. The folding node then carries half the junction that it would on the outer stripes, and the output carries the rest, where it adds to a load that is large anyway. A shared stripe needs an even unit_fingers. In the extraction of fold_ota and sink_ota by `signoff extract signoff/primitives.toml`, the wiring capacitances on X1 and X2 sum to 289 and 295 fF in fold_ota and to 144 and 148 fF in sink_ota, the coupling to the devices' own stripes included.
 
 ### Capacitor arrays
 
@@ -214,8 +214,8 @@ set params {
 | Cell | Primitive | Parameters | Size |
 |---|---|---|---|
 | pair_ota | diff_pair | the OTA's input pair, nfet_01v8_lvt 20 x 4/0.15 a side, ABBA | 53.1 by 12.7 um |
-| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 19.6/0.3 cascodes, 1:22 into two outputs, split cascode gates, inner nodes as ports on the cascodes' shared stripes and 2.5 um tracks | 137.6 by 58.9 um |
-| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5.1/1 under 2 x 19.6/0.3 cascodes, 1:12 into two outputs, split cascode and mirror gates, inner nodes as ports on the cascodes' shared stripes and 2.5 um tracks | 99.0 by 54.1 um |
+| fold_ota | cascode_mirror | the OTA's folding sources, pfet_01v8 units of 2 x 10/0.5 under 2 x 19.6/0.3 cascodes, 1:22 into two outputs, split cascode gates, inner nodes as ports on the cascodes' shared stripes and 1.0 um tracks | 133.1 by 49.9 um |
+| sink_ota | cascode_mirror | the OTA's sinks, nfet_01v8 units of 2 x 5.1/1 under 2 x 19.6/0.3 cascodes, 1:12 into two outputs, split cascode and mirror gates, inner nodes as ports on the cascodes' shared stripes and 1.0 um tracks | 94.5 by 45.1 um |
 | cs_array | cap_array | two groups of four 19.175 um units, 3.0 pF each, checkerboard, dummy ring, metal1 shield | 6 by 4 units |
 | cd_array | cap_array | two groups of two 10.9 um units, 0.49 pF each, joined anti-parallel one level up for Cd | 4 by 4 units |
 | cap_small | cap_array | two groups of two 5 um units | 4 by 4 units |
@@ -323,9 +323,9 @@ These figures come from `signoff run signoff/sample_hold.toml`, on the schematic
 
 | Row | Figure | Limit | Library cells extracted |
 |---|---|---|---|
-| ota_gain | 88.4 dB at ff_hot | at least 70 dB | 88.3 dB at ff_hot |
+| ota_gain | 88.4 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot |
 | ota_gain_perturbation | 88.4 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB | |
-| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 61.3 degrees at ff_cold |
+| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 60.9 degrees at ff_cold |
 | sat_margin | 56.4 mV at ss_cold | at least 50 mV | |
 | cm_error | 3.9 mV at ff_hot | at most 10 mV | |
 | cm_phase_margin | 71.5 degrees at ss_hot, in the sample phase | at least 45 degrees | 71.7 degrees at ss_cold |
@@ -368,7 +368,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 | netlist/ | the hand-written schematics of the sample-and-hold's cells |
 | cells/ | one script a built cell, with its parameters |
 | benches/ | ngspice decks and their Tcl post steps |
-| sizing/ | the sizing script and its parameters |
-| doc/ | the generated sizing page and the design review table |
+| sizing/ | the sizing script, its parameters and the design-time margin table |
+| doc/ | the generated sizing page, the hold loop with its parasitics and the design review table |
 | signoff/ | configurations, the locked limit copies and the pending list |
 | tests/ | the runner, its own inputs in cases/ and files taken from elsewhere in fixtures/ |

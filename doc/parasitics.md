@@ -8,7 +8,7 @@ This page shows what the OTA's layout will cost the hold loop before the whole c
 make designtime
 ```
 
-The target extracts the three cells with `signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota`, runs `signoff sim` on the loop and ota_ac benches once with the built subcircuits and once with `-D library=build/extracted`, and prints the table below with `sizing/designtime.tcl`. It runs all five corners by default. `make designtime DESIGN_CORNERS=tt,ff_cold` runs the two corners that matter most in about a third of the time. CI never runs it. On 8 cores it took 13 minutes, nearly all of it in the extracted loop bench, which solves with KLU because the default solver took 18 minutes for one corner.
+The target extracts the three cells with `signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota`, runs `signoff sim` on the loop and ota_ac benches once with the built subcircuits and once with `-D library=build/extracted`, and prints the table below with `sizing/designtime.tcl`. It runs all five corners by default. `make designtime DESIGN_CORNERS=tt,ff_cold` runs only those two corners. CI never runs it. On 8 cores it took 5 minutes, most of it in the extracted loop bench, which solves with KLU because the default solver took 18 minutes for one corner.
 
 ## Margins on both netlists
 
@@ -17,17 +17,17 @@ These figures come from `make designtime` on the committed design. The margin is
 | Corner | Netlist | margin (deg) | crossover (MHz) | CM margin (deg) | OTA unity gain (MHz) | OTA gain (dB) |
 |---|---|---|---|---|---|---|
 | tt | schematic | 68.8 | 246 | 71.8 | 321 | 92.2 |
-| tt | extracted | 63.7 | 235 | 73.2 | 301 | 91.7 |
+| tt | extracted | 63.5 | 235 | 73.2 | 301 | 91.6 |
 | ss_cold | schematic | 68.3 | 274 | 72.3 | 360 | 93.9 |
-| ss_cold | extracted | 62.9 | 261 | 71.7 | 339 | 93.0 |
+| ss_cold | extracted | 62.5 | 262 | 71.7 | 339 | 92.8 |
 | ss_hot | schematic | 71.3 | 191 | 71.5 | 261 | 89.7 |
-| ss_hot | extracted | 67.0 | 182 | 72.1 | 246 | 89.5 |
+| ss_hot | extracted | 66.8 | 181 | 72.1 | 247 | 89.3 |
 | ff_cold | schematic | 66.9 | 298 | 74.0 | 373 | 92.7 |
-| ff_cold | extracted | 61.3 | 279 | 75.7 | 349 | 92.1 |
+| ff_cold | extracted | 60.9 | 281 | 75.7 | 348 | 92.0 |
 | ff_hot | schematic | 69.5 | 213 | 75.1 | 272 | 88.4 |
-| ff_hot | extracted | 65.1 | 200 | 76.7 | 255 | 88.3 |
+| ff_hot | extracted | 65.0 | 199 | 76.8 | 254 | 88.2 |
 
-The extracted cells take 4.3 to 5.6 degrees off the schematic's margin, against 21 degrees (63.1 to 42.0 at tt) for the design that landed before this page. At the quiescent output the probe at the OTA gates read the same margin as the probe at the outputs within 0.005 degree on both netlists at every corner.
+The extracted cells take 4.5 to 6.0 degrees off the schematic's margin, against 21 degrees (63.1 to 42.0 at tt) for the design that landed before this page. At the quiescent output the probe at the OTA gates read the same margin as the probe at the outputs within 0.005 degree on both netlists at every corner.
 
 `sizing/params.tcl` takes the extracted run's crossover and margin at each corner, so the sizing page settles the loop with the margins that the layout will leave.
 
@@ -35,15 +35,15 @@ The extracted cells take 4.3 to 5.6 degrees off the schematic's margin, against 
 
 The landed design read 63.1 degrees at tt on its schematic, 56.4 with each finger's junctions, and 42.0 with the three cells extracted. Two things cost most of it, and neither was the size of the devices.
 
-The folding nodes of fold_ota carried the cascodes' outer stripes, so each node had the full junction of 44 unshared 20 um stripes a side, and each cascode pin hung on the metal through about 205 ohms that Magic's extraction puts on a stripe whose licon row has an even count of cuts. The metal2 tracks added up to 98 ohms more. Putting the folding node on the stripes between the cascodes' gates (`inner_stripes shared`), widening its tracks to 2.5 um (`inner_width 2.5`) and choosing 19.6 um cascode fingers, whose licon row has 57 cuts, brought every folding-node pin within 29 to 39 ohms of its port. The sinks moved to 5.1 um fingers for the same reason.
+The folding nodes of fold_ota carried the cascodes' outer stripes, so each node had the full junction of 44 unshared 20 um stripes a side, and each cascode pin hung on the metal through about 205 ohms that Magic's extraction puts on a stripe whose licon row has an even count of cuts. The metal2 tracks added up to 98 ohms more. Putting the folding node on the stripes between the cascodes' gates (`inner_stripes shared`), widening its tracks (`inner_width`) and choosing 19.6 um cascode fingers, whose licon row has 57 cuts, brought every folding-node pin within 32 to 55 ohms of its port on 1.0 um tracks, and within 29 to 39 ohms on 2.5 um tracks. The sinks moved to 5.1 um fingers for the same reason. The 2.5 um tracks of the attempts below pushed the rows so far apart that the middle of each cascode row lay more than 15 um from a tap, which Magic's DRC reports as LU.3 in fold_ota and LU.2 in sink_ota, and 1.5 um tracks did the same, so the committed cells have 1.0 um tracks.
 
-The pfet cascodes' boosters cost the rest. Each booster drives a cascode gate of about 1.5 pF of Cgs through a high-impedance output, so above the booster's unity-gain frequency the gate follows the folding node through Cgs, and the cascode's effective transconductance falls instead of rising. With the boosters' outputs held at AC ground in a diagnostic run, the margin at ff_cold rose from 58.6 to 75.9 degrees, and the cascode's current transfer lagged 9.4 degrees at 240 MHz against 19.2 with the booster. The booster's own folded branch was the slow part, so its cascodes went from 3 x 20/0.3 to one 20/0.3, its mirror load from 2 x 4/1 to 2 x 2/0.5, and its input pair from 8 x 10/0.3 to 2 x 10/0.3, which also takes input capacitance off the folding node. The booster's current is unchanged.
+The pfet cascodes' boosters cost the rest. Each booster drives a cascode gate of about 1.5 pF of Cgs by hand (880 um by 0.3 um a side) through a high-impedance output, so above the booster's unity-gain frequency the gate follows the folding node through Cgs, and the cascode's effective transconductance falls instead of rising. With the boosters' outputs held at AC ground in a diagnostic run, the margin at ff_cold rose from 58.6 to 75.9 degrees. In another, with the first faster booster branch below, the current from the pair's drain through the cascode to an output held at AC ground lagged 19.2 degrees at 240 MHz with the booster acting and 9.4 degrees with its output at AC ground. The booster's own folded branch was the slow part, so its cascodes went from 3 x 20/0.3 to one 20/0.3, its mirror load from 2 x 4/1 to 2 x 2/0.5, and its input pair from 8 x 10/0.3 to 2 x 10/0.3, which also takes input capacitance off the folding node. The booster's current is unchanged.
 
 The cascodes' drains now sit on the outer stripes and load the outputs more, so the bare Cd rose from 1.7 to 1.805 pF, which keeps Cd at 0.976 pF after the cut of half the drawn loads.
 
 ### Attempts
 
-These runs were made while designing, on a scratch copy of the loop bench's hold network as it stood before the sample-phase devices were added, with the differential probe at the quiescent output only and 25 points a decade. Where only fold_ota was extracted, pair_ota and sink_ota were their subcircuits with junctions. The committed figures are those of the table above.
+These runs were made while designing, on a scratch copy of the loop bench's hold network as it stood before the sample-phase devices were added, with the differential probe at the quiescent output only and 25 points a decade. Where only fold_ota was extracted, pair_ota and sink_ota were their subcircuits with junctions. The rows after the 2.5 um tracks kept them. The committed figures are those of the table above.
 
 | Change | Schematic with junctions (deg) | fold_ota extracted (deg) | Kept |
 |---|---|---|---|
@@ -51,7 +51,7 @@ These runs were made while designing, on a scratch copy of the loop bench's hold
 | landed design, fold_ota's wiring resistance shorted | | 52.6 tt | diagnostic |
 | landed design, fold_ota's wiring capacitance removed | | 47.7 tt | diagnostic |
 | folding node on the shared stripes | 61.3 tt, 58.6 ff_cold | 51.8 tt, 48.3 ff_cold | yes |
-| and 2.5 um folding-node tracks | same | 55.7 tt, 53.1 ff_cold | yes |
+| and 2.5 um folding-node tracks | same | 55.7 tt, 53.1 ff_cold | yes, then 1.0 um for latch-up |
 | and 5 and 10 um fingers in units of 4 | 61.0 tt, 58.0 ff_cold | 53.9 tt, 51.5 ff_cold | no, the 5 um rows have even licon counts |
 | and cascodes halved to 10 um | 51.2 ff_cold at a 408 MHz crossover | 45.0 ff_cold | no |
 | pfet boosters' outputs at AC ground | 75.9 ff_cold | | diagnostic |
@@ -64,19 +64,19 @@ With all three cells extracted, the last kept row read 61.3 degrees at ff_cold. 
 
 The phase margin alone is a poor guide here, because a booster leaves a doublet that settles slowly whatever the margin. A 1 pF capacitor on each booster output raised the margin at ff_cold to 73.6 degrees but stretched a 10 mV step's settling on the schematic from 3.9 to 7.3 ns at ff_cold and from 4.2 to 8.4 ns at tt. More booster current lowered the noise factor from 5.99 to 5.80 at ff_hot and took the OTA to 3.48 mA at ss_hot, but with Cd at 0.871 pF in both runs the extracted step at ss_hot took 6.4 ns with it and 5.5 ns without. The 14 um cascodes left 46.6 mV of saturation margin, under the 50 mV row, and raised the noise factor to 6.29. The committed point is the one that settled fastest on the extracted cells within the current budget.
 
-No point reached the 65 degrees that the review puts settling at, at ff_cold. Settling binds through the booster, noise through the booster's input pair, whose smaller size raised the noise factor from 5.54 to 5.99 at ff_hot, and current through the 3.5 mA that the OTA may draw. The small-step transients below show that the loop settles in time at 61.3 degrees.
+No point reached the 65 degrees that the review puts settling at, at ff_cold. Settling binds through the booster, noise through the booster's input pair, whose smaller size raised the noise factor from 5.54 to 5.99 at ff_hot, and current through the 3.5 mA that the OTA may draw. The small-step transients below show that the loop settles in time at 60.9 degrees, with little to spare.
 
 ## Settling of the extracted loop
 
 A 10 mV differential step, put on the summing nodes as a 15 fC charge pulse, shows what the margins mean for settling. The step deck is `tests/cases/settle_step.sp`, and `tclsh tests/cases/settle_step.tcl RUN OUT` runs it on a loop run's cells and prints the two-pole model beside it.
 
-On the schematic at tt, from the design-time run's schematic cells, the step settles to 0.05% in 4.44 ns. The two-pole model at the same crossover and margin (246.5 MHz, 68.8 degrees) gives 3.30 ns, 0.74 times as long, and one pole gives 4.91 ns. The model misses the booster's slow doublet, so it reads short, and the sizing page's 7.56 ns is optimistic by that much in its linear part. On the design that landed, at 56.4 degrees, the model gave 5.41 ns against a transient of 10.63 ns.
+On the schematic at tt, from the design-time run's schematic cells, the step settles to 0.05% in 4.44 ns. The two-pole model at the same crossover and margin (246.5 MHz, 68.8 degrees) gives 3.30 ns, 0.74 times as long, and one pole gives 4.91 ns. The model misses the booster's slow doublet, so it reads short, and the sizing page's 7.62 ns is optimistic by that much in its linear part. On the design that landed, at 56.4 degrees, the model gave 5.41 ns against a transient of 10.63 ns.
 
 With the three cells extracted, the same step on the hold network of the scratch runs above, with KLU, settles in these times.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 10 mV step to 0.05% (ns) | 5.80 | 5.13 | 5.64 | 5.13 | 5.69 |
+| 10 mV step to 0.05% (ns) | 5.80 | 5.14 | 5.66 | 5.16 | 5.77 |
 
 A full-scale step first slews for about 3.2 ns and then settles from about 80 mV, which takes about four fifths of a small step's time, so the worst corner, tt, leaves only about 0.2 ns of the 8 ns. The settle bench on the extracted sample_hold cell is the final word.
 

@@ -31,12 +31,12 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | hold time constant by the paper's formula (ns) | 0.773 | ss_hot |  |  |  |
 | 7 tau, the paper's rule (ns) | 5.41 | ss_hot |  |  |  |
 | ln(2000) tau (ns) | 5.88 | ss_hot |  |  |  |
-| slewing at half the tail a side (ns) | 3.20 | ss_cold |  |  |  |
+| slewing at half the tail a side (ns) | 3.21 | ss_cold |  |  |  |
 | settling to 0.05%, one pole (ns) | 8.00 | ss_hot |  |  |  |
-| loop crossover, measured by loop (MHz) | 181.6 | ss_hot |  |  |  |
-| loop phase margin, measured by loop (deg) | 61.3 | ff_cold |  |  |  |
-| linear settling to 0.05%, two poles (ns) | 5.93 | ss_hot |  |  |  |
-| settling to 0.05%, two poles (ns) | 7.56 | ff_hot | at most 8.00 | met |  |
+| loop crossover, measured by loop (MHz) | 181.3 | ss_hot |  |  |  |
+| loop phase margin, measured by loop (deg) | 60.9 | ff_cold |  |  |  |
+| linear settling to 0.05%, two poles (ns) | 5.97 | ss_hot |  |  |  |
+| settling to 0.05%, two poles (ns) | 7.62 | ff_hot | at most 8.00 | met |  |
 | least gm that settles in time (mS) | 7.29 | ss_hot |  |  |  |
 | gm of each input device (mS) | 7.29 | ss_hot |  |  |  |
 | gm/Id of the input devices (1/V) | 14.6 | ss_hot |  |  |  |
@@ -106,7 +106,7 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 | CLeff (pF) | 4.94 | 5.09 | 5.25 | 4.64 | 4.67 |
 | input gm/Id (1/V) | 18.4 | 21.3 | 14.6 | 21.8 | 14.9 |
 | total noise (uVrms) | 119.1 | 101.7 | 133.2 | 111.1 | 146.7 |
-| loop crossover (MHz) | 234.9 | 261.4 | 181.6 | 279.1 | 200.0 |
-| loop phase margin (deg) | 63.7 | 62.9 | 67.0 | 61.3 | 65.1 |
+| loop crossover (MHz) | 235.0 | 261.9 | 181.3 | 280.7 | 199.4 |
+| loop phase margin (deg) | 63.5 | 62.5 | 66.8 | 60.9 | 65.0 |
 | settling, one pole (ns) | 6.68 | 6.40 | 8.00 | 5.81 | 7.08 |
-| settling, two poles (ns) | 7.33 | 7.15 | 7.18 | 6.74 | 7.56 |
+| settling, two poles (ns) | 7.36 | 7.18 | 7.19 | 6.75 | 7.62 |
