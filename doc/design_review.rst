@@ -31,8 +31,8 @@ holds it.
        boosters of an nfet pair, since the boosters must reach 0.43 V at
        ss_cold. On the OTA schematic in `signoff run
        signoff/sample_hold.toml`, ota_op's least saturation margin over
-       every biased device, boosters included, is 59.3 mV at ff_cold, and
-       ota_ac's gain is 89.6 dB at ff_hot. Both rows wait for the layout
+       every biased device, boosters included, is 56.4 mV at ss_cold, and
+       ota_ac's gain is 88.4 dB at ff_hot. Both rows wait for the layout
        under sample_hold:spec:sat_margin and sample_hold:spec:ota_gain.
    * - O2
      - high
@@ -83,8 +83,8 @@ holds it.
      - The loop bench puts a Tian probe in each sense line and reads the CM
        margin at 0 V and at plus and minus 0.4 V. In `signoff run
        signoff/sample_hold.toml` on the schematic, the least CM margin is
-       113.7 degrees at ff_cold and ota_op's CM error is at most 3.8 mV
-       (ff_hot). The CMFB is switched-capacitor after P2, so there are no
+       71.5 degrees at ss_hot, in the sample phase, and ota_op's CM error
+       is at most 3.9 mV (ff_hot). The CMFB is switched-capacitor after P2, so there are no
        sense pairs. Both rows wait for the layout under
        sample_hold:spec:cm_phase_margin and sample_hold:spec:cm_error.
    * - L1
@@ -143,7 +143,7 @@ holds it.
        print failing figures otherwise.
      - tests/faults/cascode_l_halved.patch draws both mirrors' cascodes at
        0.15 um and runs ota_gain on the schematic. In `signoff run
-       signoff/sample_hold.toml` the gain falls from 89.6 to 77.5 dB at
+       signoff/sample_hold.toml` the gain falls from 88.4 to 75.6 dB at
        ff_hot and stays over 70 dB at every corner, as `make sizing`
        predicts (3.5 dB of drop against 8.0 dB of margin in its simpler
        model), so the fault is the listed miss
@@ -229,9 +229,10 @@ holds it.
        9 ns are allowed.
      - The sizing script takes half the tail current for each side and
        models slewing followed by linear settling, which ends where the
-       pair turns linear. At the chosen point it gives 3.1 ns of slewing
-       and 7.64 ns in all at ss_hot, within the 8 ns that the clock delay
-       leaves. The architecture's sizing basis still gives the older
+       pair turns linear. At the chosen point it gives 3.2 ns of slewing
+       at ss_cold and, through the two-pole loop with the extracted
+       cells' margins, 7.62 ns in all at ff_hot, within the 8 ns that the
+       clock delay leaves. The architecture's sizing basis still gives the older
        1.5 ns slewing figure.
      - The sizing script's tests and its table, from `make sizing`. The
        settle bench later measures the result under
@@ -291,7 +292,7 @@ holds it.
        um devices, so each reference follows its device's Vdsat plus 60 to
        70 mV. `make sizing` prints both stacks at both ends of the swing
        (0.460 V and 0.479 V against 0.5 V at ss_hot). On the schematic,
-       ota_op's least margin is 59.3 mV at ff_cold over the quiescent point
+       ota_op's least margin is 56.4 mV at ss_cold over the quiescent point
        and both ends of the swing. The row waits for the layout under
        sample_hold:spec:sat_margin.
    * - P2
@@ -304,9 +305,9 @@ holds it.
        sink bias, and the static benches hold the control node with a
        bench-only servo (after Q1). Cc counts in CLeff.
      - On the OTA schematic in `signoff run signoff/sample_hold.toml`,
-       ota_op's CM error is at most 3.8 mV (ff_hot) and the loop bench's
+       ota_op's CM error is at most 3.9 mV (ff_hot) and the loop bench's
        least CM margin, with the servo open at the loop's frequencies, is
-       113.7 degrees (ff_cold). `signoff sim signoff/sample_hold.toml
+       71.5 degrees (ss_hot, sample phase). `signoff sim signoff/sample_hold.toml
        ota_startup` clocks the OTA in the hold network from both rails with
        Cc and Cr empty. With Cr / Cc = 0.25 it had not settled after 30
        cycles at tt, ss_cold or ff_hot, partly because the nfet_01v8_lvt
@@ -351,11 +352,12 @@ holds it.
        plate to the shield net. `make sizing` now counts S4, the plate, the
        cascode drains and Cc in CLeff and cuts Cd by half of what they add
        at tt. With the measured noise factor the load also had to rise, so
-       Cd is 1.7 pF less the 0.72 pF cut, 0.976 pF, drawn as cd_array's
-       four 10.9 um units. The page gives 7.64 ns of settling at ss_hot
-       against 8.0 ns and a closed-loop bandwidth of 216 MHz, and the loop
-       bench reads a crossover of 219 MHz at ss_hot. Settling itself waits
-       under sample_hold:spec:settling.
+       Cd is 1.805 pF less the 0.829 pF cut, 0.976 pF, drawn as cd_array's
+       four 10.9 um units. The page gives 7.62 ns of settling at ff_hot
+       through the two-pole loop against 8.0 ns, and 8.00 ns at ss_hot
+       with one pole, and the loop bench reads a crossover of 191 MHz at
+       ss_hot on the schematic and 181 MHz with the library cells
+       extracted. Settling itself waits under sample_hold:spec:settling.
    * - Q1
      - high
      - A servo that forces the output common mode to VCM holds a state that
@@ -397,10 +399,10 @@ holds it.
      - The sizing script checks VREFN + Vdsat(cascode) + 50 mV + 10 mV
        within 0.5 V at every corner, which sizes the nfet cascode for
        0.10 V or less at ss_hot, with its larger drain counted in CLeff.
-     - The nfet cascodes are 24 fingers of 20/0.3 a side. `make sizing`
-       gives a nfet stack of 0.460 V at ss_hot and an nfet cascode margin
-       of 89.5 mV at a 0.49 V output. On the schematic ota_op's least
-       margin at either end of the swing is 59.3 mV (ff_cold). The row
+     - The nfet cascodes are 24 fingers of 19.6/0.3 a side. `make sizing`
+       gives a nfet stack of 0.459 V at ss_hot and an nfet cascode margin
+       of 90.9 mV at a 0.49 V output. On the schematic ota_op's least
+       margin at either end of the swing is 56.4 mV (ss_cold). The row
        waits for the layout under sample_hold:spec:sat_margin.
    * - E1
      - high
