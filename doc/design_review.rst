@@ -480,8 +480,8 @@ holds it.
      - The clocked benches run on the project's reduced extraction, with
        KLU in the transient decks only.
      - Not built yet, under todo:make:reduction. The loop and ota_ac decks
-       set KLU, which gave the same AC result as the default solver to the
-       printed digit, and the extracted loop bench took about 5 minutes for
+       set KLU, which gave the same margin and crossover as the default
+       solver to the printed digit at ff_cold, and the extracted loop bench took about 5 minutes for
        five corners with it where one corner took 18 minutes without.
    * - E7
      - medium
