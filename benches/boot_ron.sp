@@ -1,5 +1,5 @@
 * Bootstrapped input switch S1: on-resistance in a clocked run
-* The clock ports are driven through two kit inverters each, as the clock generator's last stage drives them.
+* The clock port is driven through two kit inverters, as the clock generator's last stage drives it.
 * IN steps from 0.5 V to 1.3 V, one level a sample, and 100 uA flows into OUT while the switch tracks.
 * The rise of OUT over IN at the end of each track phase, over that current, is the on-resistance.
 
@@ -12,13 +12,11 @@ XN2 y m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 Vdd vdd 0 {vdd}
 Vp pin 0 pulse(0 {vdd} 1n 100p 100p 8.4n 20n)
-Vpb pbin 0 pulse({vdd} 0 0 100p 100p 9.8n 20n)
 Xphi pin phi vdd clock_stage
-Xphib pbin phib vdd clock_stage
 Vin in 0 pwl(0 0.5 20n 0.5 20.1n 0.7 40n 0.7 40.1n 0.9 60n 0.9 60.1n 1.1 80n 1.1 80.1n 1.3 100n 1.3)
 Bt 0 out i = v(phi) > {vdd / 2} ? 100u : 0
 Cs out 0 3p
-Xdut in out phi phib vdd 0 boot_s1
+Xdut in out phi vdd 0 boot_s1
 
 .control
 tran 5p 100n

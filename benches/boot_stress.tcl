@@ -2,8 +2,8 @@
 
 namespace eval ::stress {}
 
-# Read the terminal pairs of every MOS in a subcircuit, and the capacitor pair named top:bottom
-proc ::stress::read_pairs {path capacitor} {
+# Read the terminal pairs of every MOS and every MIM capacitor in a subcircuit
+proc ::stress::read_pairs {path} {
     if {![file readable $path]} {
         error "no readable subcircuit at $path"
     }
@@ -11,24 +11,32 @@ proc ::stress::read_pairs {path capacitor} {
     set text [read $channel]
     close $channel
     set pairs {}
+    set devices 0
+    set capacitors 0
     foreach line [split $text \n] {
-        if {![regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+fet\S*)} $line -> d g s b model]} {
+        if {[regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+fet\S*)} $line -> d g s b model]} {
+            incr devices
+            set ends [list $g $s $g $d $d $s $g $b $d $b $s $b]
+        } elseif {[regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+\S*cap_mim\S*(\s|$)} $line -> top bottom]} {
+            incr capacitors
+            set ends [list $top $bottom]
+        } elseif {[regexp -nocase {^X.*cap_mim} $line]} {
+            error "capacitor line '$line' does not name two nets before its model"
+        } else {
             continue
         }
-        foreach {a c} [list $g $s $g $d $d $s $g $b $d $b $s $b] {
+        foreach {a c} $ends {
             if {$a ne $c} {
                 dict set pairs [lsort [list $a $c]] 1
             }
         }
     }
-    if {![dict size $pairs]} {
+    if {!$devices} {
         error "no MOS device in $path"
     }
-    set ends [split $capacitor :]
-    if {[llength $ends] != 2} {
-        error "capacitor '$capacitor' is not two nets as top:bottom"
+    if {!$capacitors} {
+        error "no MIM capacitor in $path"
     }
-    dict set pairs [lsort $ends] 1
     return [dict keys $pairs]
 }
 
@@ -144,12 +152,39 @@ proc ::stress::edges {record clocks supply} {
     return [lsort -real -index 0 $found]
 }
 
-proc ::stress::main {argv} {
-    lassign $argv subckt capacitor watched from
-    if {[llength $argv] != 4} {
-        error "usage: tclsh benches/boot_stress.tcl SUBCKT TOP:BOTTOM WATCHED,NETS FROM_SECONDS"
+# Return the least margin under the supply in the steady states before the edges, as {pair margin time}
+# An edge that follows the previous one within 2 ns is left out, since no steady state lies between them.
+proc ::stress::steady {record pairs edges supply from} {
+    set least ""
+    set previous -1
+    foreach edge $edges {
+        set time [lindex $edge 0]
+        set start [expr {max($time - 1e-9, $previous + 2e-9)}]
+        set previous $time
+        if {$time < $from || $start >= $time - 0.2e-9} {
+            continue
+        }
+        lassign [greatest [worst_pairs $record $pairs $start [expr {$time - 0.2e-9}]]] pair value
+        set margin [expr {1000 * ($supply - $value)}]
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $pair $margin $time]
+        }
     }
-    set pairs [read_pairs $subckt $capacitor]
+    if {$least eq ""} {
+        error "no steady state before any edge after $from s"
+    }
+    return $least
+}
+
+proc ::stress::main {argv} {
+    if {[llength $argv] != 2} {
+        error "usage: tclsh benches/boot_stress.tcl SUBCKT FROM_SECONDS"
+    }
+    lassign $argv subckt from
+    if {![string is double -strict $from]} {
+        error "start time '$from' is not a number"
+    }
+    set pairs [read_pairs $subckt]
     set record [read_nodes [file join $::env(SIGNOFF_DIR) nodes.txt]]
     set nets [dict get $record nets]
     set index [lsearch $nets VDD]
@@ -157,10 +192,12 @@ proc ::stress::main {argv} {
         error "VDD is not in the node record"
     }
     set supply [lindex [lindex [dict get $record rows] end] [expr {$index + 1}]]
+    set edges [edges $record PHI $supply]
+    puts "[llength $pairs] terminal pairs, [llength $edges] edges of PHI"
 
     # Print every edge's worst pair and its margin under the supply
     set count 0
-    foreach edge [edges $record {PHI PHIB} $supply] {
+    foreach edge $edges {
         lassign $edge time clock sense
         if {$time < $from} {
             continue
@@ -169,38 +206,17 @@ proc ::stress::main {argv} {
         puts [format "edge %d, %s %s at %.2f ns: worst pair %s at %.4f V, margin %.1f mV" [incr count] \
             $clock $sense [expr {$time * 1e9}] [join $pair -] $value [expr {1000 * ($supply - $value)}]]
     }
+    if {!$count} {
+        error "no edge of PHI after $from s"
+    }
 
-    # Take the watched pairs just before each edge, where the switch sits in a steady state
-    set watch [split $watched ,]
-    set chosen {}
-    foreach pair $pairs {
-        if {[lindex $pair 0] in $watch || [lindex $pair 1] in $watch} {
-            lappend chosen $pair
-        }
-    }
-    # Leave out an edge that follows the previous one within 2 ns, since no steady state lies between them
-    set steady 1e9
-    set previous -1
-    foreach edge [edges $record {PHI PHIB} $supply] {
-        set time [lindex $edge 0]
-        set start [expr {max($time - 1e-9, $previous + 2e-9)}]
-        set previous $time
-        if {$time < $from || $start >= $time - 0.2e-9} {
-            continue
-        }
-        lassign [greatest [worst_pairs $record $chosen $start [expr {$time - 0.2e-9}]]] pair value
-        if {1000 * ($supply - $value) < $steady} {
-            set steady [expr {1000 * ($supply - $value)}]
-            set steady_pair $pair
-        }
-    }
+    # Take every pair just before each edge, where the switch sits in a steady state
+    lassign [steady $record $pairs $edges $supply $from] steady_pair steady_margin steady_time
+    puts [format "least steady margin on pair %s before the edge at %.2f ns" [join $steady_pair -] [expr {$steady_time * 1e9}]]
 
     lassign [greatest [worst_pairs $record $pairs $from]] pair value time
     puts [format "worst pair %s at %.2f ns" [join $pair -] [expr {$time * 1e9}]]
-    if {[info exists steady_pair]} {
-        puts "least steady margin on pair [join $steady_pair -]"
-    }
-    puts [format "steady_margin_mv = %.6g" $steady]
+    puts [format "steady_margin_mv = %.6g" $steady_margin]
     puts [format "boot_stress_v = %.6g" $value]
 }
 

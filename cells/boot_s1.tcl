@@ -1,8 +1,9 @@
-# Input switch S1, bootstrapped, 4 x 10/0.15 with a 0.9 pF Cb
+# Input switch S1, bootstrapped, 8 x 5.1/0.15 with a 0.93 pF Cb
 set primitive bootstrap_switch
 set params {
-    switch_w 10
-    switch_fingers 4
-    cb_unit 15
-    cb_units 1
+    switch_w 5.1
+    switch_fingers 8
+    cap_unit 10.6
+    cb_units 4
+    rail_units 2
 }

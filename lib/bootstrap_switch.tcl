@@ -5,9 +5,9 @@ namespace eval ::rechold::bootstrap_switch {
         switch_w 10
         switch_l 0.15
         switch_fingers 4
-        cb_unit 15
-        cb_units 1
-        load_unit 10
+        cap_unit 10.6
+        cb_units 4
+        rail_units 2
         dummies 1
         ring_width 0.34
         pitch 0.38
@@ -15,20 +15,22 @@ namespace eval ::rechold::bootstrap_switch {
 
     # Each group shares one well: its guard, its bulk net, any wide rails and its rows of
     # {device w l {gate source drain count} ...}.
-    # VH and VL are the cell's own rails, 0.2 V inside the supplies, which carry only the clock inverters.
+    # VH and VL are the cell's own rails, 0.2 V inside the supplies, which carry only the clock gates.
+    # D = NOR(PHI, P) releases Y only after P has fallen, so G starts to fall before Y does.
     variable groups {
         vdd {guard nwell bulk VDD rows {
             {pfet_01v8 3 0.8 {VL VDD VH 1}}}}
         sub {guard ptap bulk VSS rows {
-            {nfet_01v8 2 0.15 {PB VSS CB 4} {PB VSS Y 2} {PB VSS W 1}}
+            {nfet_01v8 2 0.15 {PB VSS CB 4} {D VSS Y 2} {PB VSS W 1}}
             {nfet_01v8 0.42 1 {VH VL VH 1}}
-            {nfet_01v8 1.26 1 {VH VSS VL 1}}}}
+            {nfet_01v8 0.64 1 {VH VSS VL 1}}}}
         vh {guard nwell bulk VH rows {
-            {pfet_01v8 2 0.15 {PHI VH PB 1} {PB VH P 1} {PB VH Y 1}}}}
+            {pfet_01v8 2 0.15 {PHI VH PB 4} {PB VH P 1} {D VH Y 1}}
+            {pfet_01v8 2 0.15 {PHI VH STACK 4} {P STACK D 4}}}}
         vl {guard isolated bulk VL rows {
-            {nfet_01v8 1 0.15 {PHI VL PB 1} {PB VL P 1}}}}
+            {nfet_01v8 1 0.15 {PHI VL PB 2} {PB VL P 3} {PHI VL D 1} {P VL D 1}}}}
         cb {guard isolated bulk CB rows {
-            {nfet_01v8 2 0.15 {G CB IN 4} {G CB X 1} {P CB X 1}}}}
+            {nfet_01v8 2 0.15 {G CB IN 3} {G CB X 1} {P CB X 1}}}}
         ct {guard nwell bulk CT rows {
             {pfet_01v8_lvt 2 0.35 {CT VDD CT 2}}
             {pfet_01v8 2 0.15 {X CT G 3} {G CT X 1}}}}
@@ -40,14 +42,11 @@ namespace eval ::rechold::bootstrap_switch {
     }
 }
 
-# Return a dummy-ring map with two groups of a count each about the centre
-proc ::rechold::bootstrap_switch::pair_map {count} {
-    switch $count {
-        1 {return {DDDD DABD DDDD}}
-        2 {return {DDDD DABD DBAD DDDD}}
-        4 {return {DDDDDD DABABD DBABAD DDDDDD}}
-    }
-    error "cb_units: $count units a half is not one of 1, 2, 4"
+# Return a two-row map of Cb's units and each rail's decoupling units, Cb first
+proc ::rechold::bootstrap_switch::cap_map {cb rail} {
+    set letters [string repeat A $cb][string repeat B $rail][string repeat C $rail]
+    set columns [expr {[string length $letters] / 2}]
+    return [list [string range $letters 0 $columns-1] [string reverse [string range $letters $columns end]]]
 }
 
 proc ::rechold::bootstrap_switch::plan {cell params} {
@@ -84,26 +83,26 @@ proc ::rechold::bootstrap_switch::plan {cell params} {
             lappend rows [::rechold::dummy_row $params $device $dw $dl top $slots $bulk]
         }
         set rails [expr {[dict exists $group rails] ? [dict get $group rails] : {}}]
+        set type [dict get $group guard]
         lappend halves [dict create cell $name primitive bootstrap_switch params $params ports {} \
-            bulk $bulk rows $rows rails $rails \
-            guard [dict create type [dict get $group guard] width [dict get $params ring_width] \
-                pitch [dict get $params pitch] net $bulk]]
+            bulk $bulk rows $rows rails $rails island [expr {$type eq "isolated"}] \
+            guard [dict create type [expr {$type eq "isolated" ? "ptap" : $type}] \
+                width [dict get $params ring_width] pitch [dict get $params pitch] net $bulk]]
     }
 
-    # Draw Cb and the clock-port loads and rail decoupling with the capacitor array
-    set cb_unit [::rechold::require_number $params cb_unit 2 30]
-    set cb_units [::rechold::require_count $params cb_units 1 4]
-    set cb [::rechold::cap_array::plan boost [dict create w $cb_unit l $cb_unit \
-        rows [llength [pair_map $cb_units]] columns [string length [lindex [pair_map $cb_units] 0]] \
-        groups [list A $cb_units B $cb_units] map [pair_map $cb_units]]]
-    set load_unit [::rechold::require_number $params load_unit 2 30]
-    set loads [::rechold::cap_array::plan loads [dict create w $load_unit l $load_unit \
-        rows 4 columns 5 groups {A 1 B 1 C 2 E 2} map {DDDDD DEACD DCBED DDDDD}]]
-    set arrays [list \
-        [dict create plan $cb nets {TOPA CT BOTA CB TOPB CT BOTB CB SHIELD VSS}] \
-        [dict create plan $loads nets {TOPA PHI BOTA VSS TOPB PHIB BOTB VSS TOPC VH BOTC VSS TOPE VL BOTE VSS SHIELD VSS}]]
+    # Draw Cb and the rails' decoupling as one array without dummies, since none of them needs matching
+    set unit [::rechold::require_number $params cap_unit 2 30]
+    set cb [::rechold::require_count $params cb_units 2 16]
+    if {$cb % 2} {
+        error "cb_units: Cb's units stand two to a column, so $cb is not a count it can take"
+    }
+    set rail [::rechold::require_count $params rail_units 1 8]
+    set map [cap_map $cb $rail]
+    set caps [::rechold::cap_array::plan caps [dict create w $unit l $unit ring 0 shield none \
+        rows 2 columns [string length [lindex $map 0]] groups [list A $cb B $rail C $rail] map $map]]
+    set arrays [list [dict create plan $caps nets {TOPA CT BOTA CB TOPB VH BOTB VSS TOPC VL BOTC VSS}]]
     return [dict create cell $cell primitive bootstrap_switch params $params \
-        ports {IN OUT PHI PHIB VDD VSS} halves $halves arrays $arrays]
+        ports {IN OUT PHI VDD VSS} halves $halves arrays $arrays]
 }
 
 # Return the subcircuit lines: every group's fingers, then every capacitor unit on the switch's nets

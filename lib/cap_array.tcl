@@ -55,16 +55,22 @@ proc ::rechold::cap_array::map_rows {params} {
 
 # Check the groups against the map: letters, counts, dummy ring and centroids
 proc ::rechold::cap_array::check_map {params} {
-    set rows [::rechold::require_count $params rows 3]
-    set columns [::rechold::require_count $params columns 3]
-    set ring [::rechold::require_count $params ring 1]
+    set ring [::rechold::require_count $params ring 0]
+    set least [expr {$ring ? 2 * $ring + 1 : 1}]
+    set rows [::rechold::require_count $params rows $least]
+    set columns [::rechold::require_count $params columns $least]
     set dummy [dict get $params dummy]
     if {![regexp {^[A-Z]$} $dummy]} {
         error "dummy: '$dummy' is not one capital letter"
     }
     set groups [dict get $params groups]
-    if {[catch {dict size $groups}] || [dict size $groups] < 2} {
-        error "groups: two or more groups are needed, each a letter with its unit count"
+    set fewest [expr {$ring ? 2 : 1}]
+    if {[catch {dict size $groups}] || [dict size $groups] < $fewest} {
+        error [expr {$ring ? "groups: two or more groups are needed, each a letter with its unit count" \
+            : "groups: one group or more is needed, each a letter with its unit count"}]
+    }
+    if {[dict get $params shield] eq "none" && $ring} {
+        error "shield: none leaves a dummy ring untied, so it needs ring 0"
     }
     dict for {group count} $groups {
         if {![regexp {^[A-Z]$} $group] || $group eq $dummy} {
@@ -85,6 +91,9 @@ proc ::rechold::cap_array::check_map {params} {
             if {$letter ne $dummy && ![dict exists $groups $letter]} {
                 error "map: letter '$letter' at row $r, column $c is neither a group nor the dummy"
             }
+            if {$letter eq $dummy && [dict get $params shield] eq "none"} {
+                error "map: dummy at row $r, column $c has no shield to tie to"
+            }
             if {!$inner && $letter ne $dummy} {
                 error "group $letter: a unit at row $r, column $c sits in the dummy ring"
             }
@@ -92,13 +101,16 @@ proc ::rechold::cap_array::check_map {params} {
         }
     }
 
-    # Check each group's count and centroid
+    # Check each group's count, and its centroid where the array is matched
     set centre_r [expr {($rows - 1) / 2.0}]
     set centre_c [expr {($columns - 1) / 2.0}]
     dict for {group count} $groups {
         set places [expr {[dict exists $tally $group] ? [dict get $tally $group] : {}}]
         if {[llength $places] != $count} {
             error "group $group: [llength $places] units in the map, $count asked"
+        }
+        if {!$ring} {
+            continue
         }
         set sum_r 0.0
         set sum_c 0.0
@@ -137,7 +149,7 @@ proc ::rechold::cap_array::check_unit {params} {
     if {abs($spacing * 200 - round($spacing * 200)) > 1e-6} {
         error "spacing: $spacing um is off the 5 nm grid"
     }
-    ::rechold::require_choice $params shield {met1 met2}
+    ::rechold::require_choice $params shield {met1 met2 none}
     set track [::rechold::require_number $params track_width]
     if {$track < 0.4 - 1e-9} {
         error "track_width: $track um is under the 0.4 um that a via3 on metal3 needs"
@@ -160,7 +172,9 @@ proc ::rechold::cap_array::plan {cell params} {
         lappend ports TOP$group BOT$group
         dict set nets $group [list TOP$group BOT$group]
     }
-    lappend ports SHIELD
+    if {[dict get $params shield] ne "none"} {
+        lappend ports SHIELD
+    }
 
     # List the units, bottom row first
     set units {}

@@ -15,7 +15,7 @@ namespace eval ::rechold {
     variable magdir ""
 
     # The n-well band must reach 1.03 um inside the deep n-well's edge and 0.4 um outside it
-    variable isolation {gap 0.6 band 1.6 inside 1.1 tap 0.5}
+    variable isolation {gap 0.6 band 1.6 inside 1.1 tap 0.5 strip 0.84}
 }
 
 proc ::rechold::units_of {um} {

@@ -97,16 +97,19 @@ proc ::rechold::cap_array::draw {plan} {
 
     # Order each channel's tracks upward, top plates of the row below first
     set groups [dict keys [dict get $params groups]]
-    set tracks SHIELD
+    set shielded [expr {[dict get $params shield] ne "none"}]
+    set tracks [expr {$shielded ? "SHIELD" : ""}]
     foreach group $groups {
-        lappend tracks TOP$group SHIELD
+        lappend tracks TOP$group
+        if {$shielded} {
+            lappend tracks SHIELD
+        }
     }
     foreach group [lreverse $groups] {
         lappend tracks BOT$group
     }
     set rise [lsearch $tracks SHIELD]
-    set fall [lsearch -all $tracks SHIELD]
-    set fall [lindex $fall end]
+    set fall [lindex [lsearch -all $tracks SHIELD] end]
 
     # Give alternate groups the left and right sides, top plates innermost
     set sides {left {} right {}}
@@ -116,8 +119,10 @@ proc ::rechold::cap_array::draw {plan} {
         dict lappend sides $side TOP$group
         incr index
     }
-    dict lappend sides left SHIELD
-    dict lappend sides right SHIELD
+    if {$shielded} {
+        dict lappend sides left SHIELD
+        dict lappend sides right SHIELD
+    }
     set index 0
     foreach group $groups {
         set side [expr {$index % 2 ? "right" : "left"}]
@@ -147,15 +152,17 @@ proc ::rechold::cap_array::draw {plan} {
     set right [expr {$columns * $pitch_x - $gap}]
     set top [expr {$rows * $pitch_y + $channel}]
 
-    # Place the spines outward from the array on both sides
+    # Place the spines outward from the array on both sides, farther out where a caller may drop
+    # them through metal3 beside the units, which capm.11 keeps 1.34 um from capm
     set spines {}
-    set x [expr {-200 - $half}]
+    set reach_out [expr {$shielded ? 200 : 300}]
+    set x [expr {-$reach_out - $half}]
     foreach net [dict get $sides left] {
         dict set spines left,$net $x
         incr x [expr {-2 * $track}]
     }
     set outer_left [expr {$x + 2 * $track - $half}]
-    set x [expr {$right + 200 + $half}]
+    set x [expr {$right + $reach_out + $half}]
     foreach net [dict get $sides right] {
         dict set spines right,$net $x
         incr x [expr {2 * $track}]
@@ -213,9 +220,10 @@ proc ::rechold::cap_array::draw {plan} {
     }
 
     # Run every shield track across the whole array, spine to spine
-    set shield_left [dict get $spines left,SHIELD]
-    set shield_right [dict get $spines right,SHIELD]
-    for {set k 0} {$k <= $rows} {incr k} {
+    set bottom [expr {$shielded ? -500 : 0}]
+    for {set k 0} {$shielded && $k <= $rows} {incr k} {
+        set shield_left [dict get $spines left,SHIELD]
+        set shield_right [dict get $spines right,SHIELD]
         set index 0
         foreach net $tracks {
             if {$net eq "SHIELD"} {
@@ -251,20 +259,26 @@ proc ::rechold::cap_array::draw {plan} {
 
     # Lay the shield plate under the whole array and tie it to both shield spines
     set shield [dict get $params shield]
-    set steps [expr {3 - [lsearch $::rechold::metals $shield]}]
-    ::rechold::paint_rect [::rechold::magic_layer $shield] [expr {$shield_left - 140 * $steps - 100}] -500 \
-        [expr {$shield_right + 200}] $top
-    ::rechold::via_stack $shield met4 [expr {$shield_right - 140 * $steps}] -300
-    ::rechold::via_stack $shield met4 [expr {$shield_left - 140 * $steps}] -300
+    if {$shielded} {
+        set steps [expr {3 - [lsearch $::rechold::metals $shield]}]
+        ::rechold::paint_rect [::rechold::magic_layer $shield] [expr {$shield_left - 140 * $steps - 100}] -500 \
+            [expr {$shield_right + 200}] $top
+        ::rechold::via_stack $shield met4 [expr {$shield_right - 140 * $steps}] -300
+        ::rechold::via_stack $shield met4 [expr {$shield_left - 140 * $steps}] -300
+    }
 
-    # Keep the spines for a caller that wires the array into a larger cell
-    set ::rechold::drawn [dict create @outline [list $outer_left -500 $outer_right $top]]
+    # Keep the spines and the units' rows for a caller that wires the array into a larger cell
+    set ::rechold::drawn [dict create @outline [list $outer_left $bottom $outer_right $top]]
+    for {set r 0} {$r < $rows} {incr r} {
+        set dy [expr {$r * $pitch_y + $channel - $py1}]
+        dict lappend ::rechold::drawn @rows [list [expr {$cy1 + $dy}] [expr {$cy2 + $dy}]]
+    }
     dict for {key x} $spines {
         lassign [split $key ,] side net
         set y1 [expr {$net eq "SHIELD" ? -400 : [dict get $lowest $net] - $half}]
         dict lappend ::rechold::drawn @spines [list $net $x $y1 $half]
     }
-    return [list $outer_left -500 $outer_right $top]
+    return [list $outer_left $bottom $outer_right $top]
 }
 
 # Return the centre of a channel's track, counted up from the row below

@@ -42,15 +42,16 @@ proc ::rechold::draw_ring {type box width pitch {fill 1}} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
-# Isolate a p-tap ring's well in deep n-well, with an n-well band over the deep n-well's edge
-proc ::rechold::draw_isolation {outline} {
+# Isolate p-tap rings standing in a row in one deep n-well, with an n-well band around them all
+# and an n-well strip between neighbours, so that each ring's p-well is an island of its own
+proc ::rechold::draw_islands {outlines} {
     variable isolation
-    lassign $outline x1 y1 x2 y2
     set gap [units_of [dict get $isolation gap]]
     set band [units_of [dict get $isolation band]]
     set inside [units_of [dict get $isolation inside]]
+    lassign [bounds $outlines] x1 y1 x2 y2
 
-    # Paint the band as four sides, leaving the p-well open inside it
+    # Paint the band as four sides, leaving the p-wells open inside it
     set bx1 [expr {$x1 - $gap}]
     set by1 [expr {$y1 - $gap}]
     set bx2 [expr {$x2 + $gap}]
@@ -65,12 +66,25 @@ proc ::rechold::draw_isolation {outline} {
     }
     paint_rect dnwell [expr {$bx1 - $inside}] [expr {$by1 - $inside}] [expr {$bx2 + $inside}] [expr {$by2 + $inside}]
 
+    # Split neighbouring islands with a strip that joins the band above and below
+    set sorted [lsort -integer -index 0 $outlines]
+    for {set i 1} {$i < [llength $sorted]} {incr i} {
+        set left [expr {[lindex $sorted $i-1 2] + $gap}]
+        set right [expr {[lindex $sorted $i 0] - $gap}]
+        if {$right - $left < [units_of [dict get $isolation strip]]} {
+            error [format "islands %d and %d stand %.2f um apart, too close for an n-well strip between them" \
+                [expr {$i - 1}] $i [expr {($right - $left + 2 * $gap) / 200.0}]]
+        }
+        paint_rect nwell $left $by1 $right $by2
+    }
+
     # Tap the band along its middle
     set tap [units_of [dict get $isolation tap]]
     set margin [expr {($band - $tap) / 2}]
     set taps [draw_ring nwell [list [expr {$bx1 - $margin}] [expr {$by1 - $margin}] \
         [expr {$bx2 + $margin}] [expr {$by2 + $margin}]] [dict get $isolation tap] 0.38 0]
-    return [list [list $ox1 $oy1 $ox2 $oy2] $taps]
+    return [list [list $ox1 $oy1 $ox2 $oy2] $taps [list [expr {$bx1 - $inside}] [expr {$by1 - $inside}] \
+        [expr {$bx2 + $inside}] [expr {$by2 + $inside}]]]
 }
 
 # Draw a contacted tap strip on li, joining the ring on both sides
@@ -372,15 +386,11 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
     set guard [dict get $plan guard]
     set outline $inner
     set ring_x ""
-    set band {}
     if {[dict get $guard type] ne "none"} {
-        set type [expr {[dict get $guard type] eq "isolated" ? "ptap" : [dict get $guard type]}]
+        set type [dict get $guard type]
         set outline [draw_ring $type $inner [dict get $guard width] [dict get $guard pitch]]
         set ring_box $outline
         set ring_x [expr {([lindex $outline 0] + [lindex $inner 0]) / 2}]
-        if {[dict get $guard type] eq "isolated"} {
-            lassign [draw_isolation $outline] outline band
-        }
 
         # Run a tap strip between rows, so that no device sits beyond the latch-up tap distance
         foreach y $strips {
@@ -391,7 +401,7 @@ proc ::rechold::finish_plan {plan tracks boxes strips} {
 
     # Paint the tracks, and keep them for a caller that wires several plans together
     set starts {}
-    set drawn [dict create @outline $outline @band $band]
+    set drawn [dict create @outline $outline]
     dict for {key xs} $tracks {
         lassign $key net y
         if {$net in $locals} {

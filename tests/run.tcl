@@ -464,8 +464,8 @@ case "unit spacing just under separate plates' need" {
 case "track, shield and ring just past their limits" {
     rechold::cap_array::plan c [dict merge $caps {track_width 0.4 shield met2}]
     expect_error "track_width: 0.395 um is under*" {rechold::cap_array::plan c [dict merge $caps {track_width 0.395}]}
-    expect_error "shield: 'met3' is not one of met1, met2" {rechold::cap_array::plan c [dict merge $caps {shield met3}]}
-    expect_error "ring: 0 is below 1" {rechold::cap_array::plan c [dict merge $caps {ring 0}]}
+    expect_error "shield: 'met3' is not one of met1, met2, none" {rechold::cap_array::plan c [dict merge $caps {shield met3}]}
+    expect_error "ring: -1 is below 0" {rechold::cap_array::plan c [dict merge $caps {ring -1}]}
     expect_error "rows: 2 is below 3" {
         rechold::cap_array::plan c [dict merge $caps {rows 2 map {DDDD DDDD}}]
     }
@@ -503,6 +503,26 @@ case "a unit in the dummy ring or an unknown letter stops the build" {
     expect_error "map: 3 rows given*" {
         rechold::cap_array::plan c [dict merge $caps {map {DDDD DABD DBAD}}]
     }
+}
+case "an array without a dummy ring skips the ring and centroid checks" {
+    set bare {w 5 l 5 rows 1 columns 3 ring 0 shield none groups {A 2 B 1} map {AAB}}
+    set plan [rechold::cap_array::plan c $bare]
+    expect_equal [dict get $plan ports] {TOPA BOTA TOPB BOTB}
+    expect_equal [rechold::device_count $plan dummy] 0
+    expect_equal [dict get [rechold::cap_array::plan c [dict merge $bare {groups {A 3} map {AAA}}]] ports] {TOPA BOTA}
+    expect_equal [lindex [dict get [rechold::cap_array::plan c [dict merge $bare {shield met1 map {AAD} groups {A 2}}]] ports] end] SHIELD
+}
+case "an array without a dummy ring refuses what it can't tie" {
+    set bare {w 5 l 5 rows 1 columns 3 ring 0 shield none groups {A 2 B 1} map {AAB}}
+    expect_error "shield: none leaves a dummy ring untied, so it needs ring 0" {
+        rechold::cap_array::plan c [dict merge $caps {shield none}]
+    }
+    expect_error "map: dummy at row 0, column 2 has no shield to tie to" {
+        rechold::cap_array::plan c [dict merge $bare {groups {A 2} map {AAD}}]
+    }
+    expect_error "groups: one group or more is needed*" {rechold::cap_array::plan c [dict merge $bare {groups {}}]}
+    expect_error "group A: 1 units in the map, 2 asked" {rechold::cap_array::plan c [dict merge $bare {map {ABB}}]}
+    expect_error "rows: 0 is below 1" {rechold::cap_array::plan c [dict merge $bare {rows 0 map {}}]}
 }
 case "capacitor array subcircuit" {
     expect_equal [rechold::subckt_text [rechold::cap_array::plan cap_case $caps]] \
@@ -635,27 +655,39 @@ case "switch sizes just past their model and the latch-up distance" {
         rechold::bootstrap_switch::plan b [dict merge $boot {switch_l 0.145}]
     }
     expect_error "switch_fingers: 0 is below 1" {rechold::bootstrap_switch::plan b [dict merge $boot {switch_fingers 0}]}
-    expect_error "cb_units: 3 units a half is not one of 1, 2, 4" {
+    rechold::bootstrap_switch::plan b [dict merge $boot {cb_units 2 rail_units 1 cap_unit 2}]
+    expect_error "cb_units: Cb's units stand two to a column, so 3 is not*" {
         rechold::bootstrap_switch::plan b [dict merge $boot {cb_units 3}]
     }
-    expect_error "cb_unit: 1.995 is below 2" {rechold::bootstrap_switch::plan b [dict merge $boot {cb_unit 1.995}]}
-    expect_error "load_unit: 30.005 is above 30" {rechold::bootstrap_switch::plan b [dict merge $boot {load_unit 30.005}]}
+    expect_error "cb_units: 1 is below 2" {rechold::bootstrap_switch::plan b [dict merge $boot {cb_units 1}]}
+    expect_error "rail_units: 0 is below 1" {rechold::bootstrap_switch::plan b [dict merge $boot {rail_units 0}]}
+    expect_error "cap_unit: 1.995 is below 2" {rechold::bootstrap_switch::plan b [dict merge $boot {cap_unit 1.995}]}
+    expect_error "cap_unit: 30.005 is above 30" {rechold::bootstrap_switch::plan b [dict merge $boot {cap_unit 30.005}]}
+}
+case "bootstrap capacitors stand in two rows, Cb first" {
+    expect_equal [rechold::bootstrap_switch::cap_map 4 2] {AAAA CCBB}
+    expect_equal [rechold::bootstrap_switch::cap_map 2 1] {AA CB}
+    expect_equal [rechold::bootstrap_switch::cap_map 6 1] {AAAA CBAA}
 }
 case "bootstrap subcircuit puts Cb between CT and CB and S1 in its own well" {
     set text [rechold::subckt_text [rechold::bootstrap_switch::plan boot_case $boot]]
-    expect_equal [lindex [split $text \n] 2] ".subckt boot_case IN OUT PHI PHIB VDD VSS"
-    expect_equal [llength [regexp -all -inline {\n XC\d+ CT CB } "\n[string map {\n "\n "} $text]"]] 2
+    expect_equal [lindex [split $text \n] 2] ".subckt boot_case IN OUT PHI VDD VSS"
+    expect_equal [llength [regexp -all -inline {\nXC\d+ CT CB } $text]] 4
     expect_equal [llength [regexp -all -inline {OUT G IN W sky130_fd_pr__nfet_01v8 w=10 l=0.15} $text]] 4
-    expect_equal [llength [regexp -all -inline {\nXC\d+ PHI VSS } $text]] 1
+    expect_equal [llength [regexp -all -inline {\nXC\d+ VH VSS } $text]] 2
+    expect_equal [llength [regexp -all -inline {\nXC\d+ VL VSS } $text]] 2
+    expect_equal [llength [regexp -all -inline {\nXCD} $text]] 0
 }
 
 puts "stress post step"
 source [file join $root benches boot_stress.tcl]
 case "terminal pairs of every device and the capacitor" {
-    expect_equal [lsort [stress::read_pairs tests/cases/stress_pairs.spice A:B]] \
+    expect_equal [lsort [stress::read_pairs tests/cases/stress_pairs.spice]] \
         {{A B} {A G} {A VSS} {B G} {B VSS} {G VSS}}
-    expect_error "capacitor 'AB' is not two nets*" {stress::read_pairs tests/cases/stress_pairs.spice AB}
-    expect_error "no readable subcircuit*" {stress::read_pairs tests/cases/none.spice A:B}
+    expect_error "no readable subcircuit*" {stress::read_pairs tests/cases/none.spice}
+    expect_error "no MIM capacitor in *" {stress::read_pairs tests/cases/stress_no_mim.spice}
+    expect_error "capacitor line 'XC2 A *' does not name two nets*" {stress::read_pairs tests/cases/stress_cap_one_net.spice}
+    expect_error "no MOS device in *" {stress::read_pairs tests/cases/stress_past.txt}
 }
 case "worst pair in either column order" {
     set record [stress::read_nodes tests/cases/stress_nodes.txt]
@@ -675,6 +707,40 @@ case "edges through half the supply" {
         {{PHI rising} {PHIB falling} {PHI falling} {PHIB rising}}
 }
 
+# Return a record of pairs A-G and B-G with G at 1.8 V and A and B at given heights before two edges
+proc steady_record {a1 b1 a2 b2} {
+    set rows [list {0 0 0 1.8 0} [list 2.5e-9 $a1 $b1 1.8 0] {3e-9 0 0 1.8 1.8} \
+        [list 5.5e-9 $a2 $b2 1.8 1.8] {6e-9 0 0 1.8 0}]
+    return [dict create nets {A B G PHI} rows $rows]
+}
+case "steady margin takes the least pair and edge in either order" {
+    set pairs {{A G} {B G}}
+    foreach {a1 b1 a2 b2 pair margin time} {
+        0.2 0.1 0.15 0.3 {B G} 100 3e-9
+        0.15 0.3 0.2 0.1 {B G} 100 6e-9
+        0.1 0.2 0.3 0.15 {A G} 100 3e-9
+        0.3 0.15 0.1 0.2 {A G} 100 6e-9
+    } {
+        set record [steady_record $a1 $b1 $a2 $b2]
+        set edges [stress::edges $record PHI 1.8]
+        lassign [stress::steady $record [lreverse $pairs] $edges 1.8 0] got_pair got_margin got_time
+        expect_equal $got_pair $pair
+        expect_near $got_margin $margin 1e-6
+        expect_near $got_time $time 1e-15
+        lassign [stress::steady $record $pairs $edges 1.8 0] got_pair
+        expect_equal $got_pair $pair
+    }
+}
+case "steady margin skips an edge with no steady state before it" {
+    set record [steady_record 0.2 0.2 0.1 0.1]
+    set edges [stress::edges $record PHI 1.8]
+    expect_near [lindex [stress::steady $record {{A G}} $edges 1.8 0] 1] 100 1e-6
+    expect_error "no steady state before any edge*" {stress::steady $record {{A G}} $edges 1.8 7e-9}
+    expect_error "no steady state before any edge*" {
+        stress::steady $record {{A G}} [list {3e-9 PHI rising} {4e-9 PHI falling}] 1.8 3.5e-9
+    }
+}
+
 # Run the stress post step as signoff does, from a run folder
 proc stress_post {table} {
     set dir [file join [pwd] build tests stress_post]
@@ -684,7 +750,7 @@ proc stress_post {table} {
         file copy $table [file join $dir nodes.txt]
     }
     set ::env(SIGNOFF_DIR) $dir
-    if {[catch {exec tclsh benches/boot_stress.tcl tests/cases/stress_pairs.spice A:B G 0 2>@1} output]} {
+    if {[catch {exec tclsh benches/boot_stress.tcl tests/cases/stress_pairs.spice 0 2>@1} output]} {
         error $output
     }
     return $output
@@ -695,6 +761,18 @@ case "stress post step keeps a pair just past 1.8 V" {
         error "no boot_stress_v in '$output'"
     }
     expect_equal $value 1.8001
+}
+case "stress post step keeps a steady margin just under 50 mV" {
+    set output [stress_post tests/cases/stress_steady_past.txt]
+    if {![regexp {steady_margin_mv = (\S+)} $output -> value]} {
+        error "no steady_margin_mv in '$output'"
+    }
+    expect_near $value 49.9 1e-6
+}
+case "stress post step fails on a wrong call" {
+    set ::env(SIGNOFF_DIR) [file join [pwd] build tests stress_post]
+    expect_error "*usage: *" {exec tclsh benches/boot_stress.tcl tests/cases/stress_pairs.spice 2>@1}
+    expect_error "*start time 'soon' is not a number*" {exec tclsh benches/boot_stress.tcl tests/cases/stress_pairs.spice soon 2>@1}
 }
 case "stress post step fails on a missing or garbled record" {
     expect_error "*no readable node record*" {stress_post ""}
@@ -841,8 +919,8 @@ case "S4 bench at 0.9 V agrees with its fingers' operating point" {
 }
 
 case "bootstrap rails sit inside the supplies at tt" {
-    set op "Vdd vdd 0 1.8\nVphi phi 0 0\nVphib phib 0 1.8\nVin in 0 0.9\nVout out 0 0.9\n"
-    append op "Xdut in out phi phib vdd 0 boot_s1\n.control\nop\nprint v(xdut.vh) v(xdut.vl) i(vdd)\n.endc\n.end\n"
+    set op "Vdd vdd 0 1.8\nVphi phi 0 0\nVin in 0 0.9\nVout out 0 0.9\n"
+    append op "Xdut in out phi vdd 0 boot_s1\n.control\nop\nprint v(xdut.vh) v(xdut.vl) i(vdd)\n.endc\n.end\n"
     set output [run_tt boot_rails boot_s1 $op]
     foreach {name pattern} {vh {v\(xdut.vh\)} vl {v\(xdut.vl\)} supply {i\(vdd\)}} {
         if {![regexp "$pattern\\s*=\\s*(\\S+)" $output -> value]} {
@@ -854,6 +932,29 @@ case "bootstrap rails sit inside the supplies at tt" {
     expect_near $vh 1.6 0.1
     expect_near $vl 0.15 0.1
     expect_near [expr {-1e6 * $supply}] 30 15
+}
+
+case "turn-off bench reads a known 0.3 ns switch" {
+    set dir [file join [pwd] build tests turn_off_known]
+    file mkdir $dir
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set body [join [lrange [split [read_file benches/boot_turn_off.sp] \n] 1 end] \n]
+    set path [file join $dir turn_off_known.sp]
+    set channel [open $path w]
+    puts $channel "turn_off_known\n.lib $models tt\n.param vdd = 1.8\n.include [file join [pwd] tests cases turn_off_known.spice]\n$body"
+    close $channel
+    set log [exec ngspice -b $path 2>@1]
+    if {![regexp {turn_off_ns\s*=\s*(\S+)} $log -> delay]} {
+        error "the bench printed no turn_off_ns"
+    }
+    set ons [regexp -all -inline {on (\S+) S} $log]
+    puts "      [format %.4f $delay] ns, on values [join [lmap {- g} $ons {set g}] {, }] S"
+    expect_equal [llength $ons] 6
+    foreach {- g} $ons {
+        expect_near $g 0.01 1e-4
+    }
+    # Take the logistic's own 2.3 ps from its midpoint to a hundredth as part of the allowance
+    expect_near $delay 0.3 0.01
 }
 
 puts "sizing equations"
