@@ -19,26 +19,27 @@ namespace eval ::rechold::bootstrap_switch {
     # D = NOR(PHI, P) releases Y only after P has fallen, so G starts to fall before Y does.
     variable groups {
         vdd {guard nwell bulk VDD rows {
-            {pfet_01v8 3 0.8 {VL VDD VH 1}}}}
+            {pfet_01v8 3 0.27 {VL VDD VH 1}}}}
         sub {guard ptap bulk VSS rows {
-            {nfet_01v8 2 0.15 {PB VSS CB 4} {D VSS Y 2} {PB VSS W 1}}
-            {nfet_01v8 0.42 1 {VH VL VH 1}}
-            {nfet_01v8 0.64 1 {VH VSS VL 1}}}}
+            {nfet_01v8 1.8 0.15 {PB VSS CB 4} {D VSS Y 2} {PB VSS W 1}}
+            {nfet_01v8 0.42 0.33 {VH VL VH 1}}
+            {nfet_01v8 0.64 0.33 {VH VSS VL 1}}}}
         vh {guard nwell bulk VH rows {
-            {pfet_01v8 2 0.15 {PHI VH PB 4} {PB VH P 1} {D VH Y 1}}
-            {pfet_01v8 2 0.15 {PHI VH STACK 4} {P STACK D 4}}}}
+            {pfet_01v8 1.8 0.15 {PHI VH PB 4} {PB VH P 2} {D VH Y 2}}
+            {pfet_01v8 1.8 0.15 {PHI VH STACK 4} {P STACK D 4}}}}
         vl {guard isolated bulk VL rows {
-            {nfet_01v8 1 0.15 {PHI VL PB 2} {PB VL P 3} {PHI VL D 1} {P VL D 1}}}}
+            {nfet_01v8 1 0.15 {PHI VL PB 2} {PB VL P 5} {PHI VL D 1} {P VL D 1}}
+            {nfet_01v8 6 1 {VH VL VL 4}}}}
         cb {guard isolated bulk CB rows {
-            {nfet_01v8 2 0.15 {G CB IN 3} {G CB X 1} {P CB X 1}}}}
+            {nfet_01v8 1.8 0.15 {G CB IN 3} {G CB X 1} {P CB X 2}}}}
         ct {guard nwell bulk CT rows {
-            {pfet_01v8_lvt 2 0.35 {CT VDD CT 2}}
-            {pfet_01v8 2 0.15 {X CT G 3} {G CT X 1}}}}
+            {pfet_01v8_lvt 1.8 0.35 {CT VDD CT 3}}
+            {pfet_01v8 1.8 0.15 {X CT G 3} {G CT X 1}}}}
         y {guard isolated bulk Y rows {
-            {nfet_01v8 2 0.15 {VH Y G 2}}}}
+            {nfet_01v8 1.8 0.15 {VH Y G 3}}}}
         w {guard isolated bulk W rails {IN 1.0 OUT 1.0} rows {
             {nfet_01v8 @w @l {G IN OUT @n}}
-            {nfet_01v8 2 0.15 {G IN W 2}}}}
+            {nfet_01v8 1.8 0.15 {G IN W 2}}}}
     }
 }
 

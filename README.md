@@ -34,9 +34,9 @@ make designtime  # the loop and ota_ac benches with the OTA's library cells extr
 | `diff_pair` | a matched pair in ABBA or ABAB rows, or two rows cross-coupled, with dummies at both ends of every row and a guard ring | DA DB GA GB S B |
 | `cascode_mirror` | mirror and cascode rows with ratio 1:k by unit count, interdigitated about the centre, with dummies and a guard ring | IN OUT1 ... CASC S B, or with inner nodes and split gates IN OUT1 ... X0 X1 ... CASC0 CASC1 ... S B |
 | `guard_ring` | a p-tap ring, or an n-well ring with n-taps, contacted on li and metal1 | D G S B of its probe device |
-| `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array | TOP and BOT of each group, SHIELD |
+| `cap_array` | units of the kit's MIM capacitor in groups placed about the centre, with a dummy ring and a shield plate under the whole array, or for capacitors that need no matching without either | TOP and BOT of each group, SHIELD where there is a shield |
 | `transmission_gate` | an nfet and a pfet switch, each row between dummies in its own guard ring, or an nfet alone | A B CLK CLKB VDD VSS, or A B CLK VSS |
-| `bootstrap_switch` | the bootstrapped input switch S1 with its helpers, each well group in its own ring, with Cb and the clock-port loads drawn by cap_array | IN OUT PHI PHIB VDD VSS |
+| `bootstrap_switch` | the bootstrapped input switch S1 with its helpers, each well group in its own ring, under one capacitor array that holds Cb and the rail decoupling | IN OUT PHI VDD VSS |
 | `shielded_route` | a wire along a path on one metal, with side shields on its own layer and plane shields on the layers below and above | ROUTE SHIELD, and AGGRESSOR END1 END2 on a sign-off cell |
 
 Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
@@ -113,10 +113,12 @@ Each unit's top plate runs up and its bottom plate runs down, through a metal4 s
 | map | one string of letters a row | required |
 | groups | each group's letter with its unit count, two groups or more | required |
 | dummy | the dummies' letter | D |
-| ring | width of the dummy ring in units | 1 |
+| ring | width of the dummy ring in units, 0 for none | 1 |
 | spacing | capm to capm within a row, in um, at least 3.0 | 3.0 |
-| shield | met1 or met2 | met1 |
+| shield | met1, met2 or none | met1 |
 | track_width | width of the tracks, stubs and spines in um | 0.4 |
+
+For capacitors that need no matching, such as a bootstrap capacitor or a rail's decoupling, set ring 0 and shield none. The array then has no dummies, no shield plate and no shield tracks, a single group is enough, and the build skips the centroid check. A map with a dummy in it, or a ring with shield none, stops the build, because such a dummy would have nothing to tie to. Each spine then stands farther out from the units, so that a caller can drop it through metal3 beside them clear of capm.11.
 
 Neighbouring units in a row can't sit closer than 3.0 um. Each unit has a bottom plate of its own that reaches 1.66 um past capm to its contact, and capm.11 keeps unrelated metal3 1.34 um from capm. The kit's spacing for capm that shares a plate (capm.2a, 0.84 um) is therefore always met.
 
