@@ -256,9 +256,11 @@ holds it.
        between both full-scale ends. The 1.8 V limit stays.
      - The primitive's boot_stress row runs the alternation on the
        extracted switch alone, with 3 pF on OUT holding the previous sample
-       and the clock ports driven through kit inverters. In
-       `signoff run signoff/primitives.toml` its worst pair reads 1.732 V at
-       ss_cold, and S1's gate to OUT stays below that at every corner. The
+       and the clock port driven through kit inverters. In
+       `signoff sim signoff/primitives.toml boot_stress` at the five corners
+       its worst pair reads 1.790 V on the extracted cell and 1.789 V on the
+       subcircuit, both PB to VSS at ss_hot, and S1's gate to OUT keeps at
+       least 179 mV. The
        bench with the OTA in place still waits under
        sample_hold:spec:switch_stress, because the sampling network is not
        drawn yet.
@@ -328,14 +330,15 @@ holds it.
        keeps 50 mV under 1.8 V in its steady states. The bench drives the
        clock ports through kit-device inverters.
      - Cb is charged through a diode-connected pfet_01v8_lvt to VDD less
-       its threshold, 1.21 to 1.46 V at the five corners on the extracted cell. The clock ports
-       carry a 0.2 pF load each, and every device that a port drives sits
-       on the cell's own rails VH and VL, inside the supplies,
-       because the kit inverters in the bench overshoot the rails on a
-       lightly loaded port. boot_stress prints each edge's worst pair and
-       margin and the least steady margin of the boosted, bulk and Cb
-       pairs. In `signoff run signoff/primitives.toml` the worst pair is
-       1.732 V at ss_cold and the least steady margin 196 mV at ss_hot.
+       its threshold, 1.23 to 1.53 V in hold at the five corners on the
+       extracted cell. Every device that PHI drives sits on the cell's own
+       rails VH and VL, inside the supplies, because the kit inverters in
+       the bench overshoot the rails on a lightly loaded port. boot_stress
+       prints each edge's worst pair and margin and the least steady margin
+       of every pair. In `signoff sim signoff/primitives.toml boot_stress`
+       the worst pair is 1.790 V at ss_hot and the least steady margin
+       152.0 mV at ss_hot (VH to VSS) on the extracted cell, and 1.789 V and
+       134.0 mV on the subcircuit.
        The block's switch_stress still waits under
        sample_hold:spec:switch_stress.
    * - P4
@@ -448,9 +451,12 @@ holds it.
      - Hold each end of the input through the opening, release Y only
        after G falls, and meet the row on both the subcircuit and the
        layout.
-     - Not built yet. The held-input bench and the ordered release wait
-       under todo:bench:boot_held_input, and the block's row under
-       sample_hold:spec:switch_stress.
+     - boot_stress holds each end of the input through the opening and
+       steps it 5 ns after PHI falls. D, the NOR of PHI and P, releases Y
+       only after P has fallen. At the five corners boot_stress reads at
+       most 1.789 V on the subcircuit and 1.790 V on the extracted cell,
+       and the least steady margin is 134.0 and 152.0 mV. The block's row
+       waits under sample_hold:spec:switch_stress.
    * - E4
      - high
      - S1 is still on for 0.25 to 0.9 ns after S4 closes, which ties each
@@ -458,8 +464,10 @@ holds it.
      - A primitive row holds S1's turn-off delay to 0.4 ns on the extracted
        cell, and the block's boot bench prints the gap from S1 off to S4
        on, at least 100 ps.
-     - Not built yet, under todo:row:boot_turn_off and
-       sample_hold:spec:switch_stress.
+     - The boot_turn_off bench reads 0.23 to 0.30 ns on the subcircuit
+       and 0.82 to 1.43 ns on the extracted cell, so the row is not met and
+       waits under todo:row:boot_turn_off with the five attempts in the
+       README. The gap to S4 waits under sample_hold:spec:switch_stress.
    * - E5
      - medium
      - A kit inverter's overshoot on a lightly loaded clock port puts a
@@ -467,10 +475,11 @@ holds it.
      - Port loads and the devices that a port drives sit on the reduced
        rails, and the bench reads every such pair behind a last stage like
        the clock generator's.
-     - boot_stress in signoff/primitives.toml drives the clock ports
-       through two kit inverters each, and the devices that a port drives
-       sit on VH and VL. Its pairs leave out the port capacitors, so that
-       part waits under todo:bench:boot_held_input and
+     - boot_stress in signoff/primitives.toml drives PHI through two kit
+       inverters, every device that PHI drives sits on VH and VL, and the
+       cell has no port capacitor. The post step reads the pairs of every
+       device and MIM unit. PHI's own pairs keep at least 84.2 mV at every
+       corner on both netlists. The block's row waits under
        sample_hold:spec:switch_stress.
    * - E6
      - high

@@ -17,6 +17,9 @@ namespace eval ::rechold::bootstrap_switch {
     # {device w l {gate source drain count} ...}.
     # VH and VL are the cell's own rails, 0.2 V inside the supplies, which carry only the clock gates.
     # D = NOR(PHI, P) releases Y only after P has fallen, so G starts to fall before Y does.
+    # The helpers use 1.8 um fingers, whose licon rows have an odd count of cuts, because Magic reads
+    # about 250 ohms more at each terminal of a 2 um finger. The vl group's 6/1 row is gate capacitance
+    # from VH to VL, which holds the clock gates' swing through each edge.
     variable groups {
         vdd {guard nwell bulk VDD rows {
             {pfet_01v8 3 0.27 {VL VDD VH 1}}}}

@@ -20,7 +20,7 @@ set sizing {
     parasitic 0.15e-12
     wiring 0.1e-12
     r4 100
-    r_s1 70.8
+    r_s1 50.2
     r_s2 90.2
     tau_sample_max 0.9e-9
     hold_time 9e-9

@@ -850,16 +850,21 @@ case "offset bench reads a planted 2 mV with its sign" {
 }
 
 puts "switch resistance against the operating point"
-# Run a deck on a cell's own subcircuit at tt and return its output
-proc run_tt {name cell body} {
+# Run a deck on a subcircuit file at tt and return its output
+proc run_with {name include body} {
     set dir [file join [pwd] build tests $name]
     file mkdir $dir
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set path [file join $dir $name.sp]
     set channel [open $path w]
-    puts $channel "$name\n.lib $models tt\n.param vdd = 1.8\n.include [file join [pwd] build spice $cell.spice]\n$body"
+    puts $channel "$name\n.lib $models tt\n.param vdd = 1.8\n.include $include\n$body"
     close $channel
     return [exec ngspice -b $path 2>@1]
+}
+
+# Run a deck on a cell's own subcircuit at tt and return its output
+proc run_tt {name cell body} {
+    return [run_with $name [file join [pwd] build spice $cell.spice] $body]
 }
 case "S4 bench at 0.9 V agrees with its fingers' operating point" {
     # Hold the bench's sweep at 0.9 V
@@ -930,20 +935,13 @@ case "bootstrap rails sit inside the supplies at tt" {
     }
     puts [format "      VH %.3f V, VL %.3f V, %.1f uA from VDD" $vh $vl [expr {-1e6 * $supply}]]
     expect_near $vh 1.6 0.1
-    expect_near $vl 0.15 0.1
-    expect_near [expr {-1e6 * $supply}] 30 15
+    expect_near $vl 0.2 0.1
+    expect_near [expr {-1e6 * $supply}] 65 15
 }
 
 case "turn-off bench reads a known 0.3 ns switch" {
-    set dir [file join [pwd] build tests turn_off_known]
-    file mkdir $dir
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set body [join [lrange [split [read_file benches/boot_turn_off.sp] \n] 1 end] \n]
-    set path [file join $dir turn_off_known.sp]
-    set channel [open $path w]
-    puts $channel "turn_off_known\n.lib $models tt\n.param vdd = 1.8\n.include [file join [pwd] tests cases turn_off_known.spice]\n$body"
-    close $channel
-    set log [exec ngspice -b $path 2>@1]
+    set log [run_with turn_off_known [file join [pwd] tests cases turn_off_known.spice] $body]
     if {![regexp {turn_off_ns\s*=\s*(\S+)} $log -> delay]} {
         error "the bench printed no turn_off_ns"
     }

@@ -16,7 +16,7 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | drawn loads on each output (pF) | 1.747 | ss_hot |  |  |  |
 | gain that 2^(N+1)/beta asks (dB) | 67.0 | ff_cold |  |  |  |
 | 70 dB row above what 2^(N+1)/beta asks (dB) | 3.0 | ff_cold |  |  |  |
-| sampling time constant (Ron1 + Ron2) Cs (ns) | 0.539 | ss_cold | at most 0.9 | met |  |
+| sampling time constant (Ron1 + Ron2) Cs (ns) | 0.470 | ss_cold | at most 0.9 | met |  |
 | Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
 | estimated boosted DC gain (dB) | 78.0 | ff_hot | at least 70 | met | 78 |
 | F, nfet_01v8_lvt input | 4.75 | ss_hot |  |  |  |
