@@ -159,7 +159,7 @@ The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted
 
 Every timing edge inside the cell comes from PHI. An inverter makes PB from PHI and a second one makes P from PB. When PHI falls, PB pulls CB to VSS first, which takes G down by IN through Cb. G then discharges to VSS through a cascode whose gate sits at VH, from its inner node Y. Y is pulled down by D, the NOR of PHI and P, so it is released only after P has fallen, and G has begun to fall before Y does. While the cascode conducts, Y sits near VH less a threshold, so no cascode size would keep G to Y under 1.8 V if Y were pulled down while G was still boosted. When PHI rises, D falls at once and pulls Y up to VH, so Y never floats.
 
-A kit inverter driving a clock port overshoots the rail for a moment, to 1.88 to 1.95 V on an unloaded port. Every device that takes PHI therefore sits in a well on one of the cell's own rails, VH and VL, and has its source there, so no pair that PHI touches reaches a full rail. The cell carries no port capacitor. A divider of three transistors sets the rails, two MIM units decouple each rail to VSS, and a row of 6/1 nfets adds gate capacitance between VH and VL. At tt the project's tests read VH at 1.621 V and VL at 0.213 V in the cell's own operating point, with 65.4 uA from VDD. Each clock edge draws its charge from the rails, and the divider has to return it within the cycle. With the first divider, at 24 uA, boot_ron read 1,871 ohm at ss_cold on the extracted cell, with VH down to 1.37 V and VL up to 0.36 V in the track phase.
+A kit inverter driving a clock port overshoots the rail for a moment, to 1.88 to 1.95 V on an unloaded port. Every device that takes PHI therefore sits in a well on one of the cell's own rails, VH and VL, and has its source there, so no pair that PHI touches reaches a full rail. The cell carries no port capacitor. A divider of three transistors sets the rails, two MIM units decouple each rail to VSS, and a row of 6/1 nfets adds gate capacitance between VH and VL. At tt the project's tests read VH at 1.621 V and VL at 0.213 V in the cell's own operating point, with 65.4 uA from VDD. Each clock edge draws its charge from the rails, and the divider has to return it within the cycle. With the first divider, at 24 uA, boot_ron read 1,871 ohm at ss_cold on the extracted cell, with VH down to 1.36 V and VL up to 0.36 V in the track phase.
 
 Each group of devices that shares a well is drawn by the row procedure in a cell of its own. The four isolated p-wells, for VL, CB, Y and S1 with its bulk switch, stand in one row inside one deep n-well, each with its p-tap ring on its own net. The substrate nfets and the pfets on VDD, VH and CT stand in a second row above it. The nets leave each group on metal2 risers to metal1 buses in one channel between the rows. Cb and the rail decoupling are one cap_array with ring 0 and shield none, two rows of units laid over both rows of groups, and each of its spines drops onto its bus where no riser stands. The helpers use 1.8 um fingers, whose licon rows have an odd count of cuts, as the section on finger widths explains.
 
@@ -200,7 +200,7 @@ In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.789 V o
 
 The input current is the charge that the source gives while PB pulls CB down and the nfets that hold CB at IN are still on, from 0.2 ns before each falling edge of PHI to 3 ns after it. It does not enter the sample, because S2 has already opened and frozen the charge on Cs. The driver must settle it before the next track phase ends, as it settles the 2.4 pC of a full-scale step on 3 pF each sample, so budget about 1.4 pC a side at each hold edge for the driver.
 
-The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted cell. S1 opens only when D has released Y and the cascode has pulled G down, and on the extracted cell each of the four stages from PHI to G is about three times slower. Six changes were tried. Helper fingers of 1.8 um in place of 2 um gave 1.65 ns at tt and 1.24 ns at ss_cold. Stronger track-start helpers with the VH to VL gate capacitance gave 1.57 and 3.81 ns. A divider of 2.7 times the current gave 1.00 and 1.43 ns, and is the one drawn. A single pfet for D's pull-up gave 0.89 and 1.65 ns, with boot_stress at 1.796 V on the subcircuit. A second, early pull-down on Y from PB gave 0.74 ns at both corners but took boot_stress to 1.837 V at ss_cold on the subcircuit, and a weak one did not help. Taking CB in place of P into the NOR took boot_stress to 1.983 V on the subcircuit, on CB to VH. The row therefore stands in the pending list, and its bench in signoff/primitives.toml runs only with `signoff sim`, because `signoff run` leaves out a bench that no row uses.
+The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted cell. S1's conductance reaches a hundredth only when D has released Y and the cascode has pulled G down, and on the extracted cell the stages from PHI to G take three to five times as long. Six changes were tried. Helper fingers of 1.8 um in place of 2 um gave 1.65 ns at tt and 1.24 ns at ss_cold. Stronger track-start helpers with the VH to VL gate capacitance gave 1.57 and 3.81 ns. A divider of 2.7 times the current gave 1.00 and 1.43 ns, and is the one drawn. A single pfet for D's pull-up gave 0.89 and 1.65 ns, with boot_stress at 1.796 V on the subcircuit. A second, early pull-down on Y from PB gave 0.74 ns at both corners but took boot_stress to 1.837 V at ss_cold on the subcircuit, and a weak one did not help. Taking CB in place of P into the NOR took boot_stress to 1.983 V on the subcircuit, on CB to VH. The row therefore stands in the pending list, and its bench in signoff/primitives.toml runs only with `signoff sim`, because `signoff run` leaves out a bench that no row uses.
 
 ### Shielded routes
 
