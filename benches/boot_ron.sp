@@ -4,10 +4,10 @@
 * The rise of OUT over IN at the end of each track phase, over that current, is the on-resistance.
 
 .subckt clock_stage a y vdd
-XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XN1 m a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XN2 y m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 m a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 y m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 Vdd vdd 0 {vdd}

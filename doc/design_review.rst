@@ -258,7 +258,7 @@ holds it.
        extracted switch alone, with 3 pF on OUT holding the previous sample
        and the clock port driven through kit inverters. In
        `signoff sim signoff/primitives.toml boot_stress` at the five corners
-       its worst pair reads 1.790 V on the extracted cell and 1.789 V on the
+       its worst pair reads 1.789 V on the extracted cell and 1.785 V on the
        subcircuit, both PB to VSS at ss_hot, and S1's gate to OUT keeps at
        least 179 mV. The
        bench with the OTA in place still waits under
@@ -336,8 +336,8 @@ holds it.
        the bench overshoot the rails on a lightly loaded port. boot_stress
        prints each edge's worst pair and margin and the least steady margin
        of every pair. In `signoff sim signoff/primitives.toml boot_stress`
-       the worst pair is 1.790 V at ss_hot and the least steady margin
-       152.0 mV at ss_hot (VH to VSS) on the extracted cell, and 1.789 V and
+       the worst pair is 1.789 V at ss_hot and the least steady margin
+       152.0 mV at ss_hot (VH to VSS) on the extracted cell, and 1.785 V and
        134.0 mV on the subcircuit.
        The block's switch_stress still waits under
        sample_hold:spec:switch_stress.
@@ -454,7 +454,7 @@ holds it.
      - boot_stress holds each end of the input through the opening and
        steps it 5 ns after PHI falls. D, the NOR of PHI and P, releases Y
        only after P has fallen. At the five corners boot_stress reads at
-       most 1.789 V on the subcircuit and 1.790 V on the extracted cell,
+       most 1.785 V on the subcircuit and 1.789 V on the extracted cell,
        and the least steady margin is 134.0 and 152.0 mV. The block's row
        waits under sample_hold:spec:switch_stress.
    * - E4
@@ -465,7 +465,7 @@ holds it.
        cell, and the block's boot bench prints the gap from S1 off to S4
        on, at least 100 ps.
      - The boot_turn_off bench reads 0.23 to 0.30 ns on the subcircuit
-       and 0.82 to 1.43 ns on the extracted cell, so the row is not met and
+       and 0.82 to 1.44 ns on the extracted cell, so the row is not met and
        waits under todo:row:boot_turn_off with the five attempts in the
        README. The gap to S4 waits under sample_hold:spec:switch_stress.
    * - E5
@@ -478,7 +478,7 @@ holds it.
      - boot_stress in signoff/primitives.toml drives PHI through two kit
        inverters, every device that PHI drives sits on VH and VL, and the
        cell has no port capacitor. The post step reads the pairs of every
-       device and MIM unit. PHI's own pairs keep at least 84.2 mV at every
+       device and MIM unit. PHI's own pairs keep at least 94.0 mV at every
        corner on both netlists. The block's row waits under
        sample_hold:spec:switch_stress.
    * - E6

@@ -159,7 +159,7 @@ The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted
 
 Every timing edge inside the cell comes from PHI. An inverter makes PB from PHI and a second one makes P from PB. When PHI falls, PB pulls CB to VSS first, which takes G down by IN through Cb. G then discharges to VSS through a cascode whose gate sits at VH, from its inner node Y. Y is pulled down by D, the NOR of PHI and P, so it is released only after P has fallen, and G has begun to fall before Y does. While the cascode conducts, Y sits near VH less a threshold, so no cascode size would keep G to Y under 1.8 V if Y were pulled down while G was still boosted. When PHI rises, D falls at once and pulls Y up to VH, so Y never floats.
 
-A kit inverter driving a clock port overshoots the rail for a moment, to 1.88 to 1.95 V on an unloaded port. Every device that takes PHI therefore sits in a well on one of the cell's own rails, VH and VL, and has its source there, so no pair that PHI touches reaches a full rail. The cell carries no port capacitor. A divider of three transistors sets the rails, two MIM units decouple each rail to VSS, and a row of 6/1 nfets adds gate capacitance between VH and VL. At tt the project's tests read VH at 1.621 V and VL at 0.213 V in the cell's own operating point, with 65.4 uA from VDD. Each clock edge draws its charge from the rails, and the divider has to return it within the cycle. With the first divider, at 24 uA, boot_ron read 1,871 ohm at ss_cold on the extracted cell, with VH down to 1.36 V and VL up to 0.36 V in the track phase.
+A kit inverter driving a lightly loaded clock port overshoots the rail for a moment. Every device that takes PHI therefore sits in a well on one of the cell's own rails, VH and VL, and has its source there, so no pair that PHI touches reaches a full rail. The cell carries no port capacitor. A divider of three transistors sets the rails, two MIM units decouple each rail to VSS, and a row of 6/1 nfets adds gate capacitance between VH and VL. At tt the project's tests read VH at 1.621 V and VL at 0.213 V in the cell's own operating point, with 65.4 uA from VDD. Each clock edge draws its charge from the rails, and the divider has to return it within the cycle. With the first divider, at 24 uA, boot_ron read 1,871 ohm at ss_cold on the extracted cell, with VH down to 1.36 V and VL up to 0.36 V in the track phase.
 
 Each group of devices that shares a well is drawn by the row procedure in a cell of its own. The four isolated p-wells, for VL, CB, Y and S1 with its bulk switch, stand in one row inside one deep n-well, each with its p-tap ring on its own net. The substrate nfets and the pfets on VDD, VH and CT stand in a second row above it. The nets leave each group on metal2 risers to metal1 buses in one channel between the rows. Cb and the rail decoupling are one cap_array with ring 0 and shield none, two rows of units laid over both rows of groups, and each of its spines drops onto its bus where no riser stands. The helpers use 1.8 um fingers, whose licon rows have an odd count of cuts, as the section on finger widths explains.
 
@@ -179,28 +179,28 @@ You get these from `signoff sim signoff/primitives.toml boot_stress boot_ron boo
 |---|---|---|---|---|---|---|---|
 | boot_ron, ohm | subcircuit | 26.3 | 29.3 | 35.5 | 18.8 | 33.1 | at most 160 |
 | | extracted | 39.5 | 46.6 | 50.2 | 30.4 | 46.2 | |
-| boot_stress, V | subcircuit | 1.751 | 1.737 | 1.789 | 1.704 | 1.758 | at most 1.8 |
-| | extracted | 1.754 | 1.745 | 1.790 | 1.710 | 1.761 | |
+| boot_stress, V | subcircuit | 1.748 | 1.736 | 1.785 | 1.702 | 1.755 | at most 1.8 |
+| | extracted | 1.752 | 1.744 | 1.789 | 1.709 | 1.760 | |
 | steady margin, mV | subcircuit | 178.8 | 182.7 | 134.0 | 197.5 | 163.9 | at least 50 |
 | | extracted | 196.5 | 189.8 | 152.0 | 206.0 | 181.8 | |
 | boost at IN 0.5 V, V | subcircuit | 1.361 | 1.299 | 1.386 | 1.348 | 1.455 | |
-| | extracted | 1.245 | 1.154 | 1.260 | 1.245 | 1.332 | |
+| | extracted | 1.245 | 1.154 | 1.260 | 1.245 | 1.333 | |
 | boost at IN 1.3 V, V | subcircuit | 1.342 | 1.244 | 1.367 | 1.332 | 1.430 | |
-| | extracted | 1.194 | 1.103 | 1.212 | 1.189 | 1.263 | |
-| turn-off delay, ns | subcircuit | 0.250 | 0.300 | 0.284 | 0.232 | 0.238 | at most 0.4, not met |
-| | extracted | 1.005 | 1.433 | 1.008 | 1.047 | 0.816 | |
-| input charge at each hold edge, fC | subcircuit | 446 | 511 | 408 | 493 | 443 | |
-| | extracted | 1,122 | 1,419 | 922 | 1,409 | 996 | |
-| input current peak, mA | subcircuit | 2.59 | 2.44 | 2.09 | 3.00 | 2.74 | |
+| | extracted | 1.194 | 1.102 | 1.212 | 1.189 | 1.263 | |
+| turn-off delay, ns | subcircuit | 0.251 | 0.301 | 0.286 | 0.233 | 0.238 | at most 0.4, not met |
+| | extracted | 1.006 | 1.436 | 1.010 | 1.049 | 0.817 | |
+| input charge at each hold edge, fC | subcircuit | 446 | 510 | 408 | 493 | 443 | |
+| | extracted | 1,123 | 1,420 | 922 | 1,410 | 996 | |
+| input current peak, mA | subcircuit | 2.58 | 2.44 | 2.09 | 3.01 | 2.74 | |
 | | extracted | 1.51 | 1.30 | 1.27 | 1.76 | 1.70 | |
 
 The boost is G less IN 0.2 ns before PHI falls, at IN 0.5 V and 1.3 V, from boot_stress. The steady margin is the least margin under 1.8 V of any pair in the steady state before each clock edge. The turn-off delay runs from PHI falling through 0.9 V at the port until S1's conductance is a hundredth of its value at the end of track, the worst of IN at 0.5, 0.9 and 1.3 V.
 
-In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.789 V on the subcircuit and 1.790 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
+In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.785 V on the subcircuit and 1.789 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
 
 The input current is the charge that the source gives while PB pulls CB down and the nfets that hold CB at IN are still on, from 0.2 ns before each falling edge of PHI to 3 ns after it. It does not enter the sample, because S2 has already opened and frozen the charge on Cs. The driver must settle it before the next track phase ends, as it settles the 2.4 pC of a full-scale step on 3 pF each sample, so budget about 1.4 pC a side at each hold edge for the driver.
 
-The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted cell. S1's conductance reaches a hundredth only when D has released Y and the cascode has pulled G down, and on the extracted cell the stages from PHI to G take three to five times as long. Six changes were tried. Helper fingers of 1.8 um in place of 2 um gave 1.65 ns at tt and 1.24 ns at ss_cold. Stronger track-start helpers with the VH to VL gate capacitance gave 1.57 and 3.81 ns. A divider of 2.7 times the current gave 1.00 and 1.43 ns, and is the one drawn. A single pfet for D's pull-up gave 0.89 and 1.65 ns, with boot_stress at 1.796 V on the subcircuit. A second, early pull-down on Y from PB gave 0.74 ns at both corners but took boot_stress to 1.837 V at ss_cold on the subcircuit, and a weak one did not help. Taking CB in place of P into the NOR took boot_stress to 1.983 V on the subcircuit, on CB to VH. The row therefore stands in the pending list, and its bench in signoff/primitives.toml runs only with `signoff sim`, because `signoff run` leaves out a bench that no row uses.
+The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted cell. S1's conductance reaches a hundredth only when D has released Y and the cascode has pulled G down, and on the extracted cell the stages from PHI to G take three to five times as long. Six changes were tried. Helper fingers of 1.8 um in place of 2 um gave 1.65 ns at tt and 1.24 ns at ss_cold. Stronger track-start helpers with the VH to VL gate capacitance gave 1.57 and 3.81 ns. A divider of 2.7 times the current gave 1.00 and 1.43 ns, and is the one drawn (1.01 and 1.44 ns once the bench's clock stage carried its junctions). A single pfet for D's pull-up gave 0.89 and 1.65 ns, with boot_stress at 1.796 V on the subcircuit. A second, early pull-down on Y from PB gave 0.74 ns at both corners but took boot_stress to 1.837 V at ss_cold on the subcircuit, and a weak one did not help. Taking CB in place of P into the NOR took boot_stress to 1.983 V on the subcircuit, on CB to VH. The row therefore stands in the pending list, and its bench in signoff/primitives.toml runs only with `signoff sim`, because `signoff run` leaves out a bench that no row uses.
 
 ### Shielded routes
 
@@ -276,7 +276,7 @@ set params {
 | boot_stress | boot_stress | largest terminal-pair voltage of any device or MIM unit over a clocked run | at most 1.8 V |
 | boot_steady_margin | boot_stress | least margin under 1.8 V of any pair in the steady state before each clock edge | at least 50 mV |
 
-The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch. boot_ron does the same in a clocked run, with IN one level higher on each sample and the current flowing only while PHI is high, and reads each level at the end of its track phase. The boot benches drive PHI through two kit inverters, as the clock generator's last stage will. In boot_stress, IN holds each end of its range through the opening of S1 and steps 5 ns after PHI falls, alternating between 0.5 V and 1.3 V, and OUT holds 3 pF, so every sample starts from the previous one. Its post step takes the terminal pairs of every device and MIM unit in the subcircuit, prints the worst pair and its margin under VDD at every clock edge, the least margin of any pair in the steady state before each edge that follows one, and the worst pair of the run. boot_turn_off holds OUT of one cell 10 mV above IN and OUT of a second cell 10 mV below, and takes S1's conductance from the difference of their currents, so that the clock feedthrough cancels. `make sizing` takes the worst measured Ron of S1 and S2 from these rows (`r_s1` and `r_s2` in `sizing/params.tcl`).
+The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch. boot_ron does the same in a clocked run, with IN one level higher on each sample and the current flowing only while PHI is high, and reads each level at the end of its track phase. The boot benches drive PHI through two kit inverters, as the clock generator's last stage will, each transistor with the kit's junction estimate for one finger of its width. In boot_stress, IN holds each end of its range through the opening of S1 and steps 5 ns after PHI falls, alternating between 0.5 V and 1.3 V, and OUT holds 3 pF, so every sample starts from the previous one. Its post step takes the terminal pairs of every device and MIM unit in the subcircuit, prints the worst pair and its margin under VDD at every clock edge, the least margin of any pair in the steady state before each edge that follows one, and the worst pair of the run. boot_turn_off holds OUT of one cell 10 mV above IN and OUT of a second cell 10 mV below, and takes S1's conductance from the difference of their currents, so that the clock feedthrough cancels. `make sizing` takes the worst measured Ron of S1 and S2 from these rows (`r_s1` and `r_s2` in `sizing/params.tcl`).
 
 The summing node may carry 150 fF besides the input pair's gate, and the sizing page counts exactly that. The rows split it as 75 fF for the Cs top plate, 25 fF for the route, and 50 fF left for S2's drain, the input pair's Miller capacitance and the OTA's own wiring. A 1.8 V clock edge coupled onto 3 pF must stay under a quarter LSB, 0.39 mV at 10 bits and 1.6 V, so one clock line may couple at most 0.65 fF into the summing node, and each crossing gets a tenth of that. The route_coupling bench prints the bare route's coupling beside the shielded one.
 
