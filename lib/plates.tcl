@@ -221,9 +221,11 @@ proc ::rechold::cap_array::draw {plan} {
 
     # Run every shield track across the whole array, spine to spine
     set bottom [expr {$shielded ? -500 : 0}]
-    for {set k 0} {$shielded && $k <= $rows} {incr k} {
+    if {$shielded} {
         set shield_left [dict get $spines left,SHIELD]
         set shield_right [dict get $spines right,SHIELD]
+    }
+    for {set k 0} {$shielded && $k <= $rows} {incr k} {
         set index 0
         foreach net $tracks {
             if {$net eq "SHIELD"} {

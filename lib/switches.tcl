@@ -184,16 +184,7 @@ proc ::rechold::bootstrap_switch::draw {plan} {
             lappend others $half
         }
     }
-    set x 0
-    set lower {}
-    foreach half $islands {
-        set nets [group_nets $half]
-        set x [expr {$x + [riser_room $plan $nets]}]
-        set part [::rechold::place_part $cell ${cell}_[dict get $half cell] $x 0 [list ::rechold::draw_plan $half]]
-        dict set part @nets $nets
-        lappend lower $part
-        set x [expr {$x + [dict get $part @width]}]
-    }
+    set lower [place_row $plan $islands 0]
     lassign [::rechold::draw_islands [lmap part $lower {dict get $part @outline}]] band taps deep
 
     # Order the buses, the ports first, each net once
@@ -222,18 +213,7 @@ proc ::rechold::bootstrap_switch::draw {plan} {
     set channel_top [expr {$y + $previous + 100}]
 
     # Place the other groups above the channel, their n-wells clear of the deep n-well
-    set x 0
-    set upper {}
-    set base [expr {max($channel_top, [lindex $deep 3] + $well_to_deep)}]
-    foreach half $others {
-        set nets [group_nets $half]
-        set x [expr {$x + [riser_room $plan $nets]}]
-        set part [::rechold::place_part $cell ${cell}_[dict get $half cell] $x $base [list ::rechold::draw_plan $half]]
-        dict set part @nets $nets
-        dict set part @name ${cell}_[dict get $half cell]
-        lappend upper $part
-        set x [expr {$x + [dict get $part @width]}]
-    }
+    set upper [place_row $plan $others [expr {max($channel_top, [lindex $deep 3] + $well_to_deep)}]]
 
     # Plan the risers, then slide the upper groups until none of theirs meets one from below
     set below {}
@@ -308,6 +288,24 @@ proc ::rechold::bootstrap_switch::draw {plan} {
     }
     select top cell
     return [box values]
+}
+
+# Place groups left to right at a height, each after room for its risers, and return the parts
+proc ::rechold::bootstrap_switch::place_row {plan halves y} {
+    set cell [dict get $plan cell]
+    set x 0
+    set parts {}
+    foreach half $halves {
+        set nets [group_nets $half]
+        set name ${cell}_[dict get $half cell]
+        set x [expr {$x + [riser_room $plan $nets]}]
+        set part [::rechold::place_part $cell $name $x $y [list ::rechold::draw_plan $half]]
+        dict set part @nets $nets
+        dict set part @name $name
+        lappend parts $part
+        set x [expr {$x + [dict get $part @width]}]
+    }
+    return $parts
 }
 
 # Return the room left of a group for the risers of its nets that run on a bus
