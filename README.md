@@ -202,6 +202,8 @@ The input current is the charge that the source gives while PB pulls CB down and
 
 The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted cell. S1's conductance reaches a hundredth only when D has released Y and the cascode has pulled G down, and on the extracted cell the stages from PHI to G take three to five times as long. Six changes were tried. Helper fingers of 1.8 um in place of 2 um gave 1.65 ns at tt and 1.24 ns at ss_cold. Stronger track-start helpers with the VH to VL gate capacitance gave 1.57 and 3.81 ns. A divider of 2.7 times the current gave 1.00 and 1.43 ns, and is the one drawn (1.01 and 1.44 ns once the bench's clock stage carried its junctions). A single pfet for D's pull-up gave 0.89 and 1.65 ns, with boot_stress at 1.796 V on the subcircuit. A second, early pull-down on Y from PB gave 0.74 ns at both corners but took boot_stress to 1.837 V at ss_cold on the subcircuit, and a weak one did not help. Taking CB in place of P into the NOR took boot_stress to 1.983 V on the subcircuit, on CB to VH. The row therefore stands in the pending list, and its bench in signoff/primitives.toml runs only with `signoff sim`, because `signoff run` leaves out a bench that no row uses.
 
+Where the time goes was probed at ss_cold with IN at 0.5 V, on copies of the netlist that signoff extracted on 92b4abe, edited and run in ngspice outside the repository. Each figure runs from PHI falling through 0.9 V until G is 0.3 V above IN, which takes 1.51 ns on the extracted cell and 0.33 ns on the subcircuit. On the way PB passes 0.9 V after 200 ps on the extracted cell against 55 ps on the subcircuit, P after 413 against 97 ps, D after 1,093 against 189 ps and Y after 1,263 against 220 ps. The capacitance does it, not the resistance. With every resistor shorted the time is 1.30 ns, and with every capacitor removed it is 0.39 ns. Halving the capacitance of every logic net gives 0.85 ns, moving the couplings of PB to P, P to D and PB to PHI onto VSS gives 1.07 ns, and 450 fF more on VH, whose charge PB draws down by 180 mV, gives 1.38 ns. No placement alone brings the cell under 0.4 ns, since the subcircuit leaves about 70 ps for all of the wiring. Meeting the row takes a faster release chain on the subcircuit first, with the larger devices and clock load that it brings.
+
 ### Shielded routes
 
 A shielded route draws its wire along a path of points on one metal. Every segment runs along an axis. The side shields run at the given spacing on both sides on the same layer, the plane shields cover the wire and the side shields on the layers below and above, and vias stitch the side shields to both planes every 4 um. The shields stop at both ends of the path, where the wire leaves. A route with `shielded 0` is the same wire without any shield.
