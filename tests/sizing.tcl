@@ -427,3 +427,192 @@ case "design-time runs that are missing, garbled or unmatched stop the report" {
     set one [designtime::read_run [run_text designtime_one.txt "loop tt: phase_margin_deg=63.2\n"]]
     expect_error "the runs hold different corners, tt, ff_cold against tt" {designtime::report $schematic $one}
 }
+
+puts "settling post step"
+
+# Return a settling record's parameters with the ones it derives. The output slews linearly for the
+# knee's fraction of the step, then closes the rest exponentially with the time constant that makes
+# its error leave the 0.05% band for the last time at the chosen settling time after S4's edge.
+proc settle_shape {options} {
+    set shape [dict merge {sign 1 step 0.8 settle 6e-9 slew 0.5e9 knee 0.6 gap 150e-12
+        length 20e-9 time_step 1e-12} $options]
+    dict with shape {}
+    set slewed [expr {$knee * $step / $slew}]
+    set rest [expr {(1 - $knee) * $step}]
+    set tau [expr {($settle - $slewed) / log($rest / (5e-4 * $step))}]
+    return [dict merge $shape [dict create slewed $slewed rest $rest tau $tau]]
+}
+
+# Return the error at 7 ns in % and the 30 to 70% slew in V/ns that a record's formula gives
+proc settle_by_hand {shape} {
+    dict with shape {
+        set error [expr {100 * $rest * exp(-(7e-9 - $slewed) / $tau) / $step}]
+        set low [expr {0.3 * $step / $slew}]
+        if {$knee >= 0.7} {
+            set high [expr {0.7 * $step / $slew}]
+        } else {
+            set high [expr {$slewed + $tau * log($rest / (0.3 * $step))}]
+        }
+    }
+    return [list $error [expr {0.4 * $step / ($high - $low) * 1e-9}]]
+}
+
+# Return a clock ramp's fraction of the way up, 100 ps long and centred on its edge
+proc settle_ramp {time edge} {
+    return [expr {min(1.0, max(0.0, ($time - $edge) / 100e-12 + 0.5))}]
+}
+
+# Write a settling record in the bench's layout. PHI1 falls through 0.9 V at 1 ns, S1's conductance
+# falls from 0.1 S to a hundredth over the 50 ps before S4's edge less the gap, and PHI2 rises
+# through 0.9 V at S4's edge, where the output starts its step from 0.
+# S4's edge sits half a picosecond off the time grid, so that no chosen time falls on a sample and
+# the post step's readings are not left to rounding.
+proc settle_record {path options} {
+    set shape [settle_shape $options]
+    set edge 1.2005e-9
+    set open [expr {$edge - [dict get $shape gap]}]
+    dict with shape {}
+    set channel [open $path w]
+    puts $channel [format " %-15s %-15s %-15s %-15s %-15s %-15s " time out v(phi1) v(phi2) gp gn]
+    set count [expr {round(($edge + $length) / $time_step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set time [expr {$k * $time_step}]
+        set phi1 [expr {1.8 * (1 - [settle_ramp $time 1e-9])}]
+        set phi2 [expr {1.8 * [settle_ramp $time $edge]}]
+        set fall [expr {min(2.0, max(0.0, ($time - $open) / 50e-12 + 1))}]
+        set conductance [expr {0.1 * pow(100, -$fall)}]
+        set since [expr {$time - $edge}]
+        if {$since <= 0} {
+            set out 0.0
+        } elseif {$since < $slewed} {
+            set out [expr {$sign * $slew * $since}]
+        } else {
+            set out [expr {$sign * ($step - $rest * exp(-($since - $slewed) / $tau))}]
+        }
+        puts $channel [format " %.8e % .8e % .8e % .8e % .8e % .8e " \
+            $time $out $phi1 $phi2 $conductance $conductance]
+    }
+    close $channel
+}
+
+# Run the post step as signoff does, on records written from parameters or given as text
+proc settle_post {records} {
+    set dir [file join [pwd] build tests settle_post]
+    file delete -force $dir
+    file mkdir $dir
+    dict for {polarity source} $records {
+        set path [file join $dir settle_$polarity.txt]
+        if {[dict exists $source text]} {
+            set channel [open $path w]
+            puts -nonewline $channel [dict get $source text]
+            close $channel
+        } else {
+            set sign [expr {$polarity eq "negative" ? -1 : 1}]
+            settle_record $path [dict merge [dict create sign $sign] $source]
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/ota_settle.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+
+proc settle_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+case "settling at a known time, with its error at 7 ns and slew by hand" {
+    set output [settle_post {positive {} negative {}}]
+    set settle [settle_figure $output settle_ns]
+    set error [settle_figure $output error_7ns_pct]
+    set slew [settle_figure $output slew_v_per_ns]
+
+    # By hand the error is the exponential's rest at 7 ns over the step, and the slew 40% of the step over its 30% to 70% time
+    lassign [settle_by_hand [settle_shape {}]] error_hand slew_hand
+    puts [format "      settles in %s ns, error %s%% read and %.4f%% by hand, slew %s V/ns read and %.3f V/ns by hand" \
+        $settle $error $error_hand $slew $slew_hand]
+    expect_near $settle 6.0 0.003
+    expect_near $error $error_hand 0.0001
+    expect_near $slew $slew_hand 0.001
+    expect_near [settle_figure $output gap_ps] 150 1
+}
+case "a settling time just past 7.0 ns and one just under" {
+    foreach {time over} {7.01e-9 1 6.99e-9 0} {
+        set output [settle_post [dict create positive [list settle $time] negative [list settle $time]]]
+        set settle [settle_figure $output settle_ns]
+        puts [format "      %.2f ns reads %s ns" [expr {$time * 1e9}] $settle]
+        expect_equal [expr {$settle > 7.0}] $over
+    }
+}
+case "the worse polarity of each figure in either order" {
+    # The late record settles last and has the larger error, the other has the shorter gap and the lesser slew
+    set late {settle 6.6e-9 slew 0.4e9 gap 180e-12}
+    set slow {settle 5.8e-9 slew 0.35e9 knee 0.8 gap 130e-12}
+    lassign [settle_by_hand [settle_shape $late]] error
+    foreach {positive negative} [list $late $slow $slow $late] {
+        puts [format "      positive settling at %.1f ns, negative at %.1f ns" \
+            [expr {[dict get $positive settle] * 1e9}] [expr {[dict get $negative settle] * 1e9}]]
+        set output [settle_post [dict create positive $positive negative $negative]]
+        expect_near [settle_figure $output settle_ns] 6.6 0.003
+        expect_near [settle_figure $output error_7ns_pct] $error 0.0001
+        expect_near [settle_figure $output gap_ps] 130 1
+        expect_near [settle_figure $output slew_v_per_ns] 0.35 0.001
+    }
+}
+case "a gap just under 100 ps fails and one just over passes" {
+    puts "      99 ps on the negative side"
+    expect_error "*S1 opens only 99.* ps before S4's gate crosses 0.9 V, under 100 ps*" {
+        settle_post {positive {} negative {gap 99e-12}}
+    }
+    puts "      101 ps on the negative side"
+    set output [settle_post {positive {} negative {gap 101e-12}}]
+    set gap [settle_figure $output gap_ps]
+    puts "      reads $gap ps"
+    expect_near $gap 101 1
+}
+case "an output still drifting at the end never settles" {
+    expect_error "*still outside its band*never settles*" {
+        settle_post {positive {settle 30e-9} negative {}}
+    }
+}
+case "a missing or garbled settling record stops the post step" {
+    puts "      a missing record"
+    expect_error "*no readable record at *settle_negative.txt*" {settle_post {positive {}}}
+    puts "      an empty record and one with other columns"
+    expect_error "*settle_positive.txt is empty*" {settle_post {positive {text ""} negative {}}}
+    expect_error "*settle_negative.txt has header 'time out v(phi1) v(phi2) gp'*" {
+        settle_post {positive {} negative {text " time out v(phi1) v(phi2) gp\n 0 0 1.8 0 0.1\n 1e-9 0 1.8 0 0.1\n"}}
+    }
+    puts "      a value that is not a number and time running backwards"
+    set header " time out v(phi1) v(phi2) gp gn\n"
+    expect_error "*settle_positive.txt line 3: 'nan' is not a number*" {
+        settle_post [dict create positive [list text "$header 0 0 1.8 0 0.1 0.1\n 1e-9 nan 1.8 0 0.1 0.1\n"] negative {}]
+    }
+    expect_error "*settle_negative.txt line 4: 0.5e-9 runs backwards*" {
+        settle_post [dict create positive {} negative [list text \
+            "$header 0 0 1.8 0 0.1 0.1\n 1e-9 0 1.8 0 0.1 0.1\n 0.5e-9 0 1.8 0 0.1 0.1\n"]]
+    }
+}
+
+# Write these records at the bench's largest time step, 10 ps, where the post step's readings
+# at samples rather than crossings are a step off in the passing direction
+case "a late exit between the bench's 10 ps samples reads late" {
+    set output [settle_post {positive {settle 7.006e-9 time_step 10e-12} negative {time_step 10e-12}}]
+    set settle [settle_figure $output settle_ns]
+    puts "      7.006 ns reads $settle ns"
+    if {$settle <= 7.0} {
+        error "the post step reads an exit at 7.006 ns as $settle ns"
+    }
+}
+case "a short gap between the bench's 10 ps samples fails" {
+    catch {settle_post {positive {time_step 10e-12} negative {gap 95e-12 time_step 10e-12}}} output
+    regexp -line {^gap_ps = (\S+)$} $output -> gap
+    puts "      95 ps reads $gap ps"
+    if {![string match "*S1 opens only*under 100 ps*" $output]} {
+        error "the post step passes a 95 ps gap as $gap ps"
+    }
+}

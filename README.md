@@ -392,7 +392,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step and are listed misses, because the post step takes the settling time and S1's opening at the samples, not between them, and so reads up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
