@@ -54,14 +54,22 @@ proc ::ota_settle::value_at {rows index time} {
     error "the record ends at [format %.3g [lindex $rows end 0]] s, before [format %.3g $time] s"
 }
 
-# Return the last time before end at which the conductance in column index exceeds limit
-proc ::ota_settle::last_above {rows index limit start} {
+# Return the time after start at which column index last falls through limit, between samples
+proc ::ota_settle::last_exit {rows index limit start} {
     set last $start
+    set previous ""
     foreach row $rows {
         set time [lindex $row 0]
-        if {$time >= $start && [lindex $row $index] > $limit} {
-            set last $time
+        set value [lindex $row $index]
+        if {$previous ne "" && $time > $start} {
+            lassign $previous t0 v0
+            if {$v0 > $limit && $value <= $limit} {
+                set last [expr {$t0 + ($v0 - $limit) * ($time - $t0) / ($v0 - $value)}]
+            } elseif {$value > $limit} {
+                set last $time
+            }
         }
+        set previous [list $time $value]
     }
     return $last
 }
@@ -89,7 +97,7 @@ proc ::ota_settle::measure {rows} {
         if {$on <= 0} {
             error "S1's conductance before PHI1 falls is [format %.3g $on] S, so it was never on"
         }
-        set open [expr {max($open, [last_above $rows $index [expr {$on / $open_ratio}] [expr {$phi1 - $on_lead}]])}]
+        set open [expr {max($open, [last_exit $rows $index [expr {$on / $open_ratio}] [expr {$phi1 - $on_lead}]])}]
     }
 
     # Average the end of the hold
@@ -110,12 +118,8 @@ proc ::ota_settle::measure {rows} {
 
     # Find when the output last leaves the band
     set limit [expr {$band * abs($final)}]
-    set last $s4
-    foreach row $rows {
-        if {[lindex $row 0] > $s4 && abs([lindex $row 1] - $final) > $limit} {
-            set last [lindex $row 0]
-        }
-    }
+    set distance [lmap row $rows {list [lindex $row 0] [expr {abs([lindex $row 1] - $final)}]}]
+    set last [last_exit $distance 1 $limit $s4]
     if {$last > $end - $least_tail} {
         error "the output is still outside its band of [format %.3g $limit] V at [format %.4g [expr {$last * 1e9}]] ns, [format %.3g [expr {($end - $last) * 1e9}]] ns before the record ends, so it never settles"
     }
@@ -142,7 +146,10 @@ proc ::ota_settle::main {folder} {
     set figures {}
     foreach polarity {positive negative} {
         set path [file join $folder settle_$polarity.txt]
-        set result [measure [::wrdata::read_table $path $columns ordered]]
+        set rows [::wrdata::read_table $path $columns ordered]
+        if {[catch {measure $rows} result]} {
+            error "$path: $result"
+        }
         dict set figures $polarity $result
         puts [format "ota_settle: %s step of %.4f V settles in %.3f ns, error %.4f%% at %.1f ns, slew %.3f V/ns, S1 open %.0f ps before S4" \
             $polarity [dict get $result step] [expr {[dict get $result settle] * 1e9}] \

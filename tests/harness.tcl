@@ -12,10 +12,7 @@ set missed {}
 set failures {}
 
 # Cases known to fail, kept in and reported without failing the run
-set listed_misses {
-    "a late exit between the bench's 10 ps samples reads late"
-    "a short gap between the bench's 10 ps samples fails"
-}
+set listed_misses {}
 
 proc case {name body} {
     global passed failed missed failures listed_misses
