@@ -5,7 +5,8 @@ This table lists the findings of the design review of the sample-and-hold
 plan (O, L and B, from its sections Ordinary operation, Limits and mode
 changes and Budgets), of a second review (R), of the review of the sizing
 point (P), of the review of the switched-capacitor CMFB (Q) and of the
-review of the design against its parasitics (E), each with its fix and the
+review of the design against its parasitics (E) and of the review of the
+settling target (F), each with its fix and the
 test or run that covers it. Where that test or run comes with a part that is
 not built yet, the last column says so and gives you the pending row key that
 holds it.
@@ -512,3 +513,58 @@ holds it.
        within 0.005 degree at every corner, and the sample phase sets the
        CM margin at every corner. The row waits for the layout under
        sample_hold:spec:cm_phase_margin.
+   * - F1
+     - high
+     - A recycling folded cascode starves a cascode in a full slew, adds a
+       mirror pole near the crossover and raises the input pair's share of
+       the noise factor.
+     - It is not among the levers, and no recycling stage was drawn or
+       tried.
+     - Nothing to test. The ota_settle and loop rows judge whatever OTA is
+       drawn.
+   * - F2
+     - high
+     - An enhancer on the tail alone is capped at a quarter of the tail,
+       because the switched side's cascode then cuts off, and its one-sided
+       current pulls the falling output below the nfet stack's room.
+     - A push-pull enhancer adds current to the rising side and draws the
+       same from the falling side, off at rest, with its average current
+       counted in the supply row.
+     - Not met. Three push-pull enhancers were run on scratch copies of the
+       ota_settle deck at ss_hot, with the figures on the page "The hold
+       loop with its parasitics". None reached 6.7 ns on the extracted
+       library cells, so none was drawn into the OTA, and ota_op's supply
+       current, saturation margin and ota_startup have nothing new to hold.
+       The row waits under sample_hold:spec:ota_settle.
+   * - F3
+     - medium
+     - A smaller CLeff raises the crossover toward the folding-node and
+       booster poles, and the ringing after the slew is the loop's complex
+       pole pair.
+     - Settling, noise and margin are one trade, and the folding-node pole
+       is raised before Cd or the tail move.
+     - ota_settle and the loop bench on both netlists in `make designtime`.
+       On the extracted library cells the step overshoots by up to 2.7% at
+       ff_hot against 0.8% on the schematic, and settles 0.8 to 2.1 ns
+       later. No change to the folding-node pole was tried. The row waits
+       under sample_hold:spec:ota_settle.
+   * - F4
+     - high
+     - Nothing holds CLK to S4 at 1 ns. Every clock row is a lower bound,
+       and S4's pfet gate crosses 35 to 40 ps after its nfet gate.
+     - The clock bench prints the delay from CLK through 0.9 V to S4's nfet
+       gate through 0.9 V, held at 1,000 ps by a row of the project at
+       every corner, the same crossing that ota_settle starts from.
+     - Not built yet, with the clock generator, under todo:cell:clock_gen.
+       ota_settle already starts its count at S4's nfet gate through 0.9 V.
+   * - F5
+     - high
+     - ota_settle can pass with the input source still connected through
+       S1, which then does most of the settling.
+     - In ota_settle S1 opens, at 100 times its on resistance, at least
+       100 ps before S4's gate crossing, the bench prints the gap, and a
+       shorter one fails the row.
+     - The cases of "settling post step" in tests/sizing.tcl, where a gap
+       of 99 ps fails and 101 ps passes, also between samples at the
+       bench's 10 ps step. In `signoff sim signoff/sample_hold.toml
+       ota_settle` the gap is 114 to 147 ps at the five corners.

@@ -330,12 +330,17 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 | ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz, and the VDD current in its log | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
 | loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, a second differential probe at the OTA gates at the quiescent output, and the sense-path probe once more in the sample phase | phase_margin_deg, cm_phase_margin_deg (the worse of both phases), loop_ugf_mhz, loop_gate_pm_deg |
 | ota_startup | the same network clocked at 50 MHz with S2, S3 and S4 switching, 30 cycles from each rail with Cc and Cr empty | cm_settle_ns, cm_settle_high_ns, cm_settle_low_ns, cm_final_high_mv, cm_final_low_mv |
+| ota_settle | the same network with a full-scale input of each polarity sampled from the reset state and a hold stretched to 100 ns | settle_ns, error_7ns_pct, slew_v_per_ns, gap_ps |
 
 Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S1, S2 and S3 off in the hold phase, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output. The loop and ota_ac decks solve with KLU, which gave the same margin and crossover as the default solver, to the printed digit, in a check at ff_cold on the schematic, and runs the extracted cells several times faster. ngspice refuses .noise under KLU, so ota_op keeps the default solver.
 
 ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is Vds - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The stacks are found by instance name, which holds on the schematic. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
 
 No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
+
+ota_settle runs the step that the hold loop must settle in each cycle. Each input sits at one end of the range, 0.9 V plus or minus 0.4 V, so the differential output steps by 0.8 V from the reset state, once for each polarity. The CMFB servo sets the operating point and a bench switch opens it at 1 ns, before the first clock edge. PHI1E opens S2, PHI1 opens S1 and S3 150 ps later, and PHI2 closes S4 200 ps after that, each through a clock stage like ota_startup's. S1 is a kit transmission gate of nfet_01v8_lvt 6 x 10/0.15 and pfet_01v8_lvt 12 x 10/0.35, and each side has two replicas of it on the same gates, one held 10 mV above the input and one 10 mV below, so that the difference of their currents gives S1's conductance with the clock feedthrough cancelled. The deck solves with KLU at reltol 1e-5, which keeps the error control well inside the band.
+
+The post step, `benches/ota_settle.tcl`, takes the time from PHI2 rising through 0.9 V at S4's nfet gate until the differential output last leaves 0.05% of its value at the end of the hold, and the error 7.0 ns after that edge, each for the worse polarity. It also prints the lesser slew rate, read between 30% and 70% of the step, and gap_ps, the time from S1's conductance falling to a hundredth of its value 0.2 ns before PHI1 falls to S4's edge. A gap under 100 ps stops the post step, so the row fails, because an input source still connected through S1 would do most of the settling. A record whose output is still outside its band 1 ns before the end also stops it. The row ota_settle holds the time at 7.0 ns or less. It leaves 1 ns of the 9 ns for CLK to S4 and 1 ns for the parasitics of the sampling network and the block, and it never stands in for the specification's settling row.
 
 The loop bench's post step, `benches/loop_figures.tcl`, takes each probe's two AC runs, forms T = D / (1 - D) with D = 2 (iv vi - vv ii) + vv + ii from the mode's half difference or half sum, and prints the least margin and least crossover of the three output points. A second pair of probes sits between each summing node and its OTA gate, and the post step prints the margin that they read at the quiescent output as loop_gate_pm_deg, with its difference from the output probe at the same point. A loop has one return ratio, so the two probes must agree. A voltage source that breaks the loop at the gates drives the OTA's gate capacitance from an ideal source instead, and in the fresh-clone CI run of `signoff run signoff/sample_hold.toml` such a break read 2.8 to 3.5 degrees more than the output probe, so the bench probes the gates rather than breaking them.
 
@@ -363,6 +368,7 @@ These figures come from `signoff run signoff/sample_hold.toml`, on the schematic
 | sat_margin | 56.4 mV at ss_cold | at least 50 mV | |
 | cm_error | 3.9 mV at ff_hot | at most 10 mV | |
 | cm_phase_margin | 71.5 degrees at ss_hot, in the sample phase | at least 45 degrees | 71.7 degrees at ss_cold |
+| ota_settle | 7.18 ns at ss_hot, not met | at most 7.0 ns | 8.30 ns at ss_hot |
 
 The OTA draws 3.29 to 3.41 mA in ota_op, 3.41 mA at ss_hot, and its noise factor is 5.16 to 5.99, 5.99 at ff_hot.
 
@@ -392,7 +398,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step and are listed misses, because the post step takes the settling time and S1's opening at the samples, not between them, and so reads up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
