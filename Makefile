@@ -39,17 +39,20 @@ sizing: build/sizing/sizing.md
 build/sizing/sizing.md: sizing/sizing.tcl sizing/equations.tcl sizing/devices.tcl sizing/params.tcl
 	tclsh sizing/sizing.tcl
 
-# Hold the loop and ota_ac benches on the extracted library cells beside their schematics; design time only
+# Hold the loop, ota_ac and ota_settle benches on the extracted library cells beside their schematics; design time only
+# Go on to the table when signoff sim leaves with 1, which a missed row gives as well as a failed run,
+# because the table stops on any figure that a failed run left out.
 DESIGN_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 designtime: all
 	@mkdir -p build/designtime
 	signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota
-	signoff sim signoff/sample_hold.toml loop ota_ac --corner $(DESIGN_CORNERS) \
-		--out build/designtime/schematic > build/designtime/schematic.txt
-	signoff sim signoff/sample_hold.toml loop ota_ac --corner $(DESIGN_CORNERS) -D library=build/extracted \
-		--out build/designtime/extracted > build/designtime/extracted.txt
+	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --corner $(DESIGN_CORNERS) \
+		--out build/designtime/schematic > build/designtime/schematic.txt || [ $$? -eq 1 ]
+	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --corner $(DESIGN_CORNERS) -D library=build/extracted \
+		--out build/designtime/extracted > build/designtime/extracted.txt || [ $$? -eq 1 ]
 	tclsh sizing/designtime.tcl build/designtime/schematic.txt build/designtime/extracted.txt \
-		| tee build/designtime/margins.md
+		> build/designtime/margins.md
+	@cat build/designtime/margins.md
 
 # Refresh the locked specification copy; CI never runs this
 lock:

@@ -1,4 +1,4 @@
-# Design-time loop margins
+# Design-time margins and settling
 
 namespace eval ::designtime {
     # Figures taken from each bench, in the order of the table
@@ -8,6 +8,7 @@ namespace eval ::designtime {
         {loop cm_phase_margin_deg "CM margin (deg)" 1}
         {ota_ac ugf_mhz "OTA unity gain (MHz)" 0}
         {ota_ac dc_gain_db "OTA gain (dB)" 1}
+        {ota_settle settle_ns "settling (ns)" 2}
     }
 }
 
@@ -21,7 +22,7 @@ proc ::designtime::read_run {path} {
     close $channel
     set figures {}
     foreach line $lines {
-        if {![regexp {^(loop|ota_ac) (\S+): (.*)$} $line -> bench corner rest]} {
+        if {![regexp {^(loop|ota_ac|ota_settle) (\S+): (.*)$} $line -> bench corner rest]} {
             continue
         }
         foreach pair [split $rest ,] {
@@ -34,7 +35,7 @@ proc ::designtime::read_run {path} {
         }
     }
     if {![dict size $figures]} {
-        error "no loop or ota_ac figures in $path"
+        error "no loop, ota_ac or ota_settle figures in $path"
     }
     return $figures
 }
@@ -60,19 +61,28 @@ proc ::designtime::corners {figures} {
     return $corners
 }
 
-# Pick the least of a figure over the corners, as corner and value
-proc ::designtime::least {figures label bench name corners} {
-    set least ""
+# Pick the least or the greatest of a figure over the corners, as corner and value
+proc ::designtime::extreme {figures label bench name corners sense} {
+    set pick ""
     foreach corner $corners {
         set value [figure $figures $label $bench $corner $name]
-        if {$least eq "" || $value < [lindex $least 1]} {
-            set least [list $corner $value]
+        if {$pick eq "" || ($sense eq "least" && $value < [lindex $pick 1])
+                || ($sense eq "greatest" && $value > [lindex $pick 1])} {
+            set pick [list $corner $value]
         }
     }
-    return $least
+    return $pick
 }
 
-# Build the side-by-side table of both runs, with the least margin of each
+proc ::designtime::least {figures label bench name corners} {
+    return [extreme $figures $label $bench $name $corners least]
+}
+
+proc ::designtime::greatest {figures label bench name corners} {
+    return [extreme $figures $label $bench $name $corners greatest]
+}
+
+# Build the side-by-side table of both runs, with the least margin and the longest settling of each
 proc ::designtime::report {schematic extracted} {
     variable columns
     set corners [corners $schematic]
@@ -98,6 +108,8 @@ proc ::designtime::report {schematic extracted} {
     foreach label {schematic extracted} run [list $schematic $extracted] {
         lassign [least $run $label loop phase_margin_deg $corners] corner value
         lappend lines [format "Least margin with the %s cells: %.1f deg at %s." $label $value $corner]
+        lassign [greatest $run $label ota_settle settle_ns $corners] corner value
+        lappend lines [format "Longest settling with the %s cells: %.2f ns at %s." $label $value $corner]
     }
     return [join $lines \n]
 }

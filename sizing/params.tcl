@@ -41,9 +41,11 @@ set sizing {
         noise_factor {tt 5.378 ss_cold 5.163 ss_hot 5.688 ff_cold 5.481 ff_hot 5.988}
         input_capacitance {tt 97.9e-15 ss_cold 97.6e-15 ss_hot 95.8e-15 ff_cold 100.6e-15 ff_hot 98.5e-15}
         ota_current {tt 3.347e-3 ss_cold 3.323e-3 ss_hot 3.406e-3 ff_cold 3.292e-3 ff_hot 3.396e-3}
-        loop_crossover {tt 234.97 ss_cold 261.87 ss_hot 181.27 ff_cold 280.68 ff_hot 199.4}
-        loop_margin {tt 63.477 ss_cold 62.508 ss_hot 66.842 ff_cold 60.934 ff_hot 64.959}
+        loop_crossover {tt 234.95 ss_cold 261.87 ss_hot 181.26 ff_cold 280.66 ff_hot 199.39}
+        loop_margin {tt 63.494 ss_cold 62.525 ss_hot 66.853 ff_cold 60.955 ff_hot 64.971}
+        ota_settle {tt 7.6 ss_cold 6.984 ss_hot 8.304 ff_cold 7.061 ff_hot 8.257}
     }
+    designtime_run "the design-time run on the extracted library cells of commit 917bd2b, the second signoff sim of `make designtime`"
 }
 
 # OTA devices, one finger each

@@ -130,6 +130,16 @@ proc ::sizing::corner_figures {params corner devices} {
             linear_two [two_pole_settle $loop $settle_error]]
     }
 
+    # Set both models beside the transient where ota_settle has run at this corner
+    set transient_figures {}
+    set transient [measured_settle $params $name]
+    if {$transient ne ""} {
+        set transient_figures [dict create transient $transient single_ratio [settle_ratio $settle_single $transient]]
+        if {$measured_loop ne ""} {
+            dict set transient_figures two_ratio [settle_ratio $settle $transient]
+        }
+    }
+
     # Find the least gm at this tail, and the least tail at this gm, that settle in the time left
     set low [expr {$gm(input) / 100.0}]
     set high [expr {$gm(input) * 100.0}]
@@ -174,7 +184,7 @@ proc ::sizing::corner_figures {params corner devices} {
         gm_per_id [expr {[dict get $devices input gm] / [dict get $devices input id]}] \
         tau_sample $tau_sample r_sample_allowed [expr {$sample_tau_max / $cs_c}] \
         row_margin [expr {[param $params gain_min_db] - [gain_needed_db $bits $b]}] \
-        {*}$loop_figures]
+        {*}$loop_figures {*}$transient_figures]
 }
 
 # Return a figure that a bench measured at a corner, or nothing where none is given
@@ -211,6 +221,52 @@ proc ::sizing::measured_loop {params corner} {
         error "measured loop_margin at $corner: $margin must be under 90 degrees"
     }
     return [list [expr {$crossover * 1e6}] $margin]
+}
+
+# Return the settling time in s that ota_settle measured at a corner, or nothing where no run gave one
+proc ::sizing::measured_settle {params corner} {
+    if {![dict exists $params measured ota_settle]} {
+        return ""
+    }
+    set values [dict get $params measured ota_settle]
+    if {[catch {dict size $values}]} {
+        error "measured ota_settle: '$values' is not a list of corners and values"
+    }
+    if {![dict exists $values $corner]} {
+        return ""
+    }
+    return [expr {[positive "measured ota_settle at $corner" [dict get $values $corner]] * 1e-9}]
+}
+
+# Return a model's settling time over the transient's
+proc ::sizing::settle_ratio {model transient} {
+    positive "model settling" $model
+    positive "transient settling" $transient
+    return [expr {double($model) / $transient}]
+}
+
+# Build the corner table's rows of the transient and each model's ratio to it, "no run" where it is missing
+proc ::sizing::transient_rows {figures names} {
+    set rows [list \
+        {"settling, ota_settle on the extracted cells (ns)" transient 1e9 2} \
+        {"one pole over the transient" single_ratio 1 2}]
+    if {[dict exists [lindex [dict values $figures] 0] loop_margin]} {
+        lappend rows {"two poles over the transient" two_ratio 1 2}
+    }
+    set table {}
+    foreach entry $rows {
+        lassign $entry label key scale digits
+        set row [list $label]
+        foreach name $names {
+            if {[dict exists $figures $name $key]} {
+                lappend row [format %.${digits}f [expr {[dict get $figures $name $key] * $scale}]]
+            } else {
+                lappend row "no run"
+            }
+        }
+        lappend table $row
+    }
+    return $table
 }
 
 # Pick the corner with the least time left after settling, as corner, settling time and time allowed
@@ -462,6 +518,9 @@ proc ::sizing::main {} {
         lappend detail $row
     }
     set names [lmap corner $corners {dict get $corner name}]
+    if {[dict exists $sizing measured ota_settle]} {
+        lappend detail {*}[transient_rows $figures $names]
+    }
     set corner_table [format_table [concat Quantity $names] $detail]
     puts "\n$corner_table"
 
@@ -485,6 +544,9 @@ proc ::sizing::main {} {
     puts $channel "Cd counts twice in the differential load, so it is cut by half of what the drawn loads add at tt. If cd in sizing/params.tcl is further from Cd less the cut than its row allows, the script stops and tells you the value to set.\n"
     puts $channel "## Settling\n"
     puts $channel "The one-pole figure slews at half the tail current a side until the linear step's slope falls to the slew rate, then settles with tau = CLeff / (beta gm). Where the measured entry of sizing/params.tcl gives the loop bench's crossover and phase margin at each corner, the settling row takes the hold loop as an integrator with one more pole, placed so that the loop has the measured margin at the measured crossover. Its linear phase starts where the steepest slope of its step response falls to the slew rate, and it ends when the error last leaves the 0.05% band, so a ringing peak that reaches the band counts. The least gm and the least tail that settle in time come from the one-pole figure.\n"
+    if {[dict exists $sizing measured ota_settle]} {
+        puts $channel "The transient row is ota_settle's settling time, a full-scale step of the worse polarity to 0.05% from S4's nfet gate crossing 0.9 V. It and the loop bench's crossover and margin come from [param $sizing designtime_run]. Each model's ratio is its settling time over the transient's, so a ratio under 1 reads short. A corner that the run did not reach says no run.\n"
+    }
     puts $channel "## At each corner\n"
     puts $channel "gamma is each device's drain noise density over 4kT gm at [expr {$::sizing::noise_frequency / 1e6}] MHz. F takes the planned current split.\n"
     puts $channel $corner_table

@@ -215,6 +215,89 @@ case "loop entries that are missing or garbled" {
     expect_error "loop crossover: 0 must be above zero" {sizing::two_pole_loop 0 60}
     expect_error "loop margin: 'nan' is not a number" {sizing::two_pole_loop 100e6 nan}
 }
+case "model over the transient for a known pair" {
+    # 6.6 ns of model over 7.5 ns of transient is 0.88, and 7.5 over 6.6 is 1.13636
+    expect_near [sizing::settle_ratio 6.6e-9 7.5e-9] 0.88 1e-12
+    expect_near [sizing::settle_ratio 7.5e-9 6.6e-9] 1.13636 1e-5
+    set params {measured {ota_settle {tt 7.47 ss_hot 8.12}}}
+    expect_near [expr {[sizing::measured_settle $params ss_hot] * 1e9}] 8.12 1e-9
+    expect_near [sizing::settle_ratio 7.36e-9 [sizing::measured_settle $params tt]] 0.98527 1e-5
+}
+case "a corner without a transient says no run" {
+    expect_equal [sizing::measured_settle {measured {ota_settle {tt 7.47}}} ss_cold] ""
+    expect_equal [sizing::measured_settle {measured {loop_margin {tt 63.5}}} tt] ""
+    set figures {
+        tt {loop_margin 63.5 transient 7.5e-9 single_ratio 0.9 two_ratio 0.88}
+        ss_cold {loop_margin 62.5}
+    }
+    set rows [sizing::transient_rows $figures {tt ss_cold}]
+    foreach row $rows {
+        puts "      [join $row { | }]"
+    }
+    expect_equal $rows [list \
+        [list "settling, ota_settle on the extracted cells (ns)" 7.50 "no run"] \
+        [list "one pole over the transient" 0.90 "no run"] \
+        [list "two poles over the transient" 0.88 "no run"]]
+    expect_equal [llength [sizing::transient_rows {tt {transient 7.5e-9 single_ratio 0.9}} tt]] 2
+}
+case "garbled transient entries stop the page" {
+    expect_error "measured ota_settle at tt: 'x' is not a number" {
+        sizing::measured_settle {measured {ota_settle {tt x}}} tt
+    }
+    expect_error "measured ota_settle at tt: 'nan' is not a number" {
+        sizing::measured_settle {measured {ota_settle {tt nan}}} tt
+    }
+    expect_error "measured ota_settle at ss_hot: 0 must be above zero" {
+        sizing::measured_settle {measured {ota_settle {ss_hot 0}}} ss_hot
+    }
+    expect_error "measured ota_settle: 'tt 7.47 ss_hot' is not a list of corners and values" {
+        sizing::measured_settle {measured {ota_settle {tt 7.47 ss_hot}}} tt
+    }
+    expect_error "transient settling: -7.5e-9 must be above zero" {sizing::settle_ratio 7.36e-9 -7.5e-9}
+}
+
+# Return the sizing parameters as sizing/params.tcl sets them
+proc sizing_params {} {
+    source sizing/params.tcl
+    return $sizing
+}
+
+# Return a figure of the sizing page's table at each corner
+proc page_corner_figure {path label corner} {
+    set columns ""
+    foreach line [split [read_file $path] \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lindex $cells 0] eq "Quantity" && $corner in $cells} {
+            set columns $cells
+        } elseif {$columns ne "" && [lindex $cells 0] eq $label} {
+            return [lindex $cells [lsearch -exact $columns $corner]]
+        }
+    }
+    error "$path has no '$label' at $corner"
+}
+
+# The tail current is XT's in tests/cases/ota_op_tail_tt.txt, a copy of the quiescent device table that ota_op
+# wrote at tt on the extracted library cells of commit 917bd2b, with signoff sim's -D library=build/extracted.
+# CLeff is the sizing page's, and the crossover, margin and transient are the measured entries of the sizing parameters.
+case "full-scale settling at tt by hand against the transient" {
+    source [file join $root benches ota_op.tcl]
+    set tail [lindex [lsearch -inline -glob -index 0 [ota_op::read_table tests/cases/ota_op_tail_tt.txt] m.xdut.xt.*] 3]
+    set cleff [expr {[page_corner_figure doc/sizing.md "CLeff (pF)" tt] * 1e-12}]
+    set params [sizing_params]
+    set transient [sizing::measured_settle $params tt]
+    if {$transient eq ""} {
+        error "the sizing parameters give no ota_settle at tt"
+    }
+    lassign [sizing::measured_loop $params tt] crossover margin
+    set loop [sizing::two_pole_loop $crossover $margin]
+    lassign [sizing::settle_time_two_pole [dict get $params swing] $tail $cleff $loop [dict get $params settle_error]] slew hand
+    puts [format "      %.4f mA into %.2f pF slews for %.2f ns, and two poles at %.2f MHz and %.1f deg settle in %.2f ns in all, against %.2f ns in the transient" \
+        [expr {$tail * 1e3}] [expr {$cleff * 1e12}] [expr {$slew * 1e9}] [expr {$crossover * 1e-6}] $margin \
+        [expr {$hand * 1e9}] [expr {$transient * 1e9}]]
+
+    # Hold the hand figure within 15% of the transient, since a factor of 2 in the tail current, CLeff or the crossover takes it at least 24% away
+    expect_near [expr {$hand / $transient}] 1.0 0.15
+}
 case "corners from the locked limits" {
     set corners [sizing::read_corners signoff/sample_hold.limits.toml]
     expect_equal [lmap c $corners {dict get $c name}] {tt ss_cold ss_hot ff_cold ff_hot}
@@ -375,7 +458,7 @@ case "deck terminal on an unknown or later reference" {
     expect_error "device ncascode: vs 's1nk' is neither*" {sizing::write_deck $deck $params {name tt process tt temp 27}}
 }
 
-puts "design-time loop margins"
+puts "design-time margins and settling"
 source sizing/designtime.tcl
 
 # Write a run's text to a file under build/tests and return its path
@@ -388,17 +471,28 @@ proc run_text {name text} {
     return $path
 }
 
-case "design-time table from two runs, with the least margin of each" {
+# The two design-time runs in tests/cases are written for these tests, in the layout of signoff sim's
+# figure lines, with the least margin at ff_cold and the longest settling at tt
+case "design-time table from two runs, with the least margin and the longest settling of each" {
     set schematic [designtime::read_run tests/cases/designtime_schematic.txt]
     set extracted [designtime::read_run tests/cases/designtime_extracted.txt]
     set text [designtime::report $schematic $extracted]
     puts [join [lmap line [split $text \n] {string cat "      " $line}] \n]
     expect_equal [llength [regexp -all -inline {\| tt \|} $text]] 2
-    if {![string match "*| ff_cold | extracted | 61.5 | 290 | 73.1 | 350 | 92.4 |*" $text]} {
+    if {![string match "*| settling (ns) |*" $text]} {
+        error "the table has no settling column"
+    }
+    if {![string match "*| ff_cold | extracted | 61.5 | 290 | 73.1 | 350 | 92.4 | 6.94 |*" $text]} {
         error "the extracted ff_cold row is not in the table"
+    }
+    if {![string match "*| tt | schematic | 68.8 | 246 | 71.8 | 321 | 92.2 | 6.61 |*" $text]} {
+        error "the schematic tt row is not in the table"
     }
     if {![string match "*schematic cells: 66.9 deg at ff_cold.*extracted cells: 61.5 deg at ff_cold.*" $text]} {
         error "the least margins are not ff_cold's"
+    }
+    if {![string match "*settling with the schematic cells: 6.61 ns at tt.*settling with the extracted cells: 7.47 ns at tt.*" $text]} {
+        error "the longest settling times are not tt's"
     }
 }
 case "least margin whichever corner comes first" {
@@ -409,9 +503,41 @@ case "least margin whichever corner comes first" {
         expect_equal [designtime::least $run order loop phase_margin_deg [designtime::corners $run]] {tt 50.1}
     }
 }
+case "longest settling whichever corner comes first" {
+    foreach text [list \
+            "ota_settle tt: settle_ns=6.71\nota_settle ff_cold: settle_ns=6.70\nloop tt: phase_margin_deg=60\nloop ff_cold: phase_margin_deg=60\n" \
+            "loop ff_cold: phase_margin_deg=60\nloop tt: phase_margin_deg=60\nota_settle ff_cold: settle_ns=6.70\nota_settle tt: settle_ns=6.71\n"] {
+        set run [designtime::read_run [run_text designtime_settle_order.txt $text]]
+        expect_equal [designtime::greatest $run order ota_settle settle_ns [designtime::corners $run]] {tt 6.71}
+    }
+    foreach text [list \
+            "loop tt: phase_margin_deg=60\nloop ff_cold: phase_margin_deg=60\nota_settle tt: settle_ns=6.70\nota_settle ff_cold: settle_ns=6.71\n" \
+            "loop ff_cold: phase_margin_deg=60\nloop tt: phase_margin_deg=60\nota_settle ff_cold: settle_ns=6.71\nota_settle tt: settle_ns=6.70\n"] {
+        set run [designtime::read_run [run_text designtime_settle_order.txt $text]]
+        expect_equal [designtime::greatest $run order ota_settle settle_ns [designtime::corners $run]] {ff_cold 6.71}
+    }
+}
+case "a corner without its settling figure stops the report" {
+    set schematic [designtime::read_run tests/cases/designtime_schematic.txt]
+    set lines [split [read_file tests/cases/designtime_extracted.txt] \n]
+    set text [join [lsearch -all -inline -not $lines "ota_settle ff_cold:*"] \n]
+    set extracted [designtime::read_run [run_text designtime_no_settle.txt $text]]
+    puts "      the extracted run without ota_settle at ff_cold"
+    expect_error "the extracted run has no ota_settle settle_ns at ff_cold" {designtime::report $schematic $extracted}
+    expect_error "the extracted run has no ota_settle settle_ns at ff_cold" {
+        designtime::greatest $extracted extracted ota_settle settle_ns {tt ff_cold}
+    }
+    puts "      the schematic run with a settling line that has no settle_ns"
+    set text "[read_file tests/cases/designtime_schematic.txt]\n"
+    set text [string map {"settle_ns=6.614, " ""} $text]
+    set schematic [designtime::read_run [run_text designtime_no_settle_ns.txt $text]]
+    expect_error "the schematic run has no ota_settle settle_ns at tt" {
+        designtime::report $schematic [designtime::read_run tests/cases/designtime_extracted.txt]
+    }
+}
 case "design-time runs that are missing, garbled or unmatched stop the report" {
     expect_error "no readable run at *" {designtime::read_run build/tests/no_run.txt}
-    expect_error "no loop or ota_ac figures in *" {
+    expect_error "no loop, ota_ac or ota_settle figures in *" {
         designtime::read_run [run_text designtime_empty.txt "row phase_margin, met\n"]
     }
     expect_error "figure 'phase_margin_deg=nan' of loop at tt *" {
@@ -419,6 +545,12 @@ case "design-time runs that are missing, garbled or unmatched stop the report" {
     }
     expect_error "figure 'phase_margin_deg 60' of loop at tt *" {
         designtime::read_run [run_text designtime_garbled.txt "loop tt: phase_margin_deg 60\n"]
+    }
+    expect_error "figure 'settle_ns=7.4x' of ota_settle at tt *" {
+        designtime::read_run [run_text designtime_garbled.txt "loop tt: phase_margin_deg=60\nota_settle tt: settle_ns=7.4x\n"]
+    }
+    expect_error "figure 'settle_ns=nan' of ota_settle at ss_hot *" {
+        designtime::read_run [run_text designtime_nan.txt "loop ss_hot: phase_margin_deg=60\nota_settle ss_hot: gap_ps=140, settle_ns=nan\n"]
     }
     set schematic [designtime::read_run tests/cases/designtime_schematic.txt]
     set short [designtime::read_run [run_text designtime_short.txt \

@@ -22,7 +22,7 @@ Two commands cover the normal work.
 ```
 make signoff     # build every cell and sign the library off
 make test        # build, run the project's tests and both sign-off runs
-make designtime  # the loop and ota_ac benches with the OTA's library cells extracted, outside CI
+make designtime  # the loop, ota_ac and ota_settle benches with the OTA's library cells extracted, outside CI
 ```
 
 `make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
@@ -359,7 +359,7 @@ These figures come from `signoff run signoff/sample_hold.toml`, on the schematic
 |---|---|---|---|
 | ota_gain | 88.4 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot |
 | ota_gain_perturbation | 88.4 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB | |
-| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 60.9 degrees at ff_cold |
+| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 61.0 degrees at ff_cold |
 | sat_margin | 56.4 mV at ss_cold | at least 50 mV | |
 | cm_error | 3.9 mV at ff_hot | at most 10 mV | |
 | cm_phase_margin | 71.5 degrees at ss_hot, in the sample phase | at least 45 degrees | 71.7 degrees at ss_cold |
@@ -386,13 +386,13 @@ The OTA draws 3.29 to 3.41 mA in ota_op, 3.41 mA at ss_hot, and its noise factor
 
 Settling counts from CLK's falling edge through half of VDD at the port. The MIM corners scale Cs and Cd by the kit's own area capacitance at each corner.
 
-The `measured` entry of `sizing/params.tcl` holds the noise factor, the input capacitance and the VDD current that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F, beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it and a second current row, the OTA's worst measured current plus the clock's planned 0.4 mA. The entry also holds the loop's crossover (`loop_crossover`, MHz) and phase margin (`loop_margin`, degrees) at each corner, taken from the extracted run of `make designtime`, so that the page settles the loop with the margins that the layout will leave. The settling row treats the hold loop as two poles with that crossover and margin and counts until the step's error last leaves the 0.05% band, ringing included. Copy new values in by hand after an OTA change and run `make sizing` again.
+The `measured` entry of `sizing/params.tcl` holds the noise factor, the input capacitance and the VDD current that the ota_op bench reads on the OTA at each corner. Where it is given, the noise terms use the measured F, beta uses the measured input capacitance, and the page prints the F of the one-device runs beside it and a second current row, the OTA's worst measured current plus the clock's planned 0.4 mA. The entry also holds the loop's crossover (`loop_crossover`, MHz) and phase margin (`loop_margin`, degrees) at each corner, taken from the extracted run of `make designtime`, so that the page settles the loop with the margins that the layout will leave. Its `ota_settle` holds the full-scale settling time in ns that the same run reads at each corner, and the page prints it beside both models with each model's ratio to it, or no run where a corner has none. `designtime_run` names the run that these entries come from. The settling row treats the hold loop as two poles with that crossover and margin and counts until the step's error last leaves the 0.05% band, ringing included. Copy new values in by hand after an OTA change and run `make sizing` again.
 
 The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh tests/cases/settle_step.tcl RUN OUT` steps the loop bench's network by 10 mV on a loop run's cells and prints the transient's settling beside both models. On the schematic cells of `make designtime` at tt the step settles in 4.44 ns, the two-pole model gives 3.30 ns and one pole 4.91 ns.
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step and are listed misses, because the post step takes the settling time and S1's opening at the samples, not between them, and so reads up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step and are listed misses, because the post step takes the settling time and S1's opening at the samples, not between them, and so reads up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
@@ -402,7 +402,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 | netlist/ | the hand-written schematics of the sample-and-hold's cells |
 | cells/ | one script a built cell, with its parameters |
 | benches/ | ngspice decks and their Tcl post steps |
-| sizing/ | the sizing script, its parameters and the design-time margin table |
+| sizing/ | the sizing script, its parameters and the design-time margin and settling table |
 | doc/ | the generated sizing page, the hold loop with its parasitics and the design review table |
 | signoff/ | configurations, the locked limit copies and the pending list |
 | tests/ | the runner, its own inputs in cases/ and files taken from elsewhere in fixtures/ |

@@ -1,6 +1,6 @@
 # The hold loop with its parasitics
 
-This page shows what the OTA's layout will cost the hold loop before the whole cell is drawn. The OTA's schematic, `netlist/ota.spice`, takes pair_ota, fold_ota and sink_ota from the library, and CI holds its rows on that schematic with each finger's drawn junctions. The design-time run puts Magic's R-C extraction of the same three cells in their place and runs the loop and ota_ac benches again, the hold network unchanged.
+This page shows what the OTA's layout will cost the hold loop before the whole cell is drawn. The OTA's schematic, `netlist/ota.spice`, takes pair_ota, fold_ota and sink_ota from the library, and CI holds its rows on that schematic with each finger's drawn junctions. The design-time run puts Magic's R-C extraction of the same three cells in their place and runs the loop, ota_ac and ota_settle benches again, the hold network unchanged.
 
 ## Running it
 
@@ -8,28 +8,37 @@ This page shows what the OTA's layout will cost the hold loop before the whole c
 make designtime
 ```
 
-The target extracts the three cells with `signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota`, runs `signoff sim` on the loop and ota_ac benches once with the built subcircuits and once with `-D library=build/extracted`, and prints the table below with `sizing/designtime.tcl`. It runs all five corners by default. `make designtime DESIGN_CORNERS=tt,ff_cold` runs only those two corners. CI never runs it. On 8 cores it took 5 minutes, most of it in the extracted loop bench, which solves with KLU because the default solver took 18 minutes for one corner.
+The target extracts the three cells with `signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota`, runs `signoff sim` on the loop, ota_ac and ota_settle benches once with the built subcircuits and once with `-D library=build/extracted`, and prints the table below with `sizing/designtime.tcl`. It runs all five corners by default. `make designtime DESIGN_CORNERS=tt,ff_cold` runs only those two corners. CI never runs it.
+
+`signoff sim` leaves with an error whenever a row misses, and the settling row misses on both netlists in the runs below, so the target goes on to the table after such a run. The table stops instead when a corner lacks any of its figures, which is what a failed run leaves.
+
+The runs of the table below used the same two `signoff sim` commands with `-j 3`. The schematic run took 2.5 minutes and the extracted run 14 minutes, most of it in ota_settle, which takes about 5 minutes a corner on the extracted cells. The extracted loop bench solves with KLU because the default solver took 18 minutes for one corner.
 
 ## Margins on both netlists
 
-These figures come from `make designtime` on the committed design. The margin is the least of the three output points, and the CM margin the worse of the hold and sample phases.
+These figures come from the two `signoff sim` runs of `make designtime` on the cells of commit 917bd2b. The margin is the least of the three output points, the CM margin the worse of the hold and sample phases, and the settling ota_settle's full-scale step of the worse polarity.
 
-| Corner | Netlist | margin (deg) | crossover (MHz) | CM margin (deg) | OTA unity gain (MHz) | OTA gain (dB) |
-|---|---|---|---|---|---|---|
-| tt | schematic | 68.8 | 246 | 71.8 | 321 | 92.2 |
-| tt | extracted | 63.5 | 235 | 73.2 | 301 | 91.6 |
-| ss_cold | schematic | 68.3 | 274 | 72.3 | 360 | 93.9 |
-| ss_cold | extracted | 62.5 | 262 | 71.7 | 339 | 92.8 |
-| ss_hot | schematic | 71.3 | 191 | 71.5 | 261 | 89.7 |
-| ss_hot | extracted | 66.8 | 181 | 72.1 | 247 | 89.3 |
-| ff_cold | schematic | 66.9 | 298 | 74.0 | 373 | 92.7 |
-| ff_cold | extracted | 60.9 | 281 | 75.7 | 348 | 92.0 |
-| ff_hot | schematic | 69.5 | 213 | 75.1 | 272 | 88.4 |
-| ff_hot | extracted | 65.0 | 199 | 76.8 | 254 | 88.2 |
+| Corner | Netlist | margin (deg) | crossover (MHz) | CM margin (deg) | OTA unity gain (MHz) | OTA gain (dB) | settling (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | 68.8 | 246 | 71.8 | 321 | 92.2 | 6.62 |
+| tt | extracted | 63.5 | 235 | 73.2 | 301 | 91.6 | 7.60 |
+| ss_cold | schematic | 68.3 | 274 | 72.3 | 360 | 93.9 | 6.18 |
+| ss_cold | extracted | 62.5 | 262 | 71.7 | 339 | 92.8 | 6.98 |
+| ss_hot | schematic | 71.3 | 191 | 71.5 | 261 | 89.7 | 7.18 |
+| ss_hot | extracted | 66.9 | 181 | 72.1 | 246 | 89.3 | 8.30 |
+| ff_cold | schematic | 66.9 | 298 | 74.0 | 373 | 92.7 | 6.15 |
+| ff_cold | extracted | 61.0 | 281 | 75.7 | 348 | 92.0 | 7.06 |
+| ff_hot | schematic | 69.5 | 213 | 75.1 | 272 | 88.4 | 6.18 |
+| ff_hot | extracted | 65.0 | 199 | 76.7 | 254 | 88.2 | 8.26 |
 
-The extracted cells take 4.5 to 6.0 degrees off the schematic's margin, against 21 degrees (63.1 to 42.0 at tt) for the design that landed before this page. At the quiescent output the probe at the OTA gates read the same margin as the probe at the outputs within 0.005 degree on both netlists at every corner.
+Least margin with the schematic cells: 66.9 deg at ff_cold.
+Longest settling with the schematic cells: 7.18 ns at ss_hot.
+Least margin with the extracted cells: 61.0 deg at ff_cold.
+Longest settling with the extracted cells: 8.30 ns at ss_hot.
 
-`sizing/params.tcl` takes the extracted run's crossover and margin at each corner, so the sizing page settles the loop with the margins that the layout will leave.
+The extracted cells take 4.4 to 5.9 degrees off the schematic's margin, against 21 degrees (63.1 to 42.0 at tt) for the design that landed before this page. At the quiescent output the probe at the OTA gates read the same margin as the probe at the outputs within 0.005 degree on both netlists at every corner.
+
+`sizing/params.tcl` takes the extracted run's crossover, margin and settling time at each corner, so the sizing page settles the loop with the margins that the layout will leave and sets each model beside the transient.
 
 ## What moved
 
@@ -79,6 +88,21 @@ With the three cells extracted, the same step on the hold network of the scratch
 | 10 mV step to 0.05% (ns) | 5.80 | 5.14 | 5.66 | 5.16 | 5.77 |
 
 A full-scale step first slews for about 3.2 ns and then settles from about 80 mV, which takes about four fifths of a small step's time, so the worst corner, tt, leaves only about 0.2 ns of the 8 ns. The settle bench on the extracted sample_hold cell is the final word.
+
+## Full-scale settling
+
+At tt the extracted run of the table above settles ota_settle's full-scale step in 7.60 ns. A hand calculation of the same step gives 7.11 ns, 0.94 times as long. Its tail current is what `signoff sim signoff/sample_hold.toml ota_op --corner tt -D library=build/extracted` reads on XT with the same cells.
+
+| Part | Source | Value |
+|---|---|---|
+| tail current | XT in ota_op's quiescent device table | 1.082 mA |
+| CLeff | the sizing page at tt | 4.94 pF |
+| slew rate, half the tail a side | tail over CLeff, differential | 0.219 V/ns |
+| slewing, until 0.105 V a side is left | | 2.69 ns |
+| linear part, two poles at 234.95 MHz and 63.5 degrees | the loop bench in the same run | 4.42 ns |
+| settling to 0.05% | | 7.11 ns |
+
+The bench reads a slew of 0.224 V/ns, within 3% of the hand rate, so the hand figure falls short in its linear part, where the boosters' slow doublet, which the two-pole model leaves out, keeps the step outside the band longer. On the schematic XT carries 1.001 mA, and on the extracted cells 8% more. Its reference takes VBP and VCP0 from fold_ota, so the extraction moves it too. A case of the sizing tests repeats this calculation and fails when it parts from the transient by more than its tolerance.
 
 ## Why fold_ota's pins sat 30 to 300 ohms from their port
 

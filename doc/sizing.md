@@ -34,7 +34,7 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | slewing at half the tail a side (ns) | 3.21 | ss_cold |  |  |  |
 | settling to 0.05%, one pole (ns) | 8.00 | ss_hot |  |  |  |
 | loop crossover, measured by loop (MHz) | 181.3 | ss_hot |  |  |  |
-| loop phase margin, measured by loop (deg) | 60.9 | ff_cold |  |  |  |
+| loop phase margin, measured by loop (deg) | 61.0 | ff_cold |  |  |  |
 | linear settling to 0.05%, two poles (ns) | 5.97 | ss_hot |  |  |  |
 | settling to 0.05%, two poles (ns) | 7.62 | ff_hot | at most 8.00 | met |  |
 | least gm that settles in time (mS) | 7.29 | ss_hot |  |  |  |
@@ -73,6 +73,8 @@ Cd counts twice in the differential load, so it is cut by half of what the drawn
 
 The one-pole figure slews at half the tail current a side until the linear step's slope falls to the slew rate, then settles with tau = CLeff / (beta gm). Where the measured entry of sizing/params.tcl gives the loop bench's crossover and phase margin at each corner, the settling row takes the hold loop as an integrator with one more pole, placed so that the loop has the measured margin at the measured crossover. Its linear phase starts where the steepest slope of its step response falls to the slew rate, and it ends when the error last leaves the 0.05% band, so a ringing peak that reaches the band counts. The least gm and the least tail that settle in time come from the one-pole figure.
 
+The transient row is ota_settle's settling time, a full-scale step of the worse polarity to 0.05% from S4's nfet gate crossing 0.9 V. It and the loop bench's crossover and margin come from the design-time run on the extracted library cells of commit 917bd2b, the second signoff sim of `make designtime`. Each model's ratio is its settling time over the transient's, so a ratio under 1 reads short. A corner that the run did not reach says no run.
+
 ## At each corner
 
 gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the planned current split.
@@ -106,7 +108,10 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 | CLeff (pF) | 4.94 | 5.09 | 5.25 | 4.64 | 4.67 |
 | input gm/Id (1/V) | 18.4 | 21.3 | 14.6 | 21.8 | 14.9 |
 | total noise (uVrms) | 119.1 | 101.7 | 133.2 | 111.1 | 146.7 |
-| loop crossover (MHz) | 235.0 | 261.9 | 181.3 | 280.7 | 199.4 |
-| loop phase margin (deg) | 63.5 | 62.5 | 66.8 | 60.9 | 65.0 |
+| loop crossover (MHz) | 234.9 | 261.9 | 181.3 | 280.7 | 199.4 |
+| loop phase margin (deg) | 63.5 | 62.5 | 66.9 | 61.0 | 65.0 |
 | settling, one pole (ns) | 6.68 | 6.40 | 8.00 | 5.81 | 7.08 |
 | settling, two poles (ns) | 7.36 | 7.18 | 7.19 | 6.75 | 7.62 |
+| settling, ota_settle on the extracted cells (ns) | 7.60 | 6.98 | 8.30 | 7.06 | 8.26 |
+| one pole over the transient | 0.88 | 0.92 | 0.96 | 0.82 | 0.86 |
+| two poles over the transient | 0.97 | 1.03 | 0.87 | 0.96 | 0.92 |
