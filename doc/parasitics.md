@@ -87,7 +87,7 @@ With the three cells extracted, the same step on the hold network of the scratch
 |---|---|---|---|---|---|
 | 10 mV step to 0.05% (ns) | 5.80 | 5.14 | 5.66 | 5.16 | 5.77 |
 
-A full-scale step first slews for about 3.2 ns and then settles from about 80 mV, which takes about four fifths of a small step's time, so the worst corner, tt, leaves only about 0.2 ns of the 8 ns. The settle bench on the extracted sample_hold cell is the final word.
+A small step hides the slew, and these times read well short of a full-scale step. The section below gives ota_settle's full-scale step, which takes 6.98 to 8.30 ns on the same extracted cells.
 
 ## Full-scale settling
 
@@ -103,6 +103,23 @@ At tt the extracted run of the table above settles ota_settle's full-scale step 
 | settling to 0.05% | | 7.11 ns |
 
 The bench reads a slew of 0.224 V/ns, within 3% of the hand rate, so the hand figure falls short in its linear part, where the boosters' slow doublet, which the two-pole model leaves out, keeps the step outside the band longer. On the schematic XT carries 1.001 mA, and on the extracted cells 8% more. Its reference takes VBP and VCP0 from fold_ota, so the extraction moves it too. A case of the sizing tests repeats this calculation and fails when it parts from the transient by more than its tolerance.
+
+### Attempts at 6.7 ns
+
+The extracted library cells must settle the step within 6.7 ns at every corner, and they take 6.98 to 8.30 ns, worst at ss_hot. The slew takes about 3.7 ns of that at ss_hot, to 90% of the step, and the ringing after it the rest. Each attempt below added a push-pull slew-rate enhancer to a scratch copy of the OTA subcircuit in the ss_hot run folders of `signoff sim signoff/sample_hold.toml ota_settle` on 28469f0, whose deck and cells later commits keep, on the schematic and on the extracted cells, and ran the positive step only. The baseline's two polarities differ by 0.06 ns. The enhancer's devices carried the kit's junction estimate for their width.
+
+| Enhancer | Schematic (ns) | Extracted (ns) | Overshoot, extracted | Kept |
+|---|---|---|---|---|
+| none | 7.19 | 8.25 | 1.2% | yes |
+| ideal push-pull currents of 0.25, 0.5, 0.75 and 1.0 mA at the folding source and sink nodes, on while the summing nodes differ by more than 0.15 V | | 7.42, 6.92, 6.61, 6.39 | 1.0 to 1.1% | diagnostic |
+| ideal 0.75 mA at the outputs instead | | 6.52 | 0.9% | diagnostic |
+| 1. pfet_01v8 40/0.15 injectors into each folding node, their gates coupled from the falling summing node through 0.29 pF and held at a 10 uA replica's gate through a pfet_01v8 0.42/10, each with a 10/0.15 copy that a 1:4 nfet mirror turns into the pull from the falling side's sink node | 6.94 | 7.71 | 1.2% | no |
+| 2. the same with 80/0.15 injectors, 20/0.15 copies and 0.51 pF | 6.91 | 7.62 | 1.2% | no |
+| 3. a comparator for each polarity, an nfet_01v8_lvt 4/0.3 pair on 10 uA with a 1:2 pfet mirror load, driving a pfet_01v8 3/0.15 from VDD into the rising output and an nfet_01v8 1.2/0.15 from the falling output to VSS, through two inverters and one | 6.70 | 7.65 | 11.5% | no |
+
+The ideal currents show what an enhancer must give. The extracted step reaches 6.7 ns with about 0.7 mA held for the whole slew. The coupled injectors of attempts 1 and 2 push about 0.25 mA at the edge, and their current falls with the summing nodes' error as the output slews, so they take 0.5 to 0.6 ns off. Doubling them took only 0.09 ns more. The comparator of attempt 3 switches its current fully, but it trips about 1.2 ns after S4 and releases as late, so the step overshoots by 10 to 12% and the settling returns from there. Its variants on 20 uA with 1:3 and 1:4 loads read 6.68 and 6.79 ns at ss_hot on the schematic, with 5 to 7% overshoot. At ff_hot, where the OTA alone reads 6.18 ns on the schematic, the 1:3 variant read 6.73 ns, and variants with 1.5 and 2 um pfet switches 6.96 and 6.89 ns. Only ff_cold gained, from 6.15 to 5.63 ns with the 1:4 load.
+
+No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind together. The supply leaves 94 uA at ss_hot under the OTA's 3.5 mA (ota_op reads 3.406 mA), which by estimate holds a comparator for each polarity at 10 to 20 uA, and at that current its node of about 15 fF moves too slowly to switch 0.7 mA on and off within a few hundred picoseconds. The noise leaves no room to cut Cd, since the sizing point already reads 146.7 uVrms at ff_hot against the 145 uVrms that the redesign must keep, and with no Cd at all the step still takes 7.01 ns at ss_hot (Rechold architecture, section Closing the design on its parasitics). The extracted step rings by up to 2.7% where the schematic's rings by under 0.8%, which costs 0.8 to 2.1 ns, and the folding-node pole that would cut it was not changed here.
 
 ## Why fold_ota's pins sat 30 to 300 ohms from their port
 
