@@ -117,7 +117,7 @@ The extracted library cells must settle the step within 6.7 ns at every corner, 
 | 2. the same with 80/0.15 injectors, 20/0.15 copies and 0.51 pF | 6.91 | 7.62 | 1.2% | no |
 | 3. a comparator for each polarity, an nfet_01v8_lvt 4/0.3 pair on 10 uA with a 1:2 pfet mirror load, driving a pfet_01v8 3/0.15 from VDD into the rising output and an nfet_01v8 1.2/0.15 from the falling output to VSS, through two inverters and one | 6.70 | 7.65 | 11.5% | no |
 
-The ideal currents show what an enhancer must give. The extracted step reaches 6.7 ns with about 0.7 mA held for the whole slew. The coupled injectors of attempts 1 and 2 push about 0.25 mA at the edge, and their current falls with the summing nodes' error as the output slews, so they take 0.5 to 0.6 ns off. Doubling them took only 0.09 ns more. The comparator of attempt 3 switches its current fully, but it trips about 1.2 ns after S4 and releases as late, so the step overshoots by 10 to 12% and the settling returns from there. Its variants on 20 uA with 1:3 and 1:4 loads read 6.68 and 6.79 ns at ss_hot on the schematic, with 5 to 7% overshoot. At ff_hot, where the OTA alone reads 6.18 ns on the schematic, the 1:3 variant read 6.73 ns, and variants with 1.5 and 2 um pfet switches 6.96 and 6.89 ns. Only ff_cold gained, from 6.15 to 5.63 ns with the 1:4 load.
+The ideal currents show what an enhancer must give. The extracted step reaches 6.7 ns with about 0.7 mA held for the whole slew. The coupled injectors of attempts 1 and 2 push about 0.25 mA at the edge, and their current falls with the summing nodes' error as the output slews, so they take 0.5 to 0.6 ns off. Doubling them took only 0.09 ns more. On the schematic at the other corners attempt 1 read 6.19 ns at tt, 5.69 at ss_cold, 5.66 at ff_cold and 7.14 at ff_hot, where the OTA alone reads 6.18 ns, so it trades the miss at ss_hot for one at ff_hot. The comparator of attempt 3 switches its current fully, but it trips about 1.2 ns after S4 and releases as late, so the step overshoots by 10 to 12% and the settling returns from there. Its variants on 20 uA with 1:3 and 1:4 loads read 6.68 and 6.79 ns at ss_hot on the schematic, with 5 to 7% overshoot. At ff_hot, where the OTA alone reads 6.18 ns on the schematic, the 1:3 variant read 6.73 ns, and variants with 1.5 and 2 um pfet switches 6.96 and 6.89 ns. Only ff_cold gained, from 6.15 to 5.63 ns with the 1:4 load.
 
 No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind together. The supply leaves 94 uA at ss_hot under the OTA's 3.5 mA (ota_op reads 3.406 mA), which by estimate holds a comparator for each polarity at 10 to 20 uA, and at that current its node of about 15 fF moves too slowly to switch 0.7 mA on and off within a few hundred picoseconds. The noise leaves no room to cut Cd, since the sizing point already reads 146.7 uVrms at ff_hot against the 145 uVrms that the redesign must keep, and with no Cd at all the step still takes 7.01 ns at ss_hot (Rechold architecture, section Closing the design on its parasitics). The extracted step rings by up to 2.7% where the schematic's rings by under 0.8%, which costs 0.8 to 2.1 ns, and the folding-node pole that would cut it was not changed here.
 
