@@ -106,7 +106,7 @@ The bench reads a slew of 0.224 V/ns, within 3% of the hand rate, so the hand fi
 
 ### Attempts at 6.7 ns
 
-The extracted library cells must settle the step within 6.7 ns at every corner, and they take 6.98 to 8.30 ns, worst at ss_hot. The slew takes about 3.7 ns of that at ss_hot, to 90% of the step, and the ringing after it the rest. Each attempt below added a push-pull slew-rate enhancer to a scratch copy of the OTA subcircuit in the ss_hot run folders of `signoff sim signoff/sample_hold.toml ota_settle` on 28469f0, whose deck and cells later commits keep, on the schematic and on the extracted cells, and ran the positive step only. The baseline's two polarities differ by 0.06 ns. The enhancer's devices carried the kit's junction estimate for their width.
+The extracted library cells must settle the step within 6.7 ns at every corner, and they take 6.98 to 8.30 ns, worst at ss_hot. The slew takes about 3.7 ns of that at ss_hot, to 90% of the step, and the ringing after it the rest. Each attempt below added a push-pull slew-rate enhancer to a scratch copy of the OTA subcircuit in the ss_hot run folders of `signoff sim signoff/sample_hold.toml ota_settle` on 28469f0, whose deck and cells later commits keep, on the schematic and on the extracted cells, and ran the positive step only. The runs are at ss_hot where the text names no other corner. The baseline's two polarities differ by 0.06 ns. The enhancer's devices carried the kit's junction estimate for their width.
 
 | Enhancer | Schematic (ns) | Extracted (ns) | Overshoot, extracted | Kept |
 |---|---|---|---|---|
@@ -116,10 +116,11 @@ The extracted library cells must settle the step within 6.7 ns at every corner, 
 | 1. pfet_01v8 40/0.15 injectors into each folding node, their gates coupled from the falling summing node through 0.29 pF and held at a 10 uA replica's gate through a pfet_01v8 0.42/10, each with a 10/0.15 copy that a 1:4 nfet mirror turns into the pull from the falling side's sink node | 6.94 | 7.71 | 1.2% | no |
 | 2. the same with 80/0.15 injectors, 20/0.15 copies and 0.51 pF | 6.91 | 7.62 | 1.2% | no |
 | 3. a comparator for each polarity, an nfet_01v8_lvt 4/0.3 pair on 10 uA with a 1:2 pfet mirror load, driving a pfet_01v8 3/0.15 from VDD into the rising output and an nfet_01v8 1.2/0.15 from the falling output to VSS, through two inverters and one | 6.70 | 7.65 | 11.5% | no |
+| 4. the comparator of attempt 3 on 30 uA with a 1:3 load and the same switches | 6.55 | 7.35 | 6.6% | no |
 
-The ideal currents show what an enhancer must give. The extracted step reaches 6.7 ns with about 0.7 mA held for the whole slew. The coupled injectors of attempts 1 and 2 push about 0.25 mA at the edge, and their current falls with the summing nodes' error as the output slews, so they take 0.5 to 0.6 ns off. Doubling them took only 0.09 ns more. On the schematic at the other corners attempt 1 read 6.19 ns at tt, 5.69 at ss_cold, 5.66 at ff_cold and 7.14 at ff_hot, where the OTA alone reads 6.18 ns, so it trades the miss at ss_hot for one at ff_hot. The comparator of attempt 3 switches its current fully, but it trips about 1.2 ns after S4 and releases as late, so the step overshoots by 10 to 12% and the settling returns from there. Its variants on 20 uA with 1:3 and 1:4 loads read 6.68 and 6.79 ns at ss_hot on the schematic, with 5 to 7% overshoot. At ff_hot, where the OTA alone reads 6.18 ns on the schematic, the 1:3 variant read 6.73 ns, and variants with 1.5 and 2 um pfet switches 6.96 and 6.89 ns. Only ff_cold gained, from 6.15 to 5.63 ns with the 1:4 load.
+The ideal currents show what an enhancer must give. The extracted step reaches 6.7 ns with about 0.7 mA held for the whole slew. Attempts 3 and 4 inject at the outputs, where their switches need no headroom from the folding nodes and add no load to them, and the ideal runs show that the place makes little difference. The coupled injectors of attempts 1 and 2 push about 0.25 mA at the edge, and their current falls with the summing nodes' error as the output slews, so they take 0.5 to 0.6 ns off. Doubling them took only 0.09 ns more. On the schematic at the other corners attempt 1 read 6.19 ns at tt, 5.69 at ss_cold, 5.66 at ff_cold and 7.14 at ff_hot, where the OTA alone reads 6.18 ns, so it trades the miss at ss_hot for one at ff_hot. The comparator of attempt 3 switches its current fully, but it trips about 1.2 ns after S4 and releases as late, so the step overshoots by 10 to 12% and the settling returns from there. Its variants on 20 uA with 1:3 and 1:4 loads read 6.68 and 6.79 ns at ss_hot on the schematic, with 5 to 7% overshoot. At ff_hot, where the OTA alone reads 6.18 ns on the schematic, the 1:3 variant read 6.73 ns, and variants with 1.5 and 2 um pfet switches 6.96 and 6.89 ns. Only ff_cold gained, from 6.15 to 5.63 ns with the 1:4 load. Attempt 4 trips about 0.7 ns after S4 and reads 6.56 ns at ff_hot on the schematic and 7.14 ns on the extracted cells. With a 1:4 load it read 7.47 and 7.26 ns extracted at ss_hot and ff_hot, and with a 1/1 pair, whose larger overdrive widens the dead zone, 6.32 to 6.51 ns on the schematic at the same two corners, still with 5 to 8% overshoot. Near its threshold the comparator's node moves on the few microamperes by which the two branch currents differ, so it releases 0.2 to 0.3 ns after the summing nodes have crossed, and a comparator that releases in time needs regeneration and more current.
 
-No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind together. The supply leaves 94 uA at ss_hot under the OTA's 3.5 mA (ota_op reads 3.406 mA), which by estimate holds a comparator for each polarity at 10 to 20 uA, and at that current its node of about 15 fF moves too slowly to switch 0.7 mA on and off within a few hundred picoseconds. The noise leaves no room to cut Cd, since the sizing point already reads 146.7 uVrms at ff_hot against the 145 uVrms that the redesign must keep, and with no Cd at all the step still takes 7.01 ns at ss_hot (Rechold architecture, section Closing the design on its parasitics). The extracted step rings by up to 2.7% where the schematic's rings by under 0.8%, which costs 0.8 to 2.1 ns, and the folding-node pole that would cut it was not changed here.
+No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind together. The supply leaves 94 uA at ss_hot under the OTA's 3.5 mA (ota_op reads 3.406 mA), which by estimate holds a comparator for each polarity at 10 to 30 uA, and at that current its node moves too slowly near the threshold to switch 0.7 mA off before the step overshoots. The supply row of the block leaves about 0.1 mA over the OTA, the clock generator and the switches' dividers, and the enhancer of attempt 4 would take about 140 uA of it on average, 60 uA in its comparators and about 80 uA for a full-scale step every cycle at 0.7 mA for 2.3 ns. The noise leaves no room to cut Cd, since the sizing point already reads 146.7 uVrms at ff_hot against the 145 uVrms that the redesign must keep, and with no Cd at all the step still takes 7.01 ns at ss_hot (Rechold architecture, section Closing the design on its parasitics). The extracted step rings by up to 2.7% where the schematic's rings by under 0.8%, which costs 0.8 to 2.1 ns, and the folding-node pole that would cut it was not changed here. In a diagnostic on the schematic, MIM capacitors of 0.5, 1.0 and 1.5 pF from each folding node to the other side's pfet cascode gate, which cancel the gate's coupling to its own folding node in the differential mode, slowed the step at ss_hot to 7.57, 7.95 and 8.08 ns, probably because each booster then slews a larger load.
 
 ## Why fold_ota's pins sat 30 to 300 ohms from their port
 
