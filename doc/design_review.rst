@@ -530,7 +530,7 @@ holds it.
      - A push-pull enhancer adds current to the rising side and draws the
        same from the falling side, off at rest, with its average current
        counted in the supply row.
-     - Not met. Three push-pull enhancers were run on scratch copies of the
+     - Not met. Four push-pull enhancers were run on scratch copies of the
        ota_settle deck at ss_hot, with the figures on the page "The hold
        loop with its parasitics". None reached 6.7 ns on the extracted
        library cells, so none was drawn into the OTA, and ota_op's supply
