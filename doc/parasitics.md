@@ -122,6 +122,10 @@ The ideal currents show what an enhancer must give. The extracted step reaches 6
 
 No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind together. The supply leaves 94 uA at ss_hot under the OTA's 3.5 mA (ota_op reads 3.406 mA), which by estimate holds a comparator for each polarity at 10 to 30 uA, and at that current its node moves too slowly near the threshold to switch 0.7 mA off before the step overshoots. The supply row of the block leaves about 0.1 mA over the OTA, the clock generator and the switches' dividers, and the enhancer of attempt 4 would take about 140 uA of it on average, 60 uA in its comparators and about 80 uA for a full-scale step every cycle at 0.7 mA for 2.3 ns. The noise leaves no room to cut Cd, since the sizing point already reads 146.7 uVrms at ff_hot against the 145 uVrms that the redesign must keep, and with no Cd at all the step still takes 7.01 ns at ss_hot (Rechold architecture, section Closing the design on its parasitics). The extracted step rings by up to 2.7% where the schematic's rings by under 0.8%, which costs 0.8 to 2.1 ns, and the folding-node pole that would cut it was not changed here. In a diagnostic on the schematic, MIM capacitors of 0.5, 1.0 and 1.5 pF from each folding node to the other side's pfet cascode gate, which cancel the gate's coupling to its own folding node in the differential mode, slowed the step at ss_hot to 7.57, 7.95 and 8.08 ns, probably because each booster then slews a larger load.
 
+### Where the extracted ringing comes from
+
+A diagnostic at ff_hot, the corner where the extraction costs most, put one extracted cell at a time into the schematic's run of the positive step, on the same folders as above. With pair_ota extracted alone the step settles in 6.04 ns and with sink_ota alone in 6.34 ns, against 6.18 ns on the schematic, while fold_ota alone gives 8.21 ns with 3.0% overshoot, nearly all of the 8.26 ns of the fully extracted run. In fold_ota no single part carries it. With every resistor shorted the step takes 7.74 ns, with every capacitor removed 7.60 ns, with only the folding nodes' resistors shorted 7.90 ns, and with the 128 and 134 fF that couple each output to its folding node moved to ground 7.88 ns. Shorting the resistors of the cascode gates, the outputs, the sources' rail or the gate line changed it by 0.08 ns or less. The output-to-folding-node coupling comes mostly from the metal1 straps of neighbouring drain and source stripes along the 19.6 um cascode fingers, so the OTA's layout should weigh it with the folding node's capacitance and resistance.
+
 ## Why fold_ota's pins sat 30 to 300 ohms from their port
 
 Each cascode stripe of the landed fold_ota is fully strapped. Its licon and mcon rows run its whole length under a metal1 strap, and the row engine takes the strap to a metal2 track through one via1. By hand, with the kit's Magic sheet and contact values, a 20 um cascode finger's pin sits 19.6 ohms from its track.
