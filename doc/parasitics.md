@@ -124,7 +124,7 @@ No attempt reached 6.7 ns, so the OTA is unchanged. Three constraints bind toget
 
 ### Where the extracted ringing comes from
 
-A diagnostic at ff_hot, the corner where the extraction costs most, put one extracted cell at a time into the schematic's run of the positive step, on the same folders as above. With pair_ota extracted alone the step settles in 6.04 ns and with sink_ota alone in 6.34 ns, against 6.18 ns on the schematic, while fold_ota alone gives 8.21 ns with 3.0% overshoot, nearly all of the 8.26 ns of the fully extracted run. In fold_ota no single part carries it. With every resistor shorted the step takes 7.74 ns, with every capacitor removed 7.60 ns, with only the folding nodes' resistors shorted 7.90 ns, and with the 128 and 134 fF that couple each output to its folding node moved to ground 7.88 ns. Shorting the resistors of the cascode gates, the outputs, the sources' rail or the gate line changed it by 0.08 ns or less. The output-to-folding-node coupling comes mostly from the metal1 straps of neighbouring drain and source stripes along the 19.6 um cascode fingers, so the OTA's layout should weigh it with the folding node's capacitance and resistance.
+A diagnostic at ff_hot, the corner where the extraction costs most, put one extracted cell at a time into the schematic's run of the positive step, on the same folders as above. With pair_ota extracted alone the step settles in 6.04 ns and with sink_ota alone in 6.34 ns, against 6.18 ns on the schematic, while fold_ota alone gives 8.21 ns with 3.0% overshoot, nearly all of the 8.26 ns of the fully extracted run. In fold_ota no single part carries it. With every resistor shorted the step takes 7.74 ns, with every capacitor removed 7.60 ns, with only the folding nodes' resistors shorted 7.90 ns, and with the 128 and 134 fF that couple each output to its folding node moved to ground 7.88 ns. Shorting the resistors of the cascode gates, the outputs, the sources' rail or the gate line changed it by 0.08 ns or less. The output-to-folding-node coupling probably comes from the metal1 straps of neighbouring drain and source stripes along the 19.6 um cascode fingers, which this diagnostic did not separate, and the OTA's layout should weigh it with the folding node's capacitance and resistance.
 
 ## Why fold_ota's pins sat 30 to 300 ohms from their port
 
