@@ -546,8 +546,10 @@ holds it.
      - ota_settle and the loop bench on both netlists in `make designtime`.
        On the extracted library cells the step overshoots by up to 2.7% at
        ff_hot against 0.8% on the schematic, and settles 0.8 to 2.1 ns
-       later. No change to the folding-node pole was tried. The row waits
-       under sample_hold:spec:ota_settle.
+       later. A diagnostic with one cell extracted at a time puts nearly
+       all of it in fold_ota, spread over its resistance and its
+       capacitance. No change to the folding-node pole was tried. The row
+       waits under sample_hold:spec:ota_settle.
    * - F4
      - high
      - Nothing holds CLK to S4 at 1 ns. Every clock row is a lower bound,
