@@ -88,7 +88,8 @@ proc ::ota_op::least_margin {devices} {
         if {abs($id) < $idle_current || [regexp $stack_pattern $name]} {
             continue
         }
-        set margin [expr {($vds - $vdsat) * 1000.0}]
+        # Take Vds by its size, because an extracted device may name its drain and source the other way
+        set margin [expr {(abs($vds) - $vdsat) * 1000.0}]
         if {$least eq "" || $margin < [lindex $least 1]} {
             set least [list $name $margin]
         }

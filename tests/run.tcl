@@ -1613,6 +1613,14 @@ case "CM error takes the largest magnitude at each point in turn" {
         expect_equal $figure $want
     }
 }
+case "a device with its drain and source swapped reads its margin by the size of Vds" {
+    foreach vds {-0.255 0.255} {
+        set table [ota_plant [ota_table sat_mid] m.xdut.xsink.xm50.msk [list vds $vds vdsat 0.2]]
+        set figure [ota_figure [ota_post [dict create sat_mid $table]] min_sat_margin_mv]
+        puts "      Vds of $vds V over a 0.2 V Vdsat reads $figure"
+        expect_equal $figure 55.00
+    }
+}
 case "a device under 1 nA is skipped and one just over is counted" {
     foreach sign {1 -1} {
         set table [ota_table sat_mid]

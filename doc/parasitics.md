@@ -89,6 +89,20 @@ With the three cells extracted, the same step on the hold network of the scratch
 
 A small step hides the slew, and these times read well short of a full-scale step. The section below gives ota_settle's full-scale step, which takes 6.98 to 8.30 ns on the same extracted cells.
 
+## The operating point with the library cells extracted
+
+ota_op was run once on the extracted library cells as well, with `signoff sim signoff/sample_hold.toml ota_op --corner tt,ss_cold -D library=build/extracted` and the same for the other three corners, on the cells of commit 917bd2b. The figures below sit beside those of the schematic with junctions from the same bench. Its rows are not held on this netlist in CI, and the sizing page does not take these figures yet.
+
+| Corner | input capacitance (fF) | noise factor | least saturation margin (mV) | CM error (mV) | VDD current (mA) |
+|---|---|---|---|---|---|
+| tt | 126.2 against 97.9 | 6.18 against 5.38 | 40.3 against 62.6 | 18.2 against 0.0 | 3.425 against 3.347 |
+| ss_cold | 125.6 against 97.6 | 6.06 against 5.16 | 32.8 against 56.4 | 13.8 against 3.0 | 3.408 against 3.323 |
+| ss_hot | 124.2 against 95.8 | 6.33 against 5.69 | 34.5 against 67.1 | 19.0 against 0.2 | 3.476 against 3.406 |
+| ff_cold | 128.5 against 100.6 | 6.50 against 5.48 | 37.1 against 58.1 | 17.4 against 0.0 | 3.379 against 3.292 |
+| ff_hot | 126.9 against 98.5 | 6.72 against 5.99 | 48.8 against 61.2 | 23.3 against 3.9 | 3.467 against 3.396 |
+
+The least saturation margin falls in the pfet cascode boosters' folded sources, XVN_A and XVP_A, which take VBP from fold_ota's replica, and XT's current rises by 8% at tt (1.082 against 1.001 mA). The rows sat_margin and cm_error would miss on this netlist, the noise factor rises by 0.6 to 1.0, and the OTA draws up to 3.476 mA at ss_hot, 24 uA under its 3.5 mA. The saturation check reads |Vds| here, since the extraction names the drain and source of some fold_ota pfets the other way, and the check that took Vds with its sign read -1140 mV on it.
+
 ## Full-scale settling
 
 At tt the extracted run of the table above settles ota_settle's full-scale step in 7.60 ns. A hand calculation of the same step gives 7.11 ns, 0.94 times as long. Its tail current is what `signoff sim signoff/sample_hold.toml ota_op --corner tt -D library=build/extracted` reads on XT with the same cells.
