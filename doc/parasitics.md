@@ -101,7 +101,7 @@ ota_op was run once on the extracted library cells as well, with `signoff sim si
 | ff_cold | 128.5 against 100.6 | 6.50 against 5.48 | 37.1 against 58.1 | 17.4 against 0.0 | 3.379 against 3.292 |
 | ff_hot | 126.9 against 98.5 | 6.72 against 5.99 | 48.8 against 61.2 | 23.3 against 3.9 | 3.467 against 3.396 |
 
-The least saturation margin falls in the pfet cascode boosters' folded sources, XVN_A and XVP_A, which take VBP from fold_ota's replica, and XT's current rises by 8% at tt (1.082 against 1.001 mA). The rows sat_margin and cm_error would miss on this netlist, the noise factor rises by 0.6 to 1.0, and the OTA draws up to 3.476 mA at ss_hot, 24 uA under its 3.5 mA. An operating point at tt on both netlists, from the same run folders, shows where the bias moves. VBP sits 10 mV lower on the extracted cells (0.612 against 0.622 V), so every device on it carries more, and the folded node VP_A of one booster rises by 16 mV (1.553 against 1.537 V), which takes the margin from XVP_A and its twin XVN_A. VBN, the sink replica's gate, sits 16 mV higher (0.828 against 0.812 V), while CMFB, the gate that the sinks need, sits 2 mV lower (0.810 against 0.812 V). The refresh holds the output CM at VCM plus CMFB less VBN, so the replicas of fold_ota and sink_ota no longer match their arrays once they are extracted, and the CM error follows from the sink replica. The saturation check reads |Vds| here, since the extraction names the drain and source of some fold_ota pfets the other way, and the check that took Vds with its sign read -1140 mV on it.
+The least saturation margin falls in the pfet cascode boosters' folded sources, XVN_A and XVP_A, which take VBP from fold_ota's replica, and XT's current rises by 8% at tt (1.082 against 1.001 mA). The rows sat_margin and cm_error would miss on this netlist, the noise factor rises by 0.6 to 1.0, and the OTA draws up to 3.476 mA at ss_hot, 24 uA under its 3.5 mA. An operating point at tt on both netlists, from the same run folders, shows where the bias moves. VBP sits 10 mV lower on the extracted cells (0.612 against 0.622 V), so every device on it carries more, and the folded node VP_A of one booster rises by 16 mV (1.553 against 1.537 V), which takes the margin from XVP_A and its twin XVN_A. VBN, the sink replica's gate, sits 16 mV higher (0.828 against 0.812 V), while CMFB, the gate that the sinks need, sits 2 mV lower (0.810 against 0.812 V). The refresh holds the output CM at VCM plus CMFB less VBN, so the replicas of fold_ota and sink_ota no longer match their arrays once they are extracted, and the CM error follows from the sink replica. A scratch operating point of the two cells alone at tt, each replica fed its unit current, each output held at 0.9 V and each inner node held by a servo on its cascode gate, gives the ratio of output to replica current as 22.00 for fold_ota and 12.00 for sink_ota on the built subcircuits, and 22.21 and 12.14 on the extracted cells, with fold_ota's replica gate 10 mV lower, as in the OTA. No bench of the primitives measures these two cells, and ota_op's margins react to 10 mV on VBP because the boosters' folded sources sit on it. The saturation check reads |Vds| here, since the extraction names the drain and source of some fold_ota pfets the other way, and the check that took Vds with its sign read -1140 mV on it.
 
 ## Full-scale settling
 
