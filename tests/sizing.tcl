@@ -276,7 +276,7 @@ proc page_corner_figure {path label corner} {
     error "$path has no '$label' at $corner"
 }
 
-# The tail current is XT's in tests/cases/ota_op_tail_tt.txt, a copy of the quiescent device table that ota_op
+# The tail current is XT's in tests/cases/ota_op_tail_tt.txt, the quiescent device table that ota_op
 # wrote at tt on the extracted library cells of commit 917bd2b, with signoff sim's -D library=build/extracted.
 # CLeff is the sizing page's, and the crossover, margin and transient are the measured entries of the sizing parameters.
 case "full-scale settling at tt by hand against the transient" {
