@@ -3,9 +3,19 @@
 namespace eval ::ota_op {
     # Devices that carry under this much are switches, clamps or dummies, and have no saturation to keep
     variable idle_current 1e-9
-    # The cascode gate references are stacks of short devices, all but the top one in triode by design
-    variable stack_pattern {^m\.xdut\.x[np][0-9]+\.}
-    variable pair_pattern {^m\.xdut\.xpair\.}
+
+    # The cascode gate references are stacks of short devices, all but the top one in triode by design.
+    # A device with its drain or source on a stack's inner net belongs to one, the top one included.
+    variable stack_nets {n1 n2 n3 n4 n5 n6 n7 n8 n9 p1 p2 p3 p4 p5 p6 p7}
+
+    # The input pair is every device with its gate on an input and its source on the tail
+    variable input_nets {inp inn}
+    variable tail_net tail
+
+    # The bench instantiates the OTA as Xdut, and ngspice's show cuts device names to 21 characters
+    variable top_cell ota
+    variable top_instance xdut
+    variable name_width 21
     variable boltzmann 1.380649e-23
 }
 
@@ -78,14 +88,213 @@ proc ::ota_op::read_table {path {keys {vds vdsat id}}} {
     return $devices
 }
 
+# Read the subcircuits of a netlist, lowercased as ngspice reads it, as each one's ports and element lines
+proc ::ota_op::read_netlist {path} {
+    if {![file readable $path]} {
+        error "no readable DUT netlist at $path"
+    }
+    set channel [open $path r]
+    set text [string tolower [read $channel]]
+    close $channel
+
+    # Drop comments and join continuation lines
+    set statements {}
+    foreach line [split $text \n] {
+        regsub {(^|\s)[$;].*} $line "" line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] ne "+"} {
+            lappend statements $line
+        } elseif {[llength $statements]} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } else {
+            error "continuation line '$line' in $path follows no other line"
+        }
+    }
+
+    # Gather each subcircuit's ports and elements
+    set cells {}
+    set cell ""
+    foreach statement $statements {
+        regsub -all {\s*=\s*} $statement = statement
+        set words [regexp -all -inline {\S+} $statement]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$cell ne ""} {
+                    error "subcircuit [lindex $words 1] in $path starts inside $cell"
+                }
+                set cell [lindex $words 1]
+                if {[dict exists $cells $cell]} {
+                    error "subcircuit $cell is in $path twice"
+                }
+                set ports [nodes [lrange $words 2 end]]
+                set elements {}
+            }
+            .ends {
+                if {$cell eq ""} {
+                    error "'$statement' in $path closes no subcircuit"
+                }
+                dict set cells $cell [dict create ports $ports elements $elements]
+                set cell ""
+            }
+            .* {
+            }
+            default {
+                if {$cell ne ""} {
+                    lappend elements $words
+                }
+            }
+        }
+    }
+    if {$cell ne ""} {
+        error "subcircuit $cell in $path has no .ends"
+    }
+    return $cells
+}
+
+# Return the words of a line up to its parameters
+proc ::ota_op::nodes {words} {
+    set nodes {}
+    foreach word $words {
+        if {[string match *=* $word] || $word eq "params:"} {
+            break
+        }
+        lappend nodes $word
+    }
+    return $nodes
+}
+
+# Name a node's net in the flattened netlist
+proc ::ota_op::net {node path connections} {
+    # Take a piece of an rc-extracted net, NET__..., as NET
+    regsub {^(.+?)__.*$} $node {\1} node
+    if {[dict exists $connections $node]} {
+        return [dict get $connections $node]
+    }
+    if {$node eq "0" || ![llength $path]} {
+        return $node
+    }
+    return [join [list {*}$path $node] .]
+}
+
+# List the kit devices under a subcircuit, each as its ngspice name, its instance path and its drain, gate, source and body nets
+proc ::ota_op::flatten {cells cell {path {}} {connections {}}} {
+    variable top_instance
+    set devices {}
+    foreach words [dict get $cells $cell elements] {
+        set name [lindex $words 0]
+        set nodes [lrange [nodes $words] 1 end]
+        set nets [lmap node $nodes {net $node $path $connections}]
+        set instance [join [list {*}$path $name] .]
+        switch -glob -- $name {
+            m* {
+                if {[llength $nodes] < 5} {
+                    error "device $instance of $cell has no drain, gate, source, body and model"
+                }
+                lappend devices [list m.$top_instance.$instance $instance [lrange $nets 0 3]]
+            }
+            x* {
+                set model [lindex $nodes end]
+                set nets [lrange $nets 0 end-1]
+                if {[dict exists $cells $model]} {
+                    # Give the subcircuit's ports the nets they connect to here
+                    set ports [dict get $cells $model ports]
+                    if {[llength $ports] != [llength $nets]} {
+                        error "instance $instance of $cell gives $model [llength $nets] nodes for [llength $ports] ports"
+                    }
+                    set inner {}
+                    foreach port $ports parent $nets {
+                        dict set inner $port $parent
+                    }
+                    lappend devices {*}[flatten $cells $model [list {*}$path $name] $inner]
+                } elseif {[string match sky130_fd_pr__*fet* $model]} {
+                    if {[llength $nets] != 4} {
+                        error "kit device $instance of $cell has [llength $nets] nodes, not a drain, gate, source and body"
+                    }
+                    lappend devices [list m.$top_instance.$instance.m$model $instance $nets]
+                } elseif {![string match sky130_fd_pr__* $model]} {
+                    error "instance $instance of $cell calls $model, which is neither a subcircuit of the netlist nor a kit device"
+                }
+            }
+        }
+    }
+    return $devices
+}
+
+proc ::ota_op::in_stack {device} {
+    variable stack_nets
+    lassign [lindex $device 2] drain gate source
+    return [expr {$drain in $stack_nets || $source in $stack_nets}]
+}
+
+# Take the tail at either end, because an extracted device may name its drain and source the other way
+proc ::ota_op::in_pair {device} {
+    variable input_nets
+    variable tail_net
+    lassign [lindex $device 2] drain gate source
+    return [expr {$gate in $input_nets && $tail_net in [list $drain $source]}]
+}
+
+# Read the DUT netlist of a run and index its kit devices by the names that ngspice's tables give them
+proc ::ota_op::read_devices {path} {
+    variable top_cell
+    variable stack_nets
+    variable input_nets
+    variable tail_net
+    variable name_width
+    set cells [read_netlist $path]
+    if {![dict exists $cells $top_cell]} {
+        error "$path has no subcircuit $top_cell"
+    }
+    set devices [flatten $cells $top_cell]
+
+    # Stop on a netlist whose nets no longer show the stacks or the pair
+    set stacks 0
+    set pair 0
+    foreach device $devices {
+        incr stacks [in_stack $device]
+        incr pair [in_pair $device]
+    }
+    if {!$stacks} {
+        error "no device of $top_cell in $path has its drain or source on a reference stack net,\
+            [string toupper [join $stack_nets {, }]]"
+    }
+    if {!$pair} {
+        error "no device of $top_cell in $path has its gate on [join [string toupper $input_nets] { or }]\
+            and its source on [string toupper $tail_net]"
+    }
+
+    set index {}
+    foreach device $devices {
+        dict lappend index [string range [lindex $device 0] 0 $name_width-1] $device
+    }
+    return $index
+}
+
+# Return the netlist device that a table names, which must be the only one the cut name can stand for
+proc ::ota_op::find_device {index name table} {
+    variable name_width
+    if {![dict exists $index $name]} {
+        error "device $name in $table matches no kit device of cells.spice"
+    }
+    set devices [dict get $index $name]
+    if {[llength $devices] > 1} {
+        error "device $name in $table could be any of [join [lmap device $devices {lindex $device 1}] {, }],\
+            whose names ngspice cuts to the same $name_width characters"
+    }
+    return [lindex $devices 0]
+}
+
 # Return the least saturation margin of a table in mV, with the device that has it
-proc ::ota_op::least_margin {devices} {
+proc ::ota_op::least_margin {devices index table} {
     variable idle_current
-    variable stack_pattern
     set least ""
     foreach device $devices {
         lassign $device name vds vdsat id
-        if {abs($id) < $idle_current || [regexp $stack_pattern $name]} {
+        set known [find_device $index $name $table]
+        if {abs($id) < $idle_current || [in_stack $known]} {
             continue
         }
         # Take Vds by its size, because an extracted device may name its drain and source the other way
@@ -101,14 +310,13 @@ proc ::ota_op::least_margin {devices} {
 }
 
 # Return the noise factor, the input-referred density against one input device's 4kT/gm
-proc ::ota_op::noise_factor {gm_path noise_path} {
-    variable pair_pattern
+proc ::ota_op::noise_factor {gm_path noise_path index} {
     variable boltzmann
     set pair 0.0
     set count 0
     foreach device [read_table $gm_path gm] {
         lassign $device name gm
-        if {[regexp $pair_pattern $name]} {
+        if {[in_pair [find_device $index $name $gm_path]]} {
             set pair [expr {$pair + $gm}]
             incr count
         }
@@ -150,12 +358,14 @@ proc ::ota_op::read_record {path names} {
 }
 
 proc ::ota_op::main {folder} {
+    set index [read_devices [file join $folder cells.spice]]
     set points {mid high low}
     set modes [read_record [file join $folder cm.txt] $points]
     set worst ""
     set cm_error ""
     foreach point $points {
-        lassign [least_margin [read_table [file join $folder sat_$point.txt]]] name margin
+        set table [file join $folder sat_$point.txt]
+        lassign [least_margin [read_table $table] $index $table] name margin
         puts [format "ota_op: at the %s output the least margin is %.1f mV, in %s" $point $margin $name]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin
@@ -165,7 +375,7 @@ proc ::ota_op::main {folder} {
             set cm_error $error_mv
         }
     }
-    puts [format "noise_factor = %.3f" [noise_factor [file join $folder gm_mid.txt] [file join $folder noise.txt]]]
+    puts [format "noise_factor = %.3f" [noise_factor [file join $folder gm_mid.txt] [file join $folder noise.txt] $index]]
     puts [format "min_sat_margin_mv = %.2f" $worst]
     puts [format "cm_error_mv = %.3f" $cm_error]
 }

@@ -1475,13 +1475,19 @@ case "device with m alone spreads as one finger" {
 
 puts "OTA operating point post step"
 
-# Run the post step as signoff does, on the tt set with some files given as text or left out
+# Run the post step as signoff does, on the tt set and its DUT netlist with some files given as text or left out
 proc ota_post {{changes {}} {missing {}}} {
     set dir [file join [pwd] build tests ota_post]
     file delete -force $dir
     file mkdir $dir
-    foreach name {sat_mid sat_high sat_low gm_mid noise cm} {
-        set path [file join $dir $name.txt]
+    foreach name {sat_mid sat_high sat_low gm_mid noise cm cells} {
+        if {$name eq "cells"} {
+            set path [file join $dir cells.spice]
+            set source tests/fixtures/ota_op_cells.spice
+        } else {
+            set path [file join $dir $name.txt]
+            set source tests/cases/ota_op_$name.txt
+        }
         if {$name in $missing} {
             continue
         } elseif {[dict exists $changes $name]} {
@@ -1489,7 +1495,7 @@ proc ota_post {{changes {}} {missing {}}} {
             puts -nonewline $channel [dict get $changes $name]
             close $channel
         } else {
-            file copy tests/cases/ota_op_$name.txt $path
+            file copy $source $path
         }
     }
     set ::env(SIGNOFF_DIR) $dir
@@ -1725,6 +1731,90 @@ case "records and gm tables that are missing or garbled stop the post step" {
     puts "      a gm table with no pair device"
     set others [ota_blocks [ota_table gm_mid] {m.xdut.xvn_m.msky130_ m.xdut.xb0.msky130_fd}]
     expect_error "*no input pair device in*gm_mid.txt*" {ota_post [dict create gm_mid $others]}
+}
+
+# Run the post step on the flat netlist and its tables, the same at all three points
+proc ota_flat {{changes {}}} {
+    set sat [read_file tests/cases/ota_op_flat_sat.txt]
+    set flat [dict create cells [read_file tests/cases/ota_op_flat.spice] \
+        sat_mid $sat sat_high $sat sat_low $sat gm_mid [read_file tests/cases/ota_op_flat_gm.txt]]
+    return [ota_post [dict merge $flat $changes]]
+}
+
+case "reference stack devices are found by their nets in a flat netlist with renumbered names" {
+    # X12 and X6 sit in triode at -260 and -250 mV, and X8 at 70 mV is the least of the rest
+    set output [ota_flat]
+    expect_equal [ota_figure $output min_sat_margin_mv] 70.00
+    if {![regexp -line {^ota_op: at the mid output the least margin is 70.0 mV, in m\.xdut\.x8\.msky130_fd_$} $output]} {
+        error "m.xdut.x8.msky130_fd_ is not the least at mid in '$output'"
+    }
+
+    puts "      the stacks' top devices X7 and X9 at -100 mV are skipped"
+    set table [read_file tests/cases/ota_op_flat_sat.txt]
+    set table [ota_plant $table m.xdut.x7.msky130_fd_ {vds 0.2 vdsat 0.3}]
+    set table [ota_plant $table m.xdut.x9.msky130_fd_ {vds -0.2 vdsat 0.3}]
+    expect_equal [ota_figure [ota_flat [dict create sat_low $table]] min_sat_margin_mv] 70.00
+
+    puts "      X17, which shares VCN0 with the n stack, is counted at 60 mV"
+    set table [ota_plant [read_file tests/cases/ota_op_flat_sat.txt] m.xdut.x17.msky130_fd {vds -0.18 vdsat 0.12}]
+    set output [ota_flat [dict create sat_high $table]]
+    expect_equal [ota_figure $output min_sat_margin_mv] 60.00
+    if {![regexp -line {^ota_op: at the high output the least margin is 60.0 mV, in m\.xdut\.x17\.msky130_fd$} $output]} {
+        error "m.xdut.x17.msky130_fd is not the least at high in '$output'"
+    }
+}
+case "the pair is found by its nets in a flat netlist and gives the hierarchical noise factor" {
+    # X1 to X4 hold 2.5, 2.5, 1.5 and 1.5 mS, the pair of ota_pair_table, and X0 on TAIL another 16.9 mS
+    # that must be left out. X2 names TAIL as its drain and X4 takes it through an rc piece.
+    set noise "input_density 4e-9\ntemperature 27\n"
+    set hand [expr {(4e-9 ** 2) * (8e-3 / 2) / (8 * 1.380649e-23 * 300.15)}]
+    set flat [ota_figure [ota_flat [dict create noise $noise]] noise_factor]
+    set hierarchical [ota_figure [ota_post [dict create gm_mid [ota_pair_table 1] noise $noise]] noise_factor]
+    puts [format "      by hand %.3f, flat %s, hierarchical %s" $hand $flat $hierarchical]
+    expect_equal $flat $hierarchical
+    expect_near $flat $hand 0.0006
+}
+case "a missing DUT netlist or one without the ota subcircuit stops the post step" {
+    puts "      no cells.spice"
+    expect_error "ota_op: no readable DUT netlist at *cells.spice*" {ota_post {} cells}
+    puts "      the OTA renamed ota_core"
+    set cells [regsub -all -line {^(\.(?:subckt|ends)) ota\M} [read_file tests/fixtures/ota_op_cells.spice] {\1 ota_core}]
+    expect_error "ota_op: *cells.spice has no subcircuit ota*" {ota_post [dict create cells $cells]}
+}
+case "a table device missing from the netlist stops the post step" {
+    puts "      XQS left out of the hierarchical netlist"
+    set cells [regsub -line {^XQS .*$} [read_file tests/fixtures/ota_op_cells.spice] ""]
+    expect_error "ota_op: device m.xdut.xqs.msky130_fd in *sat_mid.txt matches no kit device of cells.spice*" {
+        ota_post [dict create cells $cells]
+    }
+    puts "      the hierarchical tables on the flat netlist"
+    expect_error "ota_op: device m.xdut.xvn_m.msky130_ in *sat_mid.txt matches no kit device of cells.spice*" {
+        ota_post [dict create cells [read_file tests/cases/ota_op_flat.spice]]
+    }
+}
+case "a cut name that two devices share stops the post step" {
+    # ngspice cuts both xreference.xn1 and xreference.xn10 to m.xdut.xreference.xn1
+    set reference "XREFERENCE VREFN VCN0 VSS VSS ref_stack\n.ends\n\n.subckt ref_stack D G S B\n"
+    append reference "XN1 D G M B sky130_fd_pr__nfet_01v8 w=5 l=0.3\n"
+    append reference "XN10 M G S B sky130_fd_pr__nfet_01v8 w=5 l=0.3\n.ends\n"
+    set cells [string map [list ".ends\n" $reference] [read_file tests/cases/ota_op_flat.spice]]
+    set table [string map {m.xdut.x8.msky130_fd_ m.xdut.xreference.xn1} [read_file tests/cases/ota_op_flat_sat.txt]]
+    expect_error "ota_op: device m.xdut.xreference.xn1 in *sat_mid.txt could be any of xreference.xn1, xreference.xn10,*" {
+        ota_flat [dict create cells $cells sat_mid $table]
+    }
+}
+case "a netlist with no reference stack or no pair device stops the post step" {
+    set flat [read_file tests/cases/ota_op_flat.spice]
+    puts "      the stacks' inner nets renamed SN1, SN2 and SP1"
+    set cells [regsub -all {(\s)([NP][1-9])(?=\s|__)} $flat {\1S\2}]
+    expect_error "ota_op: no device of ota in *cells.spice has its drain or source on a reference stack net,*" {
+        ota_flat [dict create cells $cells]
+    }
+    puts "      the tail renamed TAILS"
+    set cells [regsub -all {(\s)TAIL(?=\s|__)} $flat {\1TAILS}]
+    expect_error "ota_op: no device of ota in *cells.spice has its gate on INP or INN and its source on TAIL*" {
+        ota_flat [dict create cells $cells]
+    }
 }
 
 puts "OTA start-up post step"
