@@ -20,6 +20,9 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
 	CELLS=$* $(MAGIC) cells/build.tcl > build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
 	@grep '^rechold:' build/log/$*.log
 
+# The OTA draws the library's pair and mirrors from their own scripts
+build/gds/ota.gds: cells/pair_ota.tcl cells/fold_ota.tcl cells/sink_ota.tcl
+
 own-tests: all
 	tclsh tests/run.tcl
 
