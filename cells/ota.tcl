@@ -37,7 +37,7 @@ foreach side {P N} {
     set x X$side
     dict set params parts u[string tolower $side]_pair [dict create primitive diff_pair \
         params {device pfet_01v8 w 10 l 0.3 fingers 8 rail_width 1.0} \
-        nets [list DA $d DB $g GA VREFN GB $x S $t B VDD] \
+        nets [list DA $d DB $g GA VREFN GB $x S $t B VDD] rails {VDD 2.5} \
         rows [list [list pfet_01v8 0.5 [list [list 10 VBP VDD $t 4]]]]]
     dict set params parts u[string tolower $side]_load [dict create bulk VSS guard ptap rows [list \
         [list nfet_01v8 0.5 [list [list 4 $d VSS $d 1 2] [list 4 $d VSS $g 1 4] [list 4 $d VSS $d 1 2]]] \
@@ -54,10 +54,10 @@ foreach side {P N} {
     set f F$side
     dict set params parts v[string tolower $side]_pair [dict create primitive diff_pair \
         params {device nfet_01v8 w 10 l 0.3 fingers 2 rail_width 1.0} \
-        nets [list DA $a DB $b GA VREFP GB $f S $t B VSS] \
+        nets [list DA $a DB $b GA VREFP GB $f S $t B VSS] rails {VSS 2.5} \
         rows [list [list nfet_01v8 0.5 [list [list 6.4 IBIAS VSS $t 7]]] \
             [list nfet_01v8 0.5 [list [list 2 $d VSS $d 1] [list 2 $d VSS $g 1 2] [list 2 $d VSS $d 1]]]]]
-    dict set params parts v[string tolower $side]_source [dict create bulk VDD guard nwell rows [list \
+    dict set params parts v[string tolower $side]_source [dict create bulk VDD guard nwell rails {VDD 2.5} rows [list \
         [list pfet_01v8 0.5 [list [list 17.5 VBP VDD $a 2] [list 17.5 VBP VDD $b 2]]] \
         [list pfet_01v8 0.3 [list [list 20 VCP0 $a $d 1] [list 20 VCP0 $b $g 1]]] \
         [list pfet_01v8_lvt 0.5 [list [list 1 VCP0 $g VSS 1]]]]]
@@ -68,7 +68,7 @@ dict set params parts bias_n [dict create bulk VSS guard ptap rows {
     {nfet_01v8 0.5 {{6.4 IBIAS VSS IBIAS 1} {6.4 IBIAS VSS VCP0 1}}}
     {nfet_01v8 0.5 {{9.1 IBIAS VSS VBP 2}}}
 }]
-dict set params parts tail [dict create bulk VSS guard ptap rows {
+dict set params parts tail [dict create bulk VSS guard ptap rails {VSS 2.5} rows {
     {nfet_01v8 0.5 {{10 NT VSS NT 1} {10 NT VSS TAIL 53}}}
 }]
 dict set params parts bias_p [dict create bulk VDD guard nwell rows {

@@ -56,6 +56,28 @@ proc ::rechold::assembly::rename {plan map name} {
     return $plan
 }
 
+# Move a part's bulk, its dummies and its ring onto another name
+proc ::rechold::assembly::rename_bulk {plan old new} {
+    set rows {}
+    foreach row [dict get $plan rows] {
+        set slots {}
+        foreach slot [dict get $row slots] {
+            if {[dict get $slot dummy]} {
+                foreach end {gate source drain} {
+                    dict set slot $end $new
+                }
+            }
+            lappend slots $slot
+        }
+        dict set row slots $slots
+        lappend rows $row
+    }
+    dict set plan rows $rows
+    dict set plan bulk $new
+    dict set plan guard net $new
+    return $plan
+}
+
 # Return row-engine rows from a list of {device l entries}, each entry {w gate source drain nf count}
 proc ::rechold::assembly::rows_of {name specs bulk} {
     set rows {}
@@ -99,6 +121,9 @@ proc ::rechold::assembly::part_plan {name spec} {
         if {[dict exists $spec rows]} {
             dict lappend plan rows {*}[rows_of $name [dict get $spec rows] [dict get $plan bulk]]
         }
+        if {[dict exists $spec rails]} {
+            dict set plan rails [dict merge [dict get $plan rails] [dict get $spec rails]]
+        }
     } elseif {[dict exists $spec switches]} {
         set params [dict merge {form nfet} [dict get $spec params]]
         set template [::rechold::transmission_gate::half \
@@ -138,6 +163,12 @@ proc ::rechold::assembly::part_plan {name spec} {
     }
     dict set plan cell $name
     dict set plan ports {}
+
+    # Give a bulk that is also a rail a name of its own, as rename does
+    set bulk [dict get $plan bulk]
+    if {[dict exists $plan rails $bulk]} {
+        set plan [rename_bulk $plan $bulk $bulk@well]
+    }
     return $plan
 }
 

@@ -7,6 +7,8 @@ namespace eval ::rechold::assembly {
     variable column_pitch 160
     variable column_half 40
     variable stack_reach 340
+    variable spine_pitch 2400
+    variable spine_half 200
 }
 
 # Move a placed part and what it drew
@@ -268,9 +270,11 @@ proc ::rechold::assembly::draw {plan} {
 
     # Lay each capacitor array over the bottom tier, its spines rising onto the bottom channel's buses
     set stacks {}
+    set keep_out {}
     set channel0_low [expr {[tcl::mathfunc::min {*}[dict values $buses0]] - 100}]
     foreach array [dict get $plan arrays] {
-        set placed [place_array $cell $array $buses0 $risers0 $stacks $left $right $channel0_low]
+        lassign [place_array $cell $array $buses0 $risers0 $stacks $left $right $channel0_low] placed box
+        lappend keep_out $box
         dict for {net xs} $placed {
             dict lappend reach0 $net {*}$xs
             lappend stacks {*}$xs
@@ -351,6 +355,13 @@ proc ::rechold::assembly::draw {plan} {
         }
     }
 
+    # Tie the supplies together over the parts, and feed them from metal5
+    set parts_box [list $left [tcl::mathfunc::min {*}[lmap part $parts {lindex [dict get $part @outline] 1}]] \
+        $right [tcl::mathfunc::max {*}[lmap part $parts {lindex [dict get $part @outline] 3}]]]
+    foreach {net box} [supply_grid $parts $columns $keep_out $parts_box] {
+        dict set labels $net [list metal5 {*}$box]
+    }
+
     # Label each port on its output pad, its bus or its first track
     set index 0
     foreach port [dict get $plan ports] {
@@ -428,5 +439,101 @@ proc ::rechold::assembly::place_array {cell array buses risers stacks left right
         bus_stack [expr {$x - 280}] $y met4
         dict lappend reach $target [expr {$x - 280}]
     }
-    return $reach
+    return [list $reach [::rechold::shift [list $ax1 $ay1 $ax2 $ay2] $found $dy]]
+}
+
+# Strap every part's wide supply rails on metal4 and join the straps through metal5 spines
+# Magic keeps one contact a plane, so no via may sit on another. Each strap steps up from its rail
+# through a via2 and a via3 set 140 apart, in two rows off the rail's middle, where the row engine
+# puts its via1s, every 3 um and clear of the metal3 columns, and each spine drops a via4 onto a
+# strap of its net where no via3 stands.
+proc ::rechold::assembly::supply_grid {parts columns keep_out box} {
+    variable spine_pitch
+    variable spine_half
+    lassign $box left bottom right top
+    set spines {}
+    set index 0
+    for {set x [expr {$left + 800}]} {$x <= $right - 800} {incr x $spine_pitch} {
+        lappend spines $x [expr {$index % 2 ? "VSS" : "VDD"}]
+        incr index
+    }
+    if {$index < 2} {
+        error "the parts are too narrow for a metal5 spine of each supply"
+    }
+
+    foreach part $parts {
+        foreach key [dict keys $part] {
+            set net [base $key]
+            if {[string match @* $key] || $key ne $net || $net ni {VDD VSS}} {
+                continue
+            }
+            foreach track [dict get $part $key] {
+                lassign $track x1 x2 y h
+                if {$h < 125} {
+                    continue
+                }
+                set clear 1
+                foreach area $keep_out {
+                    lassign $area kx1 ky1 kx2 ky2
+                    if {$x2 > $kx1 - 600 && $x1 < $kx2 + 600 && $y > $ky1 - 600 && $y < $ky2 + 600} {
+                        set clear 0
+                    }
+                }
+                if {!$clear} {
+                    continue
+                }
+                ::rechold::paint_rect metal4 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+                set offset [expr {$h - 55}]
+                for {set x [expr {$x1 + 100}]} {$x + 190 <= $x2} {incr x 600} {
+                    set near 0
+                    foreach c $columns {
+                        if {abs($c + 140 - $x - 70) < 450} {
+                            set near 1
+                        }
+                    }
+                    foreach {sx snet} $spines {
+                        if {abs($sx - $x - 140) < 260} {
+                            set near 1
+                        }
+                    }
+                    if {$near} {
+                        continue
+                    }
+                    foreach dy [list $offset [expr {-$offset}]] {
+                        ::rechold::via_stack met2 met4 $x [expr {$y + $dy}]
+                    }
+                }
+                foreach {sx snet} $spines {
+                    if {$snet eq $net && $sx - 200 >= $x1 && $sx + 200 <= $x2} {
+                        ::rechold::via_up met4 $sx $y
+                    }
+                }
+            }
+        }
+    }
+
+    # Run the spines from a bar of their net over the parts, VDD's above and VSS's below, and label each bar
+    set bars [dict create VDD [expr {$top + 560}] VSS [expr {$bottom - 560}]]
+    set labels {}
+    set first [lindex $spines 0]
+    set last [lindex $spines end-1]
+    foreach {x net} $spines {
+        set y [dict get $bars $net]
+        set y1 [expr {$net eq "VDD" ? $bottom : $y}]
+        set y2 [expr {$net eq "VDD" ? $y : $top}]
+        ::rechold::paint_rect metal5 [expr {$x - $spine_half}] $y1 [expr {$x + $spine_half}] $y2
+    }
+    dict for {net y} $bars {
+        set xs {}
+        foreach {x n} $spines {
+            if {$n eq $net} {
+                lappend xs $x
+            }
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $spine_half}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $spine_half}]
+        ::rechold::paint_rect metal5 $x1 [expr {$y - 160}] $x2 [expr {$y + 160}]
+        dict set labels $net [list $x1 [expr {$y - 160}] [expr {$x1 + 320}] [expr {$y + 160}]]
+    }
+    return $labels
 }
