@@ -34,7 +34,10 @@ Rcm servo cmfb 1e12
 * Solve with KLU, which gives the same AC result and runs an extracted OTA several times faster
 .options klu
 .control
+* Write the operating point's device table, from which the post step takes the boosters' input gm
 op
+show m : gm > gm.txt
+
 ac dec 40 10 10G
 let output = v(outp) - v(outn)
 let gain = db(output)
@@ -55,20 +58,16 @@ let folding_pole_mhz = 5e3*real(admittance)/imag(admittance)
 print folding_pole_mhz
 alter ifold acmag = 0
 
-* Take each booster's unity-gain frequency as its input gm over the capacitance on its output,
-* read at 5 GHz where the booster's own loop no longer lowers the node's impedance
+* Write each booster's output capacitance for the post step, which divides the booster's input gm by it.
+* Read it at 5 GHz, where the booster's own loop no longer lowers the node's impedance.
 alter iboost acmag = 1
 ac lin 1 5e9 5e9
 let load = imag(1/v(xdut.gpp))/(2*pi*5e9)
-set load_p = $&load
+echo "load_p $&load" > loads.txt
 alter iboost acmag = 0
 alter iboostn acmag = 1
 ac lin 1 5e9 5e9
 let load = imag(1/v(xdut.gnp))/(2*pi*5e9)
-set load_n = $&load
-setplot op1
-let booster_p_mhz = @m.xdut.xvp_s.msky130_fd_pr__nfet_01v8[gm]/(2*pi*$load_p)/1e6
-let booster_n_mhz = @m.xdut.xup_s.msky130_fd_pr__pfet_01v8[gm]/(2*pi*$load_n)/1e6
-print booster_p_mhz booster_n_mhz
+echo "load_n $&load" >> loads.txt
 .endc
 .end

@@ -229,26 +229,46 @@ proc ::ota_op::in_stack {device} {
     return [expr {$drain in $stack_nets || $source in $stack_nets}]
 }
 
-# Take the tail at either end, because an extracted device may name its drain and source the other way
+# Take a device with its gate on one of gates and its source on one of sources. Take the source
+# at either end, because an extracted device may name its drain and source the other way.
+proc ::ota_op::on_nets {device gates sources} {
+    lassign [lindex $device 2] drain gate source
+    return [expr {$gate in $gates && ($drain in $sources || $source in $sources)}]
+}
+
 proc ::ota_op::in_pair {device} {
     variable input_nets
     variable tail_net
-    lassign [lindex $device 2] drain gate source
-    return [expr {$gate in $input_nets && $tail_net in [list $drain $source]}]
+    return [on_nets $device $input_nets [list $tail_net]]
 }
 
-# Read the DUT netlist of a run and index its kit devices by the names that ngspice's tables give them
+# Read the DUT netlist of a run and list its kit devices from the top cell down
+proc ::ota_op::read_flat {path} {
+    variable top_cell
+    set cells [read_netlist $path]
+    if {![dict exists $cells $top_cell]} {
+        error "$path has no subcircuit $top_cell"
+    }
+    return [flatten $cells $top_cell]
+}
+
+# Index kit devices by the names that ngspice's tables give them
+proc ::ota_op::index_devices {devices} {
+    variable name_width
+    set index {}
+    foreach device $devices {
+        dict lappend index [string range [lindex $device 0] 0 $name_width-1] $device
+    }
+    return $index
+}
+
+# Read the DUT netlist of a run and index its kit devices, once it shows the stacks and the pair
 proc ::ota_op::read_devices {path} {
     variable top_cell
     variable stack_nets
     variable input_nets
     variable tail_net
-    variable name_width
-    set cells [read_netlist $path]
-    if {![dict exists $cells $top_cell]} {
-        error "$path has no subcircuit $top_cell"
-    }
-    set devices [flatten $cells $top_cell]
+    set devices [read_flat $path]
 
     # Stop on a netlist whose nets no longer show the stacks or the pair
     set stacks 0
@@ -265,12 +285,7 @@ proc ::ota_op::read_devices {path} {
         error "no device of $top_cell in $path has its gate on [join [string toupper $input_nets] { or }]\
             and its source on [string toupper $tail_net]"
     }
-
-    set index {}
-    foreach device $devices {
-        dict lappend index [string range [lindex $device 0] 0 $name_width-1] $device
-    }
-    return $index
+    return [index_devices $devices]
 }
 
 # Return the netlist device that a table names, which must be the only one the cut name can stand for
@@ -309,18 +324,26 @@ proc ::ota_op::least_margin {devices index table} {
     return $least
 }
 
-# Return the noise factor, the input-referred density against one input device's 4kT/gm
-proc ::ota_op::noise_factor {gm_path noise_path index} {
-    variable boltzmann
-    set pair 0.0
+# Sum and count the gm of a table's devices with their gate on one of gates and their source on one of sources
+proc ::ota_op::sum_gm {rows index table gates sources} {
+    set sum 0.0
     set count 0
-    foreach device [read_table $gm_path gm] {
-        lassign $device name gm
-        if {[in_pair [find_device $index $name $gm_path]]} {
-            set pair [expr {$pair + $gm}]
+    foreach row $rows {
+        lassign $row name gm
+        if {[on_nets [find_device $index $name $table] $gates $sources]} {
+            set sum [expr {$sum + $gm}]
             incr count
         }
     }
+    return [list $sum $count]
+}
+
+# Return the noise factor, the input-referred density against one input device's 4kT/gm
+proc ::ota_op::noise_factor {gm_path noise_path index} {
+    variable boltzmann
+    variable input_nets
+    variable tail_net
+    lassign [sum_gm [read_table $gm_path gm] $index $gm_path $input_nets [list $tail_net]] pair count
     if {!$count || $pair <= 0} {
         error "no input pair device in $gm_path"
     }

@@ -1817,6 +1817,117 @@ case "a netlist with no reference stack or no pair device stops the post step" {
     }
 }
 
+puts "OTA AC post step"
+
+# Run the AC post step on the small netlist, its table and its loads, with some files given as text or left out
+proc ota_ac_post {{changes {}} {missing {}}} {
+    set dir [file join [pwd] build tests ota_ac_post]
+    file delete -force $dir
+    file mkdir $dir
+    foreach {name file} {cells cells.spice gm gm.txt loads loads.txt} {
+        set path [file join $dir $file]
+        if {$name in $missing} {
+            continue
+        } elseif {[dict exists $changes $name]} {
+            set channel [open $path w]
+            puts -nonewline $channel [dict get $changes $name]
+            close $channel
+        } else {
+            file copy tests/cases/ota_ac_$file $path
+        }
+    }
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec tclsh benches/ota_ac.tcl 2>@1} output]} {
+        error $output
+    }
+    return $output
+}
+
+proc ota_ac_flat {{changes {}}} {
+    set flat [dict create cells [read_file tests/cases/ota_ac_flat.spice] gm [read_file tests/cases/ota_ac_flat_gm.txt]]
+    return [ota_ac_post [dict merge $flat $changes]]
+}
+
+# Check both figures and that each booster's log line names its device count
+proc ota_ac_expect {output booster_p booster_n count_p count_n} {
+    expect_equal [llength [regexp -all -line -inline {^\S+ = \S+$} $output]] 2
+    expect_equal [ota_figure $output booster_p_mhz] $booster_p
+    expect_equal [ota_figure $output booster_n_mhz] $booster_n
+    foreach booster {booster_p booster_n} count [list $count_p $count_n] {
+        if {![regexp -line "^ota_ac: $booster input gm \\S+ S from $count devices?, load \\S+ fF$" $output]} {
+            error "no log line for $booster from $count devices in '$output'"
+        }
+    }
+}
+
+case "booster figures from a small netlist by hand" {
+    # XVP_S holds 1.2 mS over 0.8 pF and XUP_S 0.9 mS over 0.5 pF, so
+    # booster_p = 1.2e-3 / (2 pi 0.8e-12) = 238.73 MHz and booster_n = 0.9e-3 / (2 pi 0.5e-12) = 286.48 MHz
+    set output [ota_ac_post]
+    set pi [expr {acos(-1)}]
+    set hand_p [expr {1.2e-3 / (2 * $pi * 0.8e-12) / 1e6}]
+    set hand_n [expr {0.9e-3 / (2 * $pi * 0.5e-12) / 1e6}]
+    puts [format "      by hand %.2f and %.2f MHz, post step %s and %s" $hand_p $hand_n \
+        [ota_figure $output booster_p_mhz] [ota_figure $output booster_n_mhz]]
+    ota_ac_expect $output [format %.1f $hand_p] [format %.1f $hand_n] 1 1
+}
+case "split and renumbered booster devices in a flat netlist sum to the same figures" {
+    # X3 and X8 hold 0.55 and 0.65 mS, and X10 to X17 hold 0.9 mS between them
+    set output [ota_ac_flat]
+    puts "      [join [regexp -all -line -inline {^ota_ac: .*$} $output] "\n      "]"
+    ota_ac_expect $output 238.7 286.5 2 8
+}
+case "ngspice's tt table on the schematic gives the deck's own figures" {
+    # The table is the one that ota_ac wrote at tt on the schematic, and the loads are that run's record.
+    # ota_op's copied netlist names and connects the same devices.
+    set output [ota_ac_post [dict create cells [read_file tests/fixtures/ota_op_cells.spice] \
+        gm [read_file tests/fixtures/ota_ac_gm.txt] loads "load_p 8.39964E-13\nload_n 5.41208E-13\n"]]
+    ota_ac_expect $output 232.2 272.3 1 1
+}
+case "a missing or garbled table or load record stops the post step" {
+    puts "      a missing and a garbled table"
+    expect_error "ota_ac: no readable device table at *gm.txt*" {ota_ac_post {} gm}
+    set table [ota_plant [read_file tests/cases/ota_ac_gm.txt] m.xdut.xvp_s.msky130_ {gm 0.0012x}]
+    expect_error "ota_ac: value '0.0012x' in *gm.txt is not a finite number*" {ota_ac_post [dict create gm $table]}
+    puts "      a missing record, one without load_n and one with a unit"
+    expect_error "ota_ac: no readable record at *loads.txt*" {ota_ac_post {} loads}
+    expect_error "ota_ac: record *loads.txt has no load_n*" {ota_ac_post [dict create loads "load_p 8e-13\n"]}
+    expect_error "ota_ac: line 'load_p 8e-13 F' in *loads.txt is not a name and a value*" {
+        ota_ac_post [dict create loads "load_p 8e-13 F\nload_n 5e-13\n"]
+    }
+}
+case "a netlist or table without a booster's input devices stops the post step" {
+    puts "      XVP_S left out of the netlist"
+    set cells [regsub -line {^XVP_S .*$} [read_file tests/cases/ota_ac_cells.spice] ""]
+    expect_error "ota_ac: no device of ota in *cells.spice has its gate on FP and its source on VP_T*" {
+        ota_ac_post [dict create cells $cells]
+    }
+    puts "      XUP_S with its gate on XN"
+    set cells [regsub -line {^XUP_S GNP XP } [read_file tests/cases/ota_ac_cells.spice] {XUP_S GNP XN }]
+    expect_error "ota_ac: no device of ota in *cells.spice has its gate on XP and its source on UP_T*" {
+        ota_ac_post [dict create cells $cells]
+    }
+    puts "      X8's block left out of the flat table"
+    set table [ota_blocks [read_file tests/cases/ota_ac_flat_gm.txt] {m.xdut.x17.msky130_fd m.xdut.x14.msky130_fd
+        m.xdut.x11.msky130_fd m.xdut.x5.msky130_fd_ m.xdut.x2.msky130_fd_}]
+    expect_error "ota_ac: *gm.txt holds 1 of the 2 devices with their gate on FP and their source on VP_T*" {
+        ota_ac_flat [dict create gm $table]
+    }
+    puts "      XVP_S at 0 S"
+    set table [ota_plant [read_file tests/cases/ota_ac_gm.txt] m.xdut.xvp_s.msky130_ {gm 0}]
+    expect_error "ota_ac: the input devices on FP and VP_T hold 0.0 S in *gm.txt*" {ota_ac_post [dict create gm $table]}
+}
+case "a load of zero or less stops the post step" {
+    foreach {name value} {load_p 0 load_n -5.41208E-13 load_p nan} {
+        set loads [dict create load_p 8e-13 load_n 5e-13]
+        dict set loads $name $value
+        puts "      $name of $value F"
+        expect_error "ota_ac: $name in *loads.txt is $value F, not a positive capacitance*" {
+            ota_ac_post [dict create loads [join [dict values [dict map {key load} $loads {list $key $load}]] \n]]
+        }
+    }
+}
+
 puts "OTA start-up post step"
 
 # Write a start-up record in the bench's layout, one CM error for each 20 ns cycle

@@ -325,7 +325,7 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 
 | Bench | What it does | Figures |
 |---|---|---|
-| ota_ac | open-loop AC with 1 pF on each output and 1 pF across them; admittances at 5 GHz for the folding node's pole and each booster's load | dc_gain_db, ugf_mhz, second_pole_mhz (where the phase reaches -135 degrees), folding_pole_mhz, booster_p_mhz and booster_n_mhz (input gm over the load on the booster's output) |
+| ota_ac | open-loop AC with 1 pF on each output and 1 pF across them; admittances at 5 GHz for the folding node's pole and each booster's load | dc_gain_db, ugf_mhz, second_pole_mhz (where the phase reaches -135 degrees), folding_pole_mhz, booster_p_mhz and booster_n_mhz (input gm over the load on the booster's output, from the post step) |
 | ota_dc | two operating points with each output moved by plus and minus 20 mV, at reltol 1e-7 | dc_gain_db |
 | ota_op | operating points at the quiescent output and at both ends of the swing, .noise at 50 MHz, the input current at 10 MHz, and the VDD current in its log | min_sat_margin_mv, cm_error_mv, noise_factor, input_capacitance_ff |
 | loop | the hold-phase network of kit devices, Tian probes at both outputs and in the CMFB sense path, AC at the quiescent output and at both ends of the swing, a second differential probe at the OTA gates at the quiescent output, and the sense-path probe once more in the sample phase | phase_margin_deg, cm_phase_margin_deg (the worse of both phases), loop_ugf_mhz, loop_gate_pm_deg |
@@ -335,6 +335,8 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S1, S2 and S3 off in the hold phase, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output. The loop and ota_ac decks solve with KLU, which gave the same margin and crossover as the default solver, to the printed digit, in a check at ff_cold on the schematic, and runs the extracted cells several times faster. ngspice refuses .noise under KLU, so ota_op keeps the default solver.
 
 ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is |Vds| - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The post step finds the stacks and the input pair by their nets in `cells.spice`, the DUT netlist that signoff writes into the run folder, so that the check holds on a flat extracted netlist whose devices are renumbered. It flattens the netlist from the `ota` subcircuit down and gives each kit device the name that ngspice's tables cut to 21 characters. A stack device is one with its drain or source on an inner net of a stack, N1 to N9 or P1 to P7, which takes in each stack's top device as well. A pair device is one with its gate on INP or INN and its source or drain on TAIL. A piece of an rc-extracted net, NET__..., counts as NET. The post step stops when cells.spice is missing or has no `ota`, when no device is on the stacks' nets or on the pair's, when a table names a device that is not in the netlist, and when a cut name could stand for two devices. Vds is taken by its size, because an extracted device may name its drain and source the other way. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
+
+ota_ac's post step, `benches/ota_ac.tcl`, sources ota_op's and divides each booster's input gm by the load that the deck records at 5 GHz. It finds the input devices in `cells.spice` by their nets and sums their gm from the deck's table of the operating point, so that a device split into fingers counts whole. The pfet cascode's booster takes the devices with the gate on FP and the source on VP_T (XVP_S), and the nfet cascode's those with the gate on XP and the source on UP_T (XUP_S), either end taken as the source. It prints tenths of a MHz, because ngspice writes the table and the record to six significant digits. It stops on a missing or garbled table or record, on a booster with no input device in the netlist or one missing from the table, and on a load that is not a positive capacitance.
 
 No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
@@ -398,7 +400,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 
