@@ -39,7 +39,7 @@ foreach side {P N} {
         params {device pfet_01v8 w 10 l 0.3 fingers 8 rail_width 1.0} \
         nets [list DA $d DB $g GA VREFN GB $x S $t B VDD] rails {VDD 2.5} \
         rows [list [list pfet_01v8 0.5 [list [list 10 VBP VDD $t 4]]]]]
-    dict set params parts u[string tolower $side]_load [dict create bulk VSS guard ptap rows [list \
+    dict set params parts u[string tolower $side]_load [dict create bulk VSS guard ptap rails {VSS 2.5} rows [list \
         [list nfet_01v8 0.5 [list [list 4 $d VSS $d 1 2] [list 4 $d VSS $g 1 4] [list 4 $d VSS $d 1 2]]] \
         [list nfet_01v8_lvt 0.5 [list [list 1 VCN0 $g VDD 1]]]]]
 }
@@ -64,21 +64,21 @@ foreach side {P N} {
 }
 
 # Bias, tail and the replicas that set VBP, VBN and the cascode gates
-dict set params parts bias_n [dict create bulk VSS guard ptap rows {
+dict set params parts bias_n [dict create bulk VSS guard ptap rails {VSS 2.5} rows {
     {nfet_01v8 0.5 {{6.4 IBIAS VSS IBIAS 1} {6.4 IBIAS VSS VCP0 1}}}
     {nfet_01v8 0.5 {{9.1 IBIAS VSS VBP 2}}}
 }]
 dict set params parts tail [dict create bulk VSS guard ptap rails {VSS 2.5} rows {
     {nfet_01v8 0.5 {{10 NT VSS NT 1} {10 NT VSS TAIL 53}}}
 }]
-dict set params parts bias_p [dict create bulk VDD guard nwell rows {
+dict set params parts bias_p [dict create bulk VDD guard nwell rails {VDD 2.5} rows {
     {pfet_01v8 0.5 {{7 VBP VDD NTS 1} {7 VBP VDD NNS 1}}}
     {pfet_01v8 0.5 {{11 VBP VDD VQS 2}}}
     {pfet_01v8 0.3 {{20 VCP0 NTS NT 1} {20 VCP0 NNS VCN0 1} {20 VCP0 VQS VBN 4}}}
 }]
-dict set params parts stack_n [dict create bulk VSS guard ptap rows [list \
+dict set params parts stack_n [dict create bulk VSS guard ptap rails {VSS 2.5} rows [list \
     [list nfet_01v8 0.3 [reference_stack 5 VCN0 {N1 N2 N3 N4 N5 N6 N7 N8 N9} VSS]]]]
-dict set params parts stack_p [dict create bulk VDD guard nwell rows [list \
+dict set params parts stack_p [dict create bulk VDD guard nwell rails {VDD 2.5} rows [list \
     [list pfet_01v8 0.3 [reference_stack 10 VCP0 {P1 P2 P3 P4 P5 P6 P7} VDD]]]]
 
 # Common-mode sense and refresh switches, each A, B and its clock

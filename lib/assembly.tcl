@@ -17,6 +17,9 @@ namespace eval ::rechold::assembly {
 # row engine draws its ring and gate-side track as the library cell does, not as wide as the rail.
 proc ::rechold::assembly::rename {plan map name} {
     set bulk [dict get $plan bulk]
+    if {![dict exists $map $bulk]} {
+        error "part $name: net $bulk has no name in the assembly"
+    }
     foreach {port net} $map {
         if {$port ne $bulk && $net eq [dict get $map $bulk]} {
             dict set map $bulk $net@well
@@ -228,7 +231,7 @@ proc ::rechold::assembly::user_count {plan net} {
     set net [base $net]
     set count 0
     foreach half [dict get $plan halves] {
-        if {$net in [lmap n [::rechold::bootstrap_switch::group_nets $half] {base $n}]} {
+        if {$net in [lmap n [::rechold::assembly::group_nets $half] {base $n}]} {
             incr count
         }
     }
@@ -236,4 +239,20 @@ proc ::rechold::assembly::user_count {plan net} {
         incr count [llength [lsearch -all [dict values [dict get $array nets]] $net]]
     }
     return $count
+}
+
+# Return the nets of a part, its bulk first
+proc ::rechold::assembly::group_nets {half} {
+    set nets [list [dict get $half bulk]]
+    foreach row [dict get $half rows] {
+        foreach slot [dict get $row slots] {
+            foreach end {gate source drain} {
+                set net [dict get $slot $end]
+                if {$net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
+    return $nets
 }

@@ -7,7 +7,7 @@ namespace eval ::rechold::assembly {
     variable column_pitch 160
     variable column_half 40
     variable stack_reach 340
-    variable spine_pitch 2400
+    variable spine_pitch 1200
     variable spine_half 200
 }
 
@@ -55,7 +55,7 @@ proc ::rechold::assembly::place_row {plan halves y} {
     set x 0
     set parts {}
     foreach half $halves {
-        set nets [::rechold::bootstrap_switch::group_nets $half]
+        set nets [::rechold::assembly::group_nets $half]
         set bused [llength [lmap net $nets {expr {[user_count $plan $net] < 2 ? [continue] : $net}}]]
         set x [expr {$x + max(600, $riser_clear + $bused * $riser_pitch)}]
         set name ${cell}_[dict get $half cell]
@@ -87,7 +87,7 @@ proc ::rechold::assembly::net_tiers {plan} {
     foreach tier [dict get $plan tiers] {
         foreach name $tier {
             set half [lindex [dict get $plan halves] [lsearch -exact [lmap h [dict get $plan halves] {dict get $h cell}] $name]]
-            foreach net [::rechold::bootstrap_switch::group_nets $half] {
+            foreach net [::rechold::assembly::group_nets $half] {
                 dict lappend users [base $net] $index
             }
         }

@@ -679,6 +679,56 @@ case "bootstrap subcircuit puts Cb between CT and CB and S1 in its own well" {
     expect_equal [llength [regexp -all -inline {\nXCD} $text]] 0
 }
 
+puts "assembly"
+set small_parts {
+    pair {primitive diff_pair params {device nfet_01v8 w 1 l 0.5 fingers 2} nets {DA X DB Y GA INP GB INN S T B VSS}}
+    load {bulk VDD guard nwell rows {{pfet_01v8 0.5 {{2 X VDD X 1} {2 X VDD Y 1 2}}}}}
+    tail {bulk VSS guard ptap rails {VSS 2.5} rows {{nfet_01v8 0.5 {{4 NB VSS T 3}}}}}
+    switch {params {n_w 1 n_fingers 1} per_row 2 switches {{X Z PHI} {Y Z PHI} {T Z PHI}}}
+}
+set small [dict create parts $small_parts tiers {{tail} {pair switch} {load}} ports {INP INN X Y VDD VSS}]
+case "assembly parts stand once in three tiers" {
+    rechold::assembly::plan a $small
+    expect_error "tiers: no part sink" {rechold::assembly::plan a [dict merge $small {tiers {{tail sink} {pair switch} {load}}}]}
+    expect_error "tiers: part tail stands twice" {rechold::assembly::plan a [dict merge $small {tiers {{tail} {pair switch tail} {load}}}]}
+    expect_error "tiers: part load stands in no tier" {rechold::assembly::plan a [dict merge $small {tiers {{tail} {pair switch}}}]}
+    expect_error "tiers: an assembly has three tiers*" {
+        rechold::assembly::plan a [dict merge $small {tiers {{tail} {pair} {switch} {load}}}]
+    }
+    expect_error "colour: unknown parameter of assembly" {rechold::assembly::plan a [dict merge $small {colour red}]}
+}
+case "assembly part nets and rows are checked" {
+    set parts $small_parts
+    dict set parts pair nets {DA X DB Y GA INP GB INN S T}
+    expect_error "part pair: net B has no name in the assembly" {rechold::assembly::plan a [dict merge $small [list parts $parts]]}
+    set parts $small_parts
+    dict set parts load rows {{pfet_01v8 0.5 {{2 X VDD X 1} {2.5 X VDD Y 1}}}}
+    expect_error "part load: a row holds one finger width, not 2 and 2.5 um" {rechold::assembly::plan a [dict merge $small [list parts $parts]]}
+    dict set parts load rows {{pfet_01v8 0.5 {{20.005 X VDD X 1}}}}
+    expect_error "part load w: fingers over 20 um*" {rechold::assembly::plan a [dict merge $small [list parts $parts]]}
+    dict set parts load rows {{pfet_01v8_lvt 0.345 {{2 X VDD X 1}}}}
+    expect_error "part load l: 0.345 um has no model for pfet_01v8_lvt*" {rechold::assembly::plan a [dict merge $small [list parts $parts]]}
+}
+case "assembly subcircuit takes every part, each well on its net" {
+    set text [rechold::subckt_text [rechold::assembly::plan a $small]]
+    puts "      [llength [regexp -all -inline {\nXM} $text]] active fingers"
+    expect_equal [lindex [split $text \n] 2] ".subckt a INP INN X Y VDD VSS"
+    expect_equal [llength [regexp -all -inline {\nXM\d+ X INP T VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5} $text]] 2
+    expect_equal [llength [regexp -all -inline {\nXM\d+ Y X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5} $text]] 2
+    expect_equal [llength [regexp -all -inline {\nXM\d+ T NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5} $text]] 3
+    expect_equal [llength [regexp -all -inline {\nXM\d+ Z PHI (?:X|Y|T) VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15} $text]] 3
+    expect_equal [regexp {@} $text] 0
+}
+case "a bulk on a rail keeps a name of its own in the part" {
+    set plan [rechold::assembly::plan a $small]
+    set tail [lindex [dict get $plan halves] 0]
+    expect_equal [dict get $tail bulk] VSS@well
+    expect_equal [dict get $tail guard net] VSS@well
+    expect_equal [rechold::assembly::base VSS@well] VSS
+    expect_equal [rechold::assembly::user_count $plan VSS] 3
+    expect_equal [rechold::assembly::user_count $plan Z] 1
+}
+
 puts "stress post step"
 source [file join $root benches boot_stress.tcl]
 case "terminal pairs of every device and the capacitor" {

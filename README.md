@@ -38,6 +38,7 @@ make designtime  # the loop, ota_ac and ota_settle benches with the OTA's librar
 | `transmission_gate` | an nfet and a pfet switch, each row between dummies in its own guard ring, or an nfet alone | A B CLK CLKB VDD VSS, or A B CLK VSS |
 | `bootstrap_switch` | the bootstrapped input switch S1 with its helpers, each well group in its own ring, under one capacitor array that holds Cb and the rail decoupling | IN OUT PHI VDD VSS |
 | `shielded_route` | a wire along a path on one metal, with side shields on its own layer and plane shields on the layers below and above | ROUTE SHIELD, and AGGRESSOR END1 END2 on a sign-off cell |
+| `assembly` | groups of other primitives and of plain rows, each in its own ring, in three tiers around two bus channels, with capacitor arrays over the bottom tier and the supplies on metal5 | the ports that its parameters name |
 
 Each row places single kit devices drawn by the kit's own generators. Sources, drains and gates run to horizontal metal2 tracks above and below the row, nets with tracks in several places are joined by metal1 jumpers at the right-hand side, and the bulk tracks drop onto the ring. Every port is labelled on its metal2 track. A dummy has all four terminals on the bulk net, so LVS drops it. The source runs on a wide rail, because it carries the group's whole current. In a cascode mirror each cascode unit sits over its own mirror unit, and their inner node is a short strap between the rows, so that every unit sees the same wiring. A contacted tap strip runs between the rows, so that no device is farther than the latch-up rule allows from a tap.
 
@@ -204,6 +205,22 @@ The turn-off delay meets its 0.4 ns on the subcircuit but not on the extracted c
 
 Where the time goes was probed at ss_cold with IN at 0.5 V, on copies of the netlist that signoff extracted on 92b4abe, edited and run in ngspice outside the repository. Each figure runs from PHI falling through 0.9 V until G is 0.3 V above IN, which takes 1.51 ns on the extracted cell and 0.33 ns on the subcircuit. On the way PB passes 0.9 V after 200 ps on the extracted cell against 55 ps on the subcircuit, P after 413 against 97 ps, D after 1,093 against 189 ps and Y after 1,263 against 220 ps. The capacitance does it, not the resistance. With every resistor shorted the time is 1.30 ns, and with every capacitor removed it is 0.39 ns. Halving the capacitance of every logic net gives 0.85 ns, moving the couplings of PB to P, P to D and PB to PHI onto VSS gives 1.07 ns, and 450 fF more on VH, whose charge PB draws down by 180 mV, gives 1.38 ns. No placement alone brings the cell under 0.4 ns, since the subcircuit leaves about 70 ps for all of the wiring. Meeting the row takes a faster release chain on the subcircuit first, with the larger devices and clock load that it brings.
 
+### Assemblies
+
+An assembly builds a cell of many groups, such as the OTA, from a dictionary of parts. Each part is a library primitive with its parameters and a map from its ports to the assembly's nets, which may add rows of its own, a list of rows for the row engine, or a set of nfet switches drawn as transmission_gate's nfet form. The parts stand in three tiers, bottom, middle and top, named left to right. Every net that two parts or plates share gets a metal1 bus in the channel beside its users, and a net with users on both sides of the middle tier gets a bus in each channel, joined by a metal3 column. The top tier slides sideways until none of its risers meets one from the middle tier, and the middle and top tiers line their centre parts up over the bottom tier's.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| parts | each part's name and its specification | required |
+| tiers | three lists of part names, bottom first | required |
+| centre | the part of each tier that stands on the vertical axis | none |
+| arrays | capacitor arrays, each a cap_array cell with its plates' nets | none |
+| ports | the cell's ports, in order | required |
+| outputs | nets taken out on metal3 at the right edge | none |
+| bus_widths | bus widths in um by net | VDD and VSS 0.6 |
+
+A row of a plain part is a device, a length and its entries, each entry a finger width, gate, source, drain, finger count and repeat count. One row holds one finger width. A part that names a rail wider than 1.25 um on VDD or VSS gets the metal4 strap and the spines' via4s that the OTA's layout section describes.
+
 ### Shielded routes
 
 A shielded route draws its wire along a path of points on one metal. Every segment runs along an axis. The side shields run at the given spacing on both sides on the same layer, the plane shields cover the wire and the side shields on the layers below and above, and vias stitch the side shields to both planes every 4 um. The shields stop at both ends of the path, where the wire leaves. A route with `shielded 0` is the same wire without any shield.
@@ -287,7 +304,7 @@ Two faults are planted in a copy. `tests/faults/mim_spacing_cut.patch` moves the
 
 ## The OTA
 
-The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair, pfet folding sources and cascodes, and nfet cascodes and sinks, whose four cascodes are each driven by a booster of their own. Its schematic is hand-written in `netlist/ota.spice`. The input pair and both cascode mirrors are the library's cells pair_ota, fold_ota and sink_ota, so that the layout can match the schematic later, and everything else is kit devices. No ideal element is in the cell. The OTA has no layout yet, so `signoff run signoff/sample_hold.toml` holds each of its rows on the schematic, as the item ROW/schematic.
+The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair, pfet folding sources and cascodes, and nfet cascodes and sinks, whose four cascodes are each driven by a booster of their own. Its schematic is hand-written in `netlist/ota.spice`. The input pair and both cascode mirrors are the library's cells pair_ota, fold_ota and sink_ota, and everything else is kit devices. No ideal element is in the cell. `cells/ota.tcl` draws the layout from the library, and `signoff run signoff/sample_hold.toml` judges every OTA row on its R-C extraction.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -318,6 +335,23 @@ The input branches of fold_ota and sink_ota are the bias replicas. Each carries 
 The pfet cascodes' boosters set the hold loop's margin. Each drives about 1.5 pF of cascode gate from a high-impedance output, so above the booster's unity-gain frequency the gate follows the folding node through Cgs and the cascode's transconductance falls. The booster's folded branch therefore has a single 20/0.3 cascode and a 2/0.5 mirror load, which keep its own poles well above the loop's crossover, and its input pair is 2 x 10/0.3, which puts little capacitance on the folding node. A larger pair lowers the noise factor and costs margin, and a capacitor on the booster's output raises the margin but leaves a slow settling tail. The page "The hold loop with its parasitics" in doc/ gives the runs behind these choices.
 
 The common-mode feedback is switched-capacitor. Cc couples each output to CMFB, which drives both halves' sinks, so the CMFB's own noise stays common-mode. In the static benches the control node has no DC path, so a bench servo holds it through 1 TOhm at the refresh's own steady state, V(out CM) - V(CMFB) = V(VCM) - V(VBN), with a gain of 10^6 because the switches' junctions carry as much gmin as the servo's path. The servo never forces the output common mode to VCM.
+
+### Layout
+
+The cell ota is an assembly, a primitive that stands row-engine groups in three tiers around two channels of metal1 buses. The bottom tier holds the sinks with the nfet cascodes' boosters beside them, the middle tier the input pair with the tail and the bias, and the top tier the folding sources with the pfet cascodes' boosters. sink_ota, pair_ota and fold_ota stand one above the other on the cell's vertical axis, and each side's booster stands on its own side of them, in mirrored order. The bias groups and the CMFB stand at the left end, and the outputs leave on metal3 at the right edge.
+
+| Tier | Groups, left to right | Drawn from |
+|---|---|---|
+| top | bias_p, stack_p, vp_source, vp_pair, fold, vn_pair, vn_source | row engine, diff_pair with rows added, cascode_mirror (fold_ota) |
+| middle | bias_n, tail, pair | row engine, diff_pair (pair_ota) |
+| bottom | stack_n, cmfb_switch, up_pair, up_load, sink, un_load, un_pair | row engine, transmission_gate's nfet form, diff_pair with rows added, cascode_mirror (sink_ota) |
+| over the bottom tier | cmfb_caps, Cc and Cr | cap_array, 2 x 2 units of 10/10 um without dummies |
+
+Each group stands in its own guard ring, and its tracks leave it on metal2 risers to the channel beside it. A net with users on both sides of the middle tier has a bus in each channel, and a metal3 column joins the two. A library cell keeps its own geometry, except that its nets take the OTA's names. Where a cell's bulk falls on the same net as its source rail, as in fold_ota and sink_ota, the bulk keeps a name of its own inside the assembly, so that the row engine draws the ring and the gate-side track as narrow as in the library, and the two meet on the channel's bus.
+
+The supplies do not run through the channels alone. Every wide VDD or VSS rail of a group carries a metal4 strap with via stacks every 3 um, and metal5 spines over the whole cell, alternately VDD and VSS, drop a via4 onto every strap of their net. The VDD spines hang from a metal5 bar above the cell and the VSS spines from a bar below, which carry the two ports. With the supplies fed only through the channels, an operating point of the first extracted layout at tt sagged to 1.663 V at the far folding sources and rose to 71 mV on the tail. With the straps and spines, the same run reads 1.781 V and 19.6 mV at worst.
+
+The schematic stays hand-written. A device that the layout draws as several fingers on shared stripes carries each finger's average share of the drawn diffusion in `netlist/ota.spice`, so that the schematic and the extraction close on the same junctions. LVS drops the groups' shorted dummies. The subcircuit that the build writes to `build/spice/ota.spice` lists every finger with its own junctions and is not used by sign-off.
 
 ### Benches
 
