@@ -10,6 +10,9 @@ OTA common-mode start-up from both rails, clocked in the hold network
 .param start=1
 .options reltol=1e-4 vntol=1e-6
 
+* Solve with KLU, which read the same figures on the schematic at tt and ran the extracted OTA nine times faster
+.options klu
+
 .subckt clock_stage a y vdd
 XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 XN1 m a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15

@@ -19,7 +19,7 @@ proc reference_stack {w top inner bottom} {
 set primitive assembly
 set params [dict create ports {INP INN OUTP OUTN CMSP CMSN CMFB VCM PHI1 PHI2 IBIAS VDD VSS} \
     outputs {OUTP OUTN} centre {sink pair fold} \
-    bus_widths {VDD 1.2 VSS 1.2 OUTP 0.6 OUTN 0.6 FP 0.5 FN 0.5}]
+    bus_widths {VDD 1.2 VSS 1.2 OUTP 2.0 OUTN 2.0 FP 0.5 FN 0.5}]
 
 # Input pair, sources and sinks from the library
 dict set params parts pair [dict merge [library_cell pair_ota] \

@@ -8,6 +8,7 @@ namespace eval ::rechold::assembly {
     variable column_half 40
     variable stack_reach 340
     variable spine_pitch 1200
+    variable output_straps 6
     variable spine_half 200
 }
 
@@ -32,6 +33,9 @@ proc ::rechold::assembly::shift_part {part dx dy} {
             }
             @left {
                 dict set moved $key [expr {$value + $dx}]
+            }
+            @origin {
+                dict set moved $key [list [expr {[lindex $value 0] + $dx}] [expr {[lindex $value 1] + $dy}]]
             }
             @* {
                 dict set moved $key $value
@@ -62,6 +66,13 @@ proc ::rechold::assembly::place_row {plan halves y} {
         set part [::rechold::place_part $cell $name $x $y [list ::rechold::draw_plan $half]]
         dict set part @nets $nets
         dict set part @name $name
+
+        # Keep where the part's own origin lands, to find its vias later
+        load $name
+        select top cell
+        lassign [box values] bx1 by1
+        load $cell
+        dict set part @origin [list [expr {$x - $bx1}] [expr {$y - $by1}]]
         lappend parts $part
         set x [expr {$x + [dict get $part @width]}]
     }
@@ -281,8 +292,10 @@ proc ::rechold::assembly::draw {plan} {
         }
     }
 
+    # Join each output's tracks straight through metal3, since the branch current runs between them
+    set columns [concat $stacks [output_straps $parts [dict get $plan params outputs]]]
+
     # Join each net's two buses through a metal3 column near its users
-    set columns $stacks
     foreach net $lower {
         if {![dict exists $buses1 $net]} {
             continue
@@ -536,4 +549,80 @@ proc ::rechold::assembly::supply_grid {parts columns keep_out box} {
         dict set labels $net [list $x1 [expr {$y - 160}] [expr {$x1 + 320}] [expr {$y + 160}]]
     }
     return $labels
+}
+
+# Join the tracks of each output that stand over one another with metal3 straps
+# A strap lands on each track through a via2 midway between two of the track's via1s, because
+# Magic keeps one contact a plane, and it is returned as a column for other metal3 to keep clear of.
+proc ::rechold::assembly::output_straps {parts outputs} {
+    variable output_straps
+    variable ::rechold::magdir
+    set taken {}
+    set index 0
+    foreach net $outputs {
+        set tracks {}
+        foreach part $parts {
+            if {![dict exists $part $net]} {
+                continue
+            }
+            set name [dict get $part @name]
+            writeall force $name
+            set vias [dict get [::rechold::read_mag [file join $magdir $name.mag]] via1]
+            lassign [dict get $part @origin] ox oy
+            foreach track [dict get $part $net] {
+                lassign $track x1 x2 y h
+                set xs {}
+                foreach via $vias {
+                    lassign $via vx1 vy1 vx2 vy2
+                    if {abs(($vy1 + $vy2) / 2 + $oy - $y) <= $h} {
+                        lappend xs [expr {($vx1 + $vx2) / 2 + $ox}]
+                    }
+                }
+                lappend tracks [list $x1 $x2 $y $h [lsort -integer -unique $xs]]
+            }
+        }
+        set tracks [lsort -integer -index 2 $tracks]
+
+        # Strap neighbouring tracks where they overlap, each output's straps apart from the other's
+        foreach low [lrange $tracks 0 end-1] high [lrange $tracks 1 end] {
+            lassign $low lx1 lx2 ly lh lvias
+            lassign $high hx1 hx2 hy hh hvias
+            set x1 [expr {max($lx1, $hx1) + 400}]
+            set x2 [expr {min($lx2, $hx2) - 400}]
+            if {$x2 - $x1 < 2000} {
+                continue
+            }
+            set step [expr {($x2 - $x1) / $output_straps}]
+            for {set k 0} {$k < $output_straps} {incr k} {
+                set want [expr {$x1 + $k * $step + $index * $step / 2}]
+                set x ""
+                for {set try 0} {$try < 400 && $x eq ""} {incr try} {
+                    set probe [expr {$want + ($try % 2 ? 1 : -1) * ($try + 1) / 2 * 10}]
+                    set clear [expr {$probe > $x1 && $probe < $x2}]
+                    foreach via [concat $lvias $hvias] {
+                        if {abs($via - $probe) < 90} {
+                            set clear 0
+                        }
+                    }
+                    foreach other $taken {
+                        if {abs($other + 140 - $probe) < 300} {
+                            set clear 0
+                        }
+                    }
+                    if {$clear} {
+                        set x $probe
+                    }
+                }
+                if {$x eq ""} {
+                    error "no place between the via1s of $net's tracks for a metal3 strap near $want"
+                }
+                ::rechold::via_up met2 $x $ly
+                ::rechold::via_up met2 $x $hy
+                ::rechold::paint_rect metal3 [expr {$x - 50}] [expr {$ly - 50}] [expr {$x + 50}] [expr {$hy + 50}]
+                lappend taken [expr {$x - 140}]
+            }
+        }
+        incr index
+    }
+    return $taken
 }
