@@ -43,15 +43,16 @@ build/sizing/sizing.md: sizing/sizing.tcl sizing/equations.tcl sizing/devices.tc
 	tclsh sizing/sizing.tcl
 
 # Hold the loop, ota_ac and ota_settle benches on the extracted library cells beside their schematics; design time only
+# Both runs take the OTA's schematic, since the cell's own layout would stand in for it otherwise.
 # Go on to the table when signoff sim leaves with 1, which a missed row gives as well as a failed run,
 # because the table stops on any figure that a failed run left out.
 DESIGN_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 designtime: all
 	@mkdir -p build/designtime
 	signoff extract signoff/primitives.toml pair_ota fold_ota sink_ota
-	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --corner $(DESIGN_CORNERS) \
+	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --schematic --corner $(DESIGN_CORNERS) \
 		--out build/designtime/schematic > build/designtime/schematic.txt || [ $$? -eq 1 ]
-	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --corner $(DESIGN_CORNERS) -D library=build/extracted \
+	signoff sim signoff/sample_hold.toml loop ota_ac ota_settle --schematic --corner $(DESIGN_CORNERS) -D library=build/extracted \
 		--out build/designtime/extracted > build/designtime/extracted.txt || [ $$? -eq 1 ]
 	tclsh sizing/designtime.tcl build/designtime/schematic.txt build/designtime/extracted.txt \
 		> build/designtime/margins.md

@@ -33,8 +33,10 @@ holds it.
        ss_cold. On the OTA schematic in `signoff run
        signoff/sample_hold.toml`, ota_op's least saturation margin over
        every biased device, boosters included, is 56.4 mV at ss_cold, and
-       ota_ac's gain is 88.4 dB at ff_hot. Both rows wait for the layout
-       under sample_hold:spec:sat_margin and sample_hold:spec:ota_gain.
+       ota_ac's gain is 88.4 dB at ff_hot. On the extracted OTA in the
+       sign-off run on commit 4c802bd the gain is 89.1 dB at ff_hot and
+       passes, and the margin is 37.8 mV at ss_hot, which waits under
+       sample_hold:spec:sat_margin.
    * - O2
      - high
      - With folding sources weaker than the tail, a full slew cuts off one
@@ -86,8 +88,9 @@ holds it.
        signoff/sample_hold.toml` on the schematic, the least CM margin is
        71.5 degrees at ss_hot, in the sample phase, and ota_op's CM error
        is at most 3.9 mV (ff_hot). The CMFB is switched-capacitor after P2, so there are no
-       sense pairs. Both rows wait for the layout under
-       sample_hold:spec:cm_phase_margin and sample_hold:spec:cm_error.
+       sense pairs. On the extracted OTA in the sign-off run on commit
+       4c802bd both rows pass, with 72.1 degrees at ss_cold and 8.7 mV at
+       ff_hot.
    * - L1
      - high
      - At ss_cold a standard transmission gate reaches 2 kOhm at 0.9 V and
@@ -98,8 +101,8 @@ holds it.
      - The rows tg_s4_ron, tg_s3_ron and sw_s2_ron on the extracted
        switches at five corners. In `signoff run signoff/primitives.toml`
        they read 83 Ohm and 309 Ohm at ss_cold and 90 Ohm at ss_hot. The
-       loop bench at plus and minus 0.4 V output waits under
-       sample_hold:spec:phase_margin.
+       loop bench at plus and minus 0.4 V output passes on the extracted
+       OTA, 55.6 degrees at ff_cold at worst.
    * - L2
      - high
      - The booster of the pfet cascodes can't reach the gate voltage they
@@ -197,9 +200,9 @@ holds it.
        (38 uV at 100 Ohm).
      - The Ron sweep from 0.5 V to 1.3 V at all corners in the row
        tg_s4_ron, at most 100 Ohm, which reads 83 Ohm at ss_cold in
-       `signoff run signoff/primitives.toml`. The loop bench at ss_cold waits
-       under sample_hold:spec:phase_margin, and the noise share under
-       sample_hold:spec:noise.
+       `signoff run signoff/primitives.toml`. The loop bench at ss_cold
+       passes on the extracted OTA with 57.4 degrees, and the noise share
+       waits under sample_hold:spec:noise.
    * - B4
      - high
      - The review's stand-in runs put the rows at about 84 minutes on
@@ -210,9 +213,11 @@ holds it.
        with merged fingers if signoff's is too slow.
      - A timed fft run at tt on the extracted netlist, multiplied by the
        cycle table, then one whole signoff run on 2 cores. It is covered
-       only once the sample_hold cell exists, because the per-cycle cost is
-       measured on the first extracted ota and sample_hold. It waits under
-       todo:cell:ota, todo:cell:sample_hold and sample_hold:spec:sfdr.
+       only once the sample_hold cell exists. The extracted ota took 33.5 s
+       a cycle with KLU and 302 s without it (the page "The hold loop with
+       its parasitics" in doc/, section Cost of a clocked run). It waits
+       under todo:cell:sample_hold, todo:make:reduction and
+       sample_hold:spec:sfdr.
    * - B5
      - medium
      - With 100 samples a true 160 uV passes one run in five and a true
@@ -296,8 +301,8 @@ holds it.
        70 mV. `make sizing` prints both stacks at both ends of the swing
        (0.460 V and 0.479 V against 0.5 V at ss_hot). On the schematic,
        ota_op's least margin is 56.4 mV at ss_cold over the quiescent point
-       and both ends of the swing. The row waits for the layout under
-       sample_hold:spec:sat_margin.
+       and both ends of the swing. On the extracted OTA it is 37.8 mV at
+       ss_hot, and the row waits under sample_hold:spec:sat_margin.
    * - P2
      - high
      - A continuous-time CMFB can't bias its sense pairs at ss_cold, because
@@ -318,9 +323,9 @@ holds it.
        the top rail (a diagnostic run at ss_cold), so Cr is 0.2 pF, as
        large as Cc. The output CM then comes within 10 mV and stays there
        by 358.7 ns at worst (ss_cold, from the bottom rail) against the
-       startup row's 400 ns. The rows wait under sample_hold:spec:cm_error,
-       sample_hold:spec:cm_phase_margin and sample_hold:spec:startup, the
-       last on the sample_hold cell's own bench.
+       startup row's 400 ns. cm_error and cm_phase_margin pass on the
+       extracted OTA, and the startup row waits under
+       sample_hold:spec:startup, on the sample_hold cell's own bench.
    * - P3
      - high
      - A bootstrap capacitor charged to exactly VDD is kicked to 1.81 to
@@ -378,9 +383,9 @@ holds it.
        ss_hot, ff_cold and ff_hot. The settle bench is not built yet, so
        the comparison runs once against the end of the ota_startup runs, a
        clocked steady state read late in hold: +0.91, +4.87, -0.41, +1.86
-       and -3.86 mV, within 1.8 mV and of the same sign. The row waits
-       under sample_hold:spec:cm_error, and the comparison with settle
-       under sample_hold:spec:settling.
+       and -3.86 mV, within 1.8 mV and of the same sign. The row passes on
+       the extracted OTA, and the comparison with settle waits under
+       sample_hold:spec:settling.
    * - Q2
      - high
      - From a plain operating point every clocked bench starts with its
@@ -406,8 +411,9 @@ holds it.
      - The nfet cascodes are 24 fingers of 19.6/0.3 a side. `make sizing`
        gives a nfet stack of 0.459 V at ss_hot and an nfet cascode margin
        of 90.9 mV at a 0.49 V output. On the schematic ota_op's least
-       margin at either end of the swing is 56.4 mV (ss_cold). The row
-       waits for the layout under sample_hold:spec:sat_margin.
+       margin at either end of the swing is 56.4 mV (ss_cold). On the
+       extracted OTA the nfet cascodes read 37.8 mV at ss_hot, at the low
+       end of the swing, and the row waits under sample_hold:spec:sat_margin.
    * - E1
      - high
      - The hold loop loses about 21 degrees to its parasitics, 63.1 on the
@@ -425,9 +431,8 @@ holds it.
        on the schematic with junctions and 60.9 with the three cells
        extracted, 4.5 to 6.0 degrees apart at every corner (the page "The
        hold loop with its parasitics" in doc/). CI holds the loop bench on
-       the schematic with junctions at five corners. The rows on the
-       extracted OTA wait under sample_hold:spec:phase_margin and
-       todo:cell:ota.
+       the extracted OTA at five corners since the cell was laid out, where
+       the least margin is 55.6 degrees at ff_cold.
    * - E2
      - high
      - The sizing page's settling assumes one pole, while a two-pole loop

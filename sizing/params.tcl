@@ -18,7 +18,7 @@ set sizing {
     cc 0.2e-12
     plate 0.06e-12
     parasitic 0.15e-12
-    wiring 0.1e-12
+    wiring 0.68e-12
     r4 100
     r_s1 50.2
     r_s2 90.2
@@ -38,14 +38,14 @@ set sizing {
     booster_gain_db 30
     fold_ratio_min 1.25
     measured {
-        noise_factor {tt 5.378 ss_cold 5.163 ss_hot 5.688 ff_cold 5.481 ff_hot 5.988}
-        input_capacitance {tt 97.9e-15 ss_cold 97.6e-15 ss_hot 95.8e-15 ff_cold 100.6e-15 ff_hot 98.5e-15}
-        ota_current {tt 3.347e-3 ss_cold 3.323e-3 ss_hot 3.406e-3 ff_cold 3.292e-3 ff_hot 3.396e-3}
-        loop_crossover {tt 234.95 ss_cold 261.87 ss_hot 181.26 ff_cold 280.66 ff_hot 199.39}
-        loop_margin {tt 63.494 ss_cold 62.525 ss_hot 66.853 ff_cold 60.955 ff_hot 64.971}
-        ota_settle {tt 7.6 ss_cold 6.984 ss_hot 8.304 ff_cold 7.061 ff_hot 8.257}
+        noise_factor {tt 6.560 ss_cold 6.432 ss_hot 6.672 ff_cold 6.985 ff_hot 7.161}
+        input_capacitance {tt 131.7e-15 ss_cold 131.4e-15 ss_hot 129.1e-15 ff_cold 134.8e-15 ff_hot 132.0e-15}
+        ota_current {tt 3.311e-3 ss_cold 3.282e-3 ss_hot 3.374e-3 ff_cold 3.253e-3 ff_hot 3.363e-3}
+        loop_crossover {tt 209.02 ss_cold 232.62 ss_hot 162.78 ff_cold 245.13 ff_hot 176.00}
+        loop_margin {tt 58.894 ss_cold 57.444 ss_hot 63.314 ff_cold 55.553 ff_hot 61.152}
+        ota_settle {tt 12.446 ss_cold 11.732 ss_hot 11.965 ff_cold 11.734 ff_hot 11.930}
     }
-    designtime_run "the design-time run on the extracted library cells of commit 917bd2b, the second signoff sim of `make designtime`"
+    designtime_run "the sign-off run of commit 4c802bd, on the OTA's whole R-C extraction"
 }
 
 # OTA devices, one finger each

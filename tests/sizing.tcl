@@ -279,6 +279,9 @@ proc page_corner_figure {path label corner} {
 # The tail current is XT's in tests/cases/ota_op_tail_tt.txt, the quiescent device table that ota_op
 # wrote at tt on the extracted library cells of commit 917bd2b, with signoff sim's -D library=build/extracted.
 # CLeff is the sizing page's, and the crossover, margin and transient are the measured entries of the sizing parameters.
+# Since those entries come from the OTA's whole extraction, the hand figure reads 0.68 of the transient, whose
+# step rings far longer than two poles at the loop's margin would, so the case is a listed miss.
+lappend listed_misses "full-scale settling at tt by hand against the transient"
 case "full-scale settling at tt by hand against the transient" {
     source [file join $root benches ota_op.tcl]
     set tail [lindex [lsearch -inline -glob -index 0 [ota_op::read_table tests/cases/ota_op_tail_tt.txt] m.xdut.xt.*] 3]

@@ -351,6 +351,8 @@ Each group stands in its own guard ring, and its tracks leave it on metal2 riser
 
 The supplies do not run through the channels alone. Every wide VDD or VSS rail of a group carries a metal4 strap with via stacks every 3 um, and metal5 spines over the whole cell, alternately VDD and VSS, drop a via4 onto every strap of their net. The VDD spines hang from a metal5 bar above the cell and the VSS spines from a bar below, which carry the two ports. With the supplies fed only through the channels, an operating point of the first extracted layout at tt sagged to 1.663 V at the far folding sources and rose to 71 mV on the tail. With the straps and spines, the same run reads 1.781 V and 19.6 mV at worst.
 
+Each output carries the branch current from the pfet cascodes to the nfet cascodes, so six metal3 straps an output join sink_ota's output track straight to fold_ota's over the pair. Each lands on a track through a via2 midway between two of the track's via1s, because Magic keeps one contact a plane. The outputs' buses are 2.0 um wide.
+
 The schematic stays hand-written. A device that the layout draws as several fingers on shared stripes carries each finger's average share of the drawn diffusion in `netlist/ota.spice`, so that the schematic and the extraction close on the same junctions. LVS drops the groups' shorted dummies. The subcircuit that the build writes to `build/spice/ota.spice` lists every finger with its own junctions and is not used by sign-off.
 
 ### Benches
@@ -372,7 +374,7 @@ ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The sat
 
 ota_ac's post step, `benches/ota_ac.tcl`, sources ota_op's and divides each booster's input gm by the load that the deck records at 5 GHz. It finds the input devices in `cells.spice` by their nets and sums their gm from the deck's table of the operating point, so that a device split into fingers counts whole. The pfet cascode's booster takes the devices with the gate on FP and the source on VP_T (XVP_S), and the nfet cascode's those with the gate on XP and the source on UP_T (XUP_S), either end taken as the source. It prints tenths of a MHz, because ngspice writes the table and the record to six significant digits. It stops on a missing or garbled table or record, on a booster with no input device in the netlist or one missing from the table, and on a load that is not a positive capacitance.
 
-No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
+No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`, which takes the extracted OTA at about 34 s a cycle, or with `--schematic` in about a minute a corner. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
 ota_settle runs the step that the hold loop must settle in each cycle. Each input sits at one end of the range, 0.9 V plus or minus 0.4 V, so the differential output steps by 0.8 V from the reset state, once for each polarity. The CMFB servo sets the operating point and a bench switch opens it at 1 ns, before the first clock edge. PHI1E opens S2, PHI1 opens S1 and S3 150 ps later, and PHI2 closes S4 200 ps after that, each through a clock stage like ota_startup's. S1 is a kit transmission gate of nfet_01v8_lvt 6 x 10/0.15 and pfet_01v8_lvt 12 x 10/0.35, and each side has two replicas of it on the same gates, one held 10 mV above the input and one 10 mV below, so that the difference of their currents gives S1's conductance with the clock feedthrough cancelled. The deck solves with KLU at reltol 1e-5, which keeps the error control well inside the band.
 
@@ -392,25 +394,25 @@ The schematic run of `make designtime` read these figures. At the quiescent outp
 | ff_cold | 66.9 | 67.3 | 111.6 | 74.0 |
 | ff_hot | 69.5 | 69.5 | 112.4 | 75.1 |
 
-### Results on the schematic
+### Results
 
-These figures come from `signoff run signoff/sample_hold.toml`, on the schematic with each finger's junctions, each at its worst corner. The last column gives the extracted run of `make designtime` where it has the figure.
+These figures come from `signoff run signoff/sample_hold.toml` on commit 4c802bd, on the OTA's R-C extraction, each at its worst corner. The schematic column gives the same benches on the schematic with each finger's junctions, from the sign-off runs before the cell was laid out.
 
-| Row | Figure | Limit | Library cells extracted |
+| Row | Extracted OTA | Limit | Schematic with junctions |
 |---|---|---|---|
-| ota_gain | 88.4 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot |
-| ota_gain_perturbation | 88.4 dB at ff_hot, within 0.01 dB of ota_gain at every corner | at least 70 dB | |
-| phase_margin | 66.9 degrees at ff_cold | at least 55 degrees | 61.0 degrees at ff_cold |
-| sat_margin | 56.4 mV at ss_cold | at least 50 mV | |
-| cm_error | 3.9 mV at ff_hot | at most 10 mV | |
-| cm_phase_margin | 71.5 degrees at ss_hot, in the sample phase | at least 45 degrees | 71.7 degrees at ss_cold |
-| ota_settle | 7.18 ns at ss_hot, not met | at most 7.0 ns | 8.30 ns at ss_hot |
+| ota_gain | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
+| ota_gain_perturbation | 89.1 dB at ff_hot, within 0.02 dB of ota_gain at every corner | at least 70 dB | 88.4 dB at ff_hot |
+| phase_margin | 55.6 degrees at ff_cold | at least 55 degrees | 66.9 degrees at ff_cold |
+| sat_margin | 37.8 mV at ss_hot, not met | at least 50 mV | 56.4 mV at ss_cold |
+| cm_error | 8.7 mV at ff_hot | at most 10 mV | 3.9 mV at ff_hot |
+| cm_phase_margin | 72.1 degrees at ss_cold | at least 45 degrees | 71.5 degrees at ss_hot |
+| ota_settle | 12.45 ns at tt, not met | at most 7.0 ns | 7.18 ns at ss_hot |
 
-The OTA draws 3.29 to 3.41 mA in ota_op, 3.41 mA at ss_hot, and its noise factor is 5.16 to 5.99, 5.99 at ff_hot.
+The extracted OTA draws 3.25 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.43 to 7.16, 7.16 at ff_hot, and its input capacitance 129 to 135 fF. On the schematic it drew 3.29 to 3.41 mA, with a noise factor of 5.16 to 5.99. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why.
 
-`signoff sim signoff/sample_hold.toml ota_startup` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
+`signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
-`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the schematic to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. The gain only falls to 75.6 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`.
+`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the extracted OTA the gain only falls from 89.1 to 76.1 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
 
 ## Sizing
 
@@ -434,7 +436,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. Since the measured entries come from the OTA's whole extraction it reads 8.41 ns against 12.45 ns, 0.68 of the transient, and it is a listed miss. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 

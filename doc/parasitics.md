@@ -1,6 +1,6 @@
 # The hold loop with its parasitics
 
-This page shows what the OTA's layout will cost the hold loop before the whole cell is drawn. The OTA's schematic, `netlist/ota.spice`, takes pair_ota, fold_ota and sink_ota from the library, and CI holds its rows on that schematic with each finger's drawn junctions. The design-time run puts Magic's R-C extraction of the same three cells in their place and runs the loop, ota_ac and ota_settle benches again, the hold network unchanged.
+This page shows what the OTA's layout costs the hold loop, first from the library cells alone and, in its last section, from the whole cell's extraction. The OTA's schematic, `netlist/ota.spice`, takes pair_ota, fold_ota and sink_ota from the library, and CI holds its rows on that schematic with each finger's drawn junctions. The design-time run puts Magic's R-C extraction of the same three cells in their place and runs the loop, ota_ac and ota_settle benches again, the hold network unchanged.
 
 ## Running it
 
@@ -116,7 +116,7 @@ At tt the extracted run of the table above settles ota_settle's full-scale step 
 | linear part, two poles at 234.95 MHz and 63.5 degrees | the loop bench in the same run | 4.42 ns |
 | settling to 0.05% | | 7.11 ns |
 
-The bench reads a slew of 0.224 V/ns, within 3% of the hand rate, so the hand figure falls short in its linear part, where the boosters' slow doublet, which the two-pole model leaves out, keeps the step outside the band longer. On the schematic XT carries 1.001 mA, and on the extracted cells 8% more. Its reference takes VBP and VCP0 from fold_ota, so the extraction moves it too. A case of the sizing tests repeats this calculation and fails when it parts from the transient by more than its tolerance.
+The bench reads a slew of 0.224 V/ns, within 3% of the hand rate, so the hand figure falls short in its linear part, where the boosters' slow doublet, which the two-pole model leaves out, keeps the step outside the band longer. On the schematic XT carries 1.001 mA, and on the extracted cells 8% more. Its reference takes VBP and VCP0 from fold_ota, so the extraction moves it too. A case of the sizing tests repeats this calculation and fails when it parts from the transient by more than its tolerance. With the whole cell's extraction in the sizing parameters it reads 8.41 ns against 12.45 ns, and it is a listed miss.
 
 ### Attempts at 6.7 ns
 
@@ -157,3 +157,66 @@ Each cascode stripe of the landed fold_ota is fully strapped. Its licon and mcon
 Magic reads the 20 um cascode stripe at 205.5 ohms and the 10 um mirror stripe at 31.9. Magic puts each device terminal at one point, halfway along the gate's edge. On a stripe with a gate on one side only, that point falls between two cuts when the licon row has an even count, and Magic then carries the whole finger's current along the 0.29 um diffusion, at 231 ohms a cut pitch, to the one or two cuts nearest the middle. With the diffusion's sheet resistance set near zero in a scratch copy of the tech file, the same stripe read 19.3 ohms. The stripes do not lack straps. The extraction overstates stripes with even cut counts by about 186 ohms, and reads stripes with odd counts, or with gates on both sides, within 2 ohms of the hand figure.
 
 The tracks are real. The folding node's two metal2 tracks, 0.36 um wide and 120 to 123 um long, with their 0.26 um metal1 jumper, add 1 to 98 ohms by hand and 1 to 98.3 ohms in the extraction. The landed pins' 33 to 304 ohms are these two parts added.
+
+## The OTA laid out whole
+
+The cell ota is drawn by `cells/ota.tcl` from the library's primitives, and `signoff run signoff/sample_hold.toml` now judges every OTA row on its R-C extraction. The README's section on the OTA's layout describes the floorplan. This section gives what the extraction showed and what was changed for it.
+
+### Size and extraction
+
+The cell is 283.11 um by 187.31 um, 53,028 um2 by the lvs check's figure on commit 4c802bd, against the architecture's budget of 12,000 um2. The library cells alone take most of the budget, fold_ota 6,636 um2, sink_ota 4,260 um2 and pair_ota 672 um2 by their own bounding boxes, and the two bus channels, the risers beside each group and the middle tier, which holds only the pair, the tail and the bias, take most of the rest. The budget is not met, and the core_area stretch row can't be met with this OTA.
+
+`signoff extract signoff/sample_hold.toml ota` took 43 s on commit 4c802bd while other simulations shared the machine, and the pex item of the sign-off run 27 s. The flat netlist holds 598 transistors, 4 MIM capacitors, 38,243 resistors, 1,928 capacitors and 3,521 nodes. VDD and VSS carry 35,148 of the resistors, because every tap contact of every ring and every via of the supply straps is a resistor of its own.
+
+### Supplies
+
+The first layout fed VDD and VSS through the channels' metal1 buses and one metal2 riser a group. An operating point of its extraction at tt, from the deck of `signoff sim signoff/sample_hold.toml ota_dc --corner tt` with both chokes' sources at zero, read VDD down to 1.663 V at the far folding sources and VSS up to 71 mV under the tail. The metal4 straps and metal5 spines of the README took that to 1.781 V and 19.6 mV on the groups with wide rails.
+
+The CM error then read 16.8 to 18.9 mV in ota_op on that layout at tt and ss_cold, against 10 mV. The CM error is CMFB less VBN, and the same operating point with every resistor between two VDD or two VSS pieces set to 0.1 mohm read -2.8 mV in place of 16.8 mV, so the supplies' resistance carried it. XQS, which copies VBP into the sink replica's current, sat 7 mV lower on VDD than the folding sources that set VBP, because its group had no strap. With a 2.5 um rail, its strap and spines 6 um apart on every group that carries current, the same point read -2.4 mV, with VDD within 6 mV and VSS within 4 mV of the port, and ota_op read 1.67 and 1.87 mV at ss_cold and ss_hot.
+
+### Outputs
+
+Each output carries the branch current of about 0.75 mA from the pfet cascodes in fold_ota to the nfet cascodes in sink_ota, and at first it ran through a riser, a bus, a metal3 column, a bus and a riser, into a plain 0.36 um track at each end. In the sign-off run on commit 566cdbe, sat_margin read -3.2 mV at ss_hot, in sink_ota's cascodes at the low end of the swing. Buses of 2.0 um in place of 0.6 um raised it to -0.4 mV, and in that layout's operating point at ss_hot, with each output moved by 0.4 V, the sink cascodes' drains sat at 454 to 464 mV and the fold cascodes' drains at 513 to 528 mV, against 498 mV at the output's port. Six metal3 straps an output, each landing on both cascode arrays' output tracks through a via2 between two of the track's via1s, took the spread along the output to 5 mV and the margin to 37.9 mV, still under the 50 mV row. These readings after the sign-off run come from operating points of the ota_op deck at ss_hot on each layout's extraction, run with ngspice outside signoff. Output tracks of 2.5 um, which would take two rows of via2s, moved the cascode rows apart and broke the latch-up rule in both cascode arrays, so they were not kept.
+
+### Rows on the extraction
+
+The sign-off run of commit 4c802bd read these figures on the extraction, beside the schematic with junctions from the sign-off runs before the layout and the library cells extracted in the design-time run of commit 917bd2b.
+
+| Corner | ota_gain (dB) | phase_margin (deg) | loop crossover (MHz) | cm_phase_margin (deg) | sat_margin (mV) | cm_error (mV) | noise factor | input capacitance (fF) | VDD current (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 92.8 | 58.9 | 209.0 | 72.2 | 46.6 | 4.1 | 6.56 | 131.7 | 3.311 |
+| ss_cold | 94.2 | 57.4 | 232.6 | 72.1 | 41.8 | 0.2 | 6.43 | 131.4 | 3.282 |
+| ss_hot | 90.1 | 63.3 | 162.8 | 72.1 | 37.8 | 3.6 | 6.67 | 129.1 | 3.374 |
+| ff_cold | 93.4 | 55.6 | 245.1 | 73.9 | 41.5 | 4.4 | 6.99 | 134.8 | 3.253 |
+| ff_hot | 89.1 | 61.2 | 176.0 | 75.9 | 50.6 | 8.7 | 7.16 | 132.0 | 3.363 |
+
+The gain is 89.1 to 94.2 dB, against 88.4 dB at worst on the schematic, and ota_dc agreed with ota_ac within 0.02 dB at every corner. The phase margin passes by 0.55 degrees at ff_cold. In the run on commit 566cdbe, before the output straps, it read 53.4 degrees there and 54.9 at ss_cold, and the output straps with the wider output buses gave back 2.2 to 2.5 degrees at those corners and at tt. The loop's crossover fell by 10 to 13% against the design-time run of the library cells (for instance 162.8 against 181.3 MHz at ss_hot), because each output now carries 573 to 592 fF of wiring, 99 fF of it to the other output, and each folding node 390 to 401 fF. sat_margin misses at four corners, as the section on the outputs explains. The noise factor rose by 1.0 to 1.5 over the schematic's, and the input capacitance by 33 to 34 fF. With these figures and 0.68 pF of output wiring in sizing/params.tcl, `make sizing` reads 149.9 uVrms at ff_hot, inside the 150 uVrms row but over the 145 uVrms that the redesign was to keep, and a two-pole settling of 9.79 ns at ss_hot against 8.0 ns. No point of the present circuit meets noise and settling together on the extraction.
+
+### Full-scale settling
+
+| Corner | settle_ns | error at 7 ns (%) | slew (V/ns) | gap (ps) | library cells extracted (ns) |
+|---|---|---|---|---|---|
+| tt | 12.45 | 0.16 | 0.203 | 143.1 | 7.60 |
+| ss_cold | 11.73 | 0.57 | 0.200 | 124.9 | 6.98 |
+| ss_hot | 11.97 | 1.01 | 0.188 | 129.5 | 8.30 |
+| ff_cold | 11.73 | 0.84 | 0.218 | 147.0 | 7.06 |
+| ff_hot | 11.93 | 0.77 | 0.207 | 115.0 | 8.26 |
+
+The whole cell's extraction takes 4 to 5 ns more than its library cells alone. At tt the step passes its final value between 4 and 5 ns after S4, overshoots by 3.3% (positive) and 3.8% (negative) at 5.2 ns and rings at about 250 MHz, 0.9% under at 8 ns and 0.2% over at 10 ns, before it settles at 12.45 ns. The slew reads 0.188 to 0.218 V/ns, against 0.21 to 0.27 V/ns on the library cells (Rechold architecture, section Closing the design on its parasitics), which the larger output load would explain. The overshoot is like the library cells' 2.9 to 4.6%, but the ringing takes 4 to 5 ns longer to decay into the band, and it costs most of the time. In an earlier run of the cell with its first supply grid, ota_settle read 11.5 to 12.4 ns, so the supplies and the output straps changed little here. The row's 7.0 ns is far off, and no change for it was tried on the whole cell in this issue.
+
+### Cost of a clocked run
+
+The ota_startup deck that `signoff sim signoff/sample_hold.toml ota_startup --corner tt` wrote for an extraction of the OTA with the first supply straps (spines 24 um apart, straps on the sources' and sinks' rails only, 39,317 resistors) was cut to 2 and to 4 cycles from the top rail and run with ngspice on one thread, with and without `.options klu`, while other simulations shared the machine. Each cycle is 20 ns at a maximum step of 50 ps.
+
+| Netlist | Solver | 2 cycles (s) | 4 cycles (s) | s a cycle |
+|---|---|---|---|---|
+| OTA schematic, one instance a finger (the architecture's table) | default | | | 0.96 |
+| same | KLU | | | 0.77 |
+| OTA extracted whole | default | 892.9 | 1,496.9 | 302 |
+| same | KLU | 67.2 | 134.2 | 33.5 |
+
+The seconds a cycle are the difference between the two runs over two cycles, which leaves out the operating point and the start. KLU ran the extracted OTA nine times faster. On the schematic at tt the whole ota_startup bench read the same figures with KLU and without it, to the printed digit (cm_settle_ns 218.7 from both), so the clocked decks, ota_startup and ota_settle, now solve with KLU. ngspice refuses .noise under KLU, so ota_op keeps the default solver and is the longest OTA bench after ota_settle. The sign-off run of the sample-and-hold took 37 minutes (231 CPU-minutes) on commit 4c802bd with eight cores, against about 10 minutes when the OTA was held on its schematic. The reduced extraction of the next issue is meant to bring this down.
+
+### Figures that the extraction can't give
+
+ota_ac reads the folding node's pole and each booster's load from an admittance at 5 GHz, at the node that the bench names. On the extraction that node is one piece of the net, and at 5 GHz the wiring's resistance hides most of the net's capacitance from it, so folding_pole_mhz reads about 7,700 MHz and booster_p_mhz about 6,400 MHz at tt, against 1,281 and 232 MHz on the schematic. These three figures hold no row, and they mean something on the schematic only.

@@ -9,39 +9,39 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | kT/C bound on Cs at 300 K (fF) | 20.4 |  |  |  | 1200 quoted, 36.2 by its formula |
 | kT/C bound on Cs at 398 K (fF) | 27.0 |  |  |  |  |
 | Cs per side (pF) | 3.00 | nominal |  |  | 1.5 |
-| beta | 0.914 | ff_cold |  |  |  |
-| CLeff (pF) | 5.25 | ss_hot |  |  |  |
+| beta | 0.904 | ff_cold |  |  |  |
+| CLeff (pF) | 5.86 | ss_hot |  |  |  |
 | S4 on at 0.9 V, whole switch (pF) | 0.680 | ff_hot |  |  |  |
 | cascode drains, nfet and pfet (pF) | 0.787 | ss_hot |  |  |  |
 | drawn loads on each output (pF) | 1.747 | ss_hot |  |  |  |
-| gain that 2^(N+1)/beta asks (dB) | 67.0 | ff_cold |  |  |  |
-| 70 dB row above what 2^(N+1)/beta asks (dB) | 3.0 | ff_cold |  |  |  |
+| gain that 2^(N+1)/beta asks (dB) | 67.1 | ff_cold |  |  |  |
+| 70 dB row above what 2^(N+1)/beta asks (dB) | 2.9 | ff_cold |  |  |  |
 | sampling time constant (Ron1 + Ron2) Cs (ns) | 0.470 | ss_cold | at most 0.9 | met |  |
 | Ron1 + Ron2 that 0.9 ns allows (ohm) | 269 | ss_cold |  |  |  |
 | estimated boosted DC gain (dB) | 78.0 | ff_hot | at least 70 | met | 78 |
 | F, nfet_01v8_lvt input | 4.75 | ss_hot |  |  |  |
 | F, pfet_01v8 input | 8.36 | ff_hot |  |  |  |
-| F in the noise terms, measured by ota_op | 5.99 | ff_hot |  |  |  |
-| OTA input capacitance a side, measured by ota_op (fF) | 100.6 | ff_cold |  |  |  |
-| sampled noise (uVrms) | 67.1 | ff_hot |  |  |  |
-| OTA hold-phase noise (uVrms) | 124.1 | ff_hot |  |  |  |
-| S4 noise (uVrms) | 40.1 | ff_hot |  |  |  |
-| total noise (uVrms) | 146.7 | ff_hot | at most 150 | met |  |
-| hold time constant (ns) | 0.773 | ss_hot |  |  |  |
-| hold time constant by the paper's formula (ns) | 0.773 | ss_hot |  |  |  |
-| 7 tau, the paper's rule (ns) | 5.41 | ss_hot |  |  |  |
-| ln(2000) tau (ns) | 5.88 | ss_hot |  |  |  |
-| slewing at half the tail a side (ns) | 3.21 | ss_cold |  |  |  |
-| settling to 0.05%, one pole (ns) | 8.00 | ss_hot |  |  |  |
-| loop crossover, measured by loop (MHz) | 181.3 | ss_hot |  |  |  |
-| loop phase margin, measured by loop (deg) | 61.0 | ff_cold |  |  |  |
-| linear settling to 0.05%, two poles (ns) | 5.97 | ss_hot |  |  |  |
-| settling to 0.05%, two poles (ns) | 7.62 | ff_hot | at most 8.00 | met |  |
-| least gm that settles in time (mS) | 7.29 | ss_hot |  |  |  |
+| F in the noise terms, measured by ota_op | 7.16 | ff_hot |  |  |  |
+| OTA input capacitance a side, measured by ota_op (fF) | 134.8 | ff_cold |  |  |  |
+| sampled noise (uVrms) | 67.5 | ff_hot |  |  |  |
+| OTA hold-phase noise (uVrms) | 128.4 | ff_hot |  |  |  |
+| S4 noise (uVrms) | 37.5 | ff_hot |  |  |  |
+| total noise (uVrms) | 149.9 | ff_hot | at most 150 | met |  |
+| hold time constant (ns) | 0.871 | ss_hot |  |  |  |
+| hold time constant by the paper's formula (ns) | 0.871 | ss_hot |  |  |  |
+| 7 tau, the paper's rule (ns) | 6.09 | ss_hot |  |  |  |
+| ln(2000) tau (ns) | 6.62 | ss_hot |  |  |  |
+| slewing at half the tail a side (ns) | 3.57 | ss_cold |  |  |  |
+| settling to 0.05%, one pole (ns) | 8.97 | ss_hot |  |  |  |
+| loop crossover, measured by loop (MHz) | 162.8 | ss_hot |  |  |  |
+| loop phase margin, measured by loop (deg) | 55.6 | ff_cold |  |  |  |
+| linear settling to 0.05%, two poles (ns) | 7.12 | tt |  |  |  |
+| settling to 0.05%, two poles (ns) | 9.79 | ss_hot | at most 8.00 | miss |  |
+| least gm that settles in time (mS) | 9.02 | ss_hot |  |  |  |
 | gm of each input device (mS) | 7.29 | ss_hot |  |  |  |
 | gm/Id of the input devices (1/V) | 14.6 | ss_hot |  |  |  |
-| least tail that settles in time (mA) | 1.00 | ss_hot |  |  |  |
-| closed-loop bandwidth (MHz) | 206 | ss_hot |  |  | 390 GBW |
+| least tail that settles in time (mA) | 1.36 | ss_hot |  |  |  |
+| closed-loop bandwidth (MHz) | 183 | ss_hot |  |  | 390 GBW |
 | halved nfet cascode, gain drop (dB) | 3.5 | ss_hot |  |  |  |
 | Cd before the drawn loads (pF) | 1.805 | nominal |  |  |  |
 | cut, half the drawn loads at tt (pF) | 0.829 | nominal |  |  |  |
@@ -53,7 +53,7 @@ Each figure is given at its worst corner. The paper's figures are for 0.18 um at
 | worst gain margin over 70 dB (dB) | 8.0 | ff_hot |  |  |  |
 | halved cascode fault on ota_gain | not caught, a listed miss |  |  |  |  |
 | supply current (mA) | 3.75 | plan | at most 4.0 | met | 6.5 mW at 1.2 V |
-| supply current, OTA measured by ota_op plus clock (mA) | 3.81 | ss_hot | at most 4.0 | met |  |
+| supply current, OTA measured by ota_op plus clock (mA) | 3.77 | ss_hot | at most 4.0 | met |  |
 | folding source over tail | 1.25 | plan | at least 1.25 | met |  |
 | input pair chosen | nfet_01v8_lvt | lower worst F |  |  |  |
 
@@ -73,7 +73,7 @@ Cd counts twice in the differential load, so it is cut by half of what the drawn
 
 The one-pole figure slews at half the tail current a side until the linear step's slope falls to the slew rate, then settles with tau = CLeff / (beta gm). Where the measured entry of sizing/params.tcl gives the loop bench's crossover and phase margin at each corner, the settling row takes the hold loop as an integrator with one more pole, placed so that the loop has the measured margin at the measured crossover. Its linear phase starts where the steepest slope of its step response falls to the slew rate, and it ends when the error last leaves the 0.05% band, so a ringing peak that reaches the band counts. The least gm and the least tail that settle in time come from the one-pole figure.
 
-The transient row is ota_settle's settling time, a full-scale step of the worse polarity to 0.05% from S4's nfet gate crossing 0.9 V. It and the loop bench's crossover and margin come from the design-time run on the extracted library cells of commit 917bd2b, the second signoff sim of `make designtime`. Each model's ratio is its settling time over the transient's, so a ratio under 1 reads short. A corner that the run did not reach says no run.
+The transient row is ota_settle's settling time, a full-scale step of the worse polarity to 0.05% from S4's nfet gate crossing 0.9 V. It and the loop bench's crossover and margin come from the sign-off run of commit 4c802bd, on the OTA's whole R-C extraction. Each model's ratio is its settling time over the transient's, so a ratio under 1 reads short. A corner that the run did not reach says no run.
 
 ## At each corner
 
@@ -105,13 +105,13 @@ gamma is each device's drain noise density over 4kT gm at 50.0 MHz. F takes the 
 | cascode drains (pF) | 0.729 | 0.764 | 0.787 | 0.667 | 0.686 |
 | Cc (pF) | 0.200 | 0.223 | 0.223 | 0.178 | 0.178 |
 | drawn loads (pF) | 1.657 | 1.582 | 1.747 | 1.573 | 1.604 |
-| CLeff (pF) | 4.94 | 5.09 | 5.25 | 4.64 | 4.67 |
+| CLeff (pF) | 5.55 | 5.70 | 5.86 | 5.25 | 5.28 |
 | input gm/Id (1/V) | 18.4 | 21.3 | 14.6 | 21.8 | 14.9 |
-| total noise (uVrms) | 119.1 | 101.7 | 133.2 | 111.1 | 146.7 |
-| loop crossover (MHz) | 234.9 | 261.9 | 181.3 | 280.7 | 199.4 |
-| loop phase margin (deg) | 63.5 | 62.5 | 66.9 | 61.0 | 65.0 |
-| settling, one pole (ns) | 6.68 | 6.40 | 8.00 | 5.81 | 7.08 |
-| settling, two poles (ns) | 7.36 | 7.18 | 7.19 | 6.75 | 7.62 |
-| settling, ota_settle on the extracted cells (ns) | 7.60 | 6.98 | 8.30 | 7.06 | 8.26 |
-| one pole over the transient | 0.88 | 0.92 | 0.96 | 0.82 | 0.86 |
-| two poles over the transient | 0.97 | 1.03 | 0.87 | 0.96 | 0.92 |
+| total noise (uVrms) | 122.5 | 105.2 | 135.6 | 115.6 | 149.9 |
+| loop crossover (MHz) | 209.0 | 232.6 | 162.8 | 245.1 | 176.0 |
+| loop phase margin (deg) | 58.9 | 57.4 | 63.3 | 55.6 | 61.2 |
+| settling, one pole (ns) | 7.54 | 7.19 | 8.97 | 6.61 | 8.05 |
+| settling, two poles (ns) | 8.72 | 8.44 | 9.79 | 7.97 | 9.21 |
+| settling, ota_settle on the extracted cells (ns) | 12.45 | 11.73 | 11.96 | 11.73 | 11.93 |
+| one pole over the transient | 0.61 | 0.61 | 0.75 | 0.56 | 0.68 |
+| two poles over the transient | 0.70 | 0.72 | 0.82 | 0.68 | 0.77 |
