@@ -349,7 +349,7 @@ The cell ota is an assembly, a primitive that stands row-engine groups in three 
 
 Each group stands in its own guard ring, and its tracks leave it on metal2 risers to the channel beside it. A net with users on both sides of the middle tier has a bus in each channel, and a metal3 column joins the two. A library cell keeps its own geometry, except that its nets take the OTA's names. Where a cell's bulk falls on the same net as its source rail, as in fold_ota and sink_ota, the bulk keeps a name of its own inside the assembly, so that the row engine draws the ring and the gate-side track as narrow as in the library, and the two meet on the channel's bus.
 
-The supplies do not run through the channels alone. Every wide VDD or VSS rail of a group carries a metal4 strap with via stacks every 3 um, and metal5 spines over the whole cell, alternately VDD and VSS, drop a via4 onto every strap of their net. The VDD spines hang from a metal5 bar above the cell and the VSS spines from a bar below, which carry the two ports. With the supplies fed only through the channels, an operating point of the first extracted layout at tt sagged to 1.663 V at the far folding sources and rose to 71 mV on the tail. With the straps and spines, the same run reads 1.781 V and 19.6 mV at worst.
+The supplies do not run through the channels alone. Every wide VDD or VSS rail of a group carries a metal4 strap with via stacks every 3 um, and metal5 spines over the whole cell, alternately VDD and VSS, drop a via4 onto every strap of their net. The VDD spines hang from a metal5 bar above the cell and the VSS spines from a bar below, which carry the two ports. With the supplies fed only through the channels, an operating point of the first extracted layout at tt sagged to 1.663 V at the far folding sources and rose to 71 mV on the tail. With straps on the folding sources' and sinks' rails and spines 24 um apart, the same point read 1.781 V and 19.6 mV at worst, and with a 2.5 um rail and its strap on every group that carries current and spines 12 um apart, as drawn now, 1.792 V and 8.4 mV.
 
 Each output carries the branch current from the pfet cascodes to the nfet cascodes, so six metal3 straps an output join sink_ota's output track straight to fold_ota's over the pair. Each lands on a track through a via2 midway between two of the track's via1s, because Magic keeps one contact a plane. The outputs' buses are 2.0 um wide.
 

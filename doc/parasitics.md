@@ -172,7 +172,7 @@ The cell is 283.11 um by 187.31 um, 53,028 um2 by the lvs check's figure on comm
 
 The first layout fed VDD and VSS through the channels' metal1 buses and one metal2 riser a group. An operating point of its extraction at tt, from the deck of `signoff sim signoff/sample_hold.toml ota_dc --corner tt` with both chokes' sources at zero, read VDD down to 1.663 V at the far folding sources and VSS up to 71 mV under the tail. The metal4 straps and metal5 spines of the README took that to 1.781 V and 19.6 mV on the groups with wide rails.
 
-The CM error then read 16.8 to 18.9 mV in ota_op on that layout at tt and ss_cold, against 10 mV. The CM error is CMFB less VBN, and the same operating point with every resistor between two VDD or two VSS pieces set to 0.1 mohm read -2.8 mV in place of 16.8 mV, so the supplies' resistance carried it. XQS, which copies VBP into the sink replica's current, sat 7 mV lower on VDD than the folding sources that set VBP, because its group had no strap. With a 2.5 um rail, its strap and spines 6 um apart on every group that carries current, the same point read -2.4 mV, with VDD within 6 mV and VSS within 4 mV of the port, and ota_op read 1.67 and 1.87 mV at ss_cold and ss_hot.
+The CM error then read 16.8 to 18.9 mV in ota_op on that layout at tt and ss_cold, against 10 mV. The CM error is CMFB less VBN, and the same operating point with every resistor between two VDD or two VSS pieces set to 0.1 mohm read -2.8 mV in place of 16.8 mV, so the supplies' resistance carried it. XQS, which copies VBP into the sink replica's current, sat 7 mV lower on VDD than the folding sources that set VBP, because its group had no strap. With a 2.5 um rail and its strap on every group that carries current, and a spine of each supply every 12 um, the same point read -2.4 mV, with VDD within 6 mV and VSS within 4 mV of the port, and ota_op read 1.67 and 1.87 mV at ss_cold and ss_hot.
 
 ### Outputs
 
