@@ -9,10 +9,11 @@ LOCK ?= ../shared/lock
 CELLS := $(basename $(notdir $(filter-out cells/build.tcl,$(wildcard cells/*.tcl))))
 LIBRARY := $(wildcard lib/*.tcl)
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+REDUCED := build/reduced/ota.spice
 
 .PHONY: all test own-tests signoff sizing designtime lock clean
 
-all: $(GDS)
+all: $(GDS) $(REDUCED)
 
 # Draw one cell and write its subcircuit
 build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
@@ -22,6 +23,14 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
 
 # The OTA draws the library's pair and mirrors from their own scripts
 build/gds/ota.gds: cells/pair_ota.tcl cells/fold_ota.tcl cells/sink_ota.tcl
+
+# Extract the OTA with R and C and reduce it for its benches
+# An empty reduced netlist lets signoff extract the layout before the reduction exists.
+build/extracted/ota.spice: build/gds/ota.gds build/gds/pair_ota.gds build/gds/fold_ota.gds build/gds/sink_ota.gds netlist/ota.spice
+	signoff extract signoff/sample_hold.toml ota -D reduced=
+
+build/reduced/%.spice: build/extracted/%.spice reduce/reduce.tcl
+	tclsh reduce/reduce.tcl $< $@
 
 own-tests: all
 	tclsh tests/run.tcl

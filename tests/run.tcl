@@ -2117,4 +2117,276 @@ case "a missing or garbled record stops the post step" {
     }
 }
 
+puts "extracted netlist reduction"
+source [file join $root reduce reduce.tcl]
+
+# Reduce a case netlist and return the reduced netlist and its summary
+proc reduce_case {name} {
+    ::reduce::reduce [::reduce::read_netlist [file join tests cases reduce $name.spice]]
+}
+
+# Return the resistances between two reduced nodes, in either order
+proc resistors_between {reduced a b} {
+    set found {}
+    foreach resistor [dict get $reduced resistors] {
+        lassign $resistor x y value
+        if {($x eq $a && $y eq $b) || ($x eq $b && $y eq $a)} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+# Return the devices of a reduced netlist whose gate is on a net
+proc devices_gated_by {reduced gate} {
+    lmap device [dict get $reduced devices] {
+        expr {[lindex [dict get $device nodes] 1] eq $gate ? $device : [continue]}
+    }
+}
+
+# Return the node of a device's diffusion terminal on the given net
+proc diffusion_on {device net} {
+    foreach node [lrange [dict get $device nodes] 0 2] {
+        if {$node eq $net || [string match ${net}__* $node]} {
+            return $node
+        }
+    }
+    error "no diffusion of [dict get $device name] on $net"
+}
+
+case "series chain merged exactly" {
+    lassign [reduce_case chain] reduced summary
+    set node [diffusion_on [lindex [dict get $reduced devices] 0] A]
+    expect_near [resistors_between $reduced $node A] 60.0 1e-9
+}
+case "parallel pair merged exactly" {
+    lassign [reduce_case chain] reduced summary
+    set node [diffusion_on [lindex [dict get $reduced devices] 1] B]
+    expect_near [resistors_between $reduced $node B] 20.0 1e-9
+}
+case "a finger behind 1 megohm keeps its resistor" {
+    lassign [reduce_case chain] reduced summary
+    set node [diffusion_on [lindex [dict get $reduced devices] 2] C]
+    expect_near [resistors_between $reduced $node C] 1e6 1e-3
+}
+case "fingers 9.9 ohms apart stay one group behind the equal-current resistance" {
+    lassign [reduce_case spread] reduced summary
+    set merged [lsearch -all -inline -glob [lmap d [dict get $reduced devices] {dict get $d nodes}] D*]
+    expect_equal [llength $merged] 1
+    set device [lindex [dict get $reduced devices] 0]
+    expect_equal [dict get $device parameters m] 2
+    set group [diffusion_on $device D]
+
+    # Half the current in each finger averages 2 + 9.9 / 4 ohms, against 2 with both fingers shorted
+    set cluster [lindex [lsearch -all -inline -not -exact [lmap r [dict get $reduced resistors] \
+        {expr {[lindex $r 0] eq $group ? [lindex $r 1] : [continue]}}] D] 0]
+    expect_near [resistors_between $reduced $group $cluster] 2.475 1e-9
+    expect_near [resistors_between $reduced $cluster D] 2.0 1e-9
+}
+case "fingers 10.1 ohms apart split in two" {
+    lassign [reduce_case spread] reduced summary
+    set nodes {}
+    foreach device [dict get $reduced devices] {
+        if {[string match E* [lindex [dict get $device nodes] 0]]} {
+            lappend nodes [lindex [dict get $device nodes] 0]
+        }
+    }
+    expect_equal [llength [lsort -unique $nodes]] 2
+    expect_near [resistors_between $reduced {*}$nodes] 10.1 1e-9
+}
+case "capacitor node at 0.99 ps eliminated and at 1.01 ps kept" {
+    lassign [reduce_case thresholds] reduced summary
+    expect_equal [dict get $summary kept_capacitor_nodes] 1
+    set ends [lmap c [dict get $reduced capacitors] {lrange $c 0 1}]
+    expect_equal [expr {{F VSS} in $ends}] 1
+    expect_equal [llength [lsearch -all -glob [join $ends] H__*]] 1
+    expect_equal [llength [lsearch -all -glob [join $ends] F__*]] 0
+}
+case "finger at 0.99 ohm shorted to its port and at 1.01 ohm kept" {
+    lassign [reduce_case thresholds] reduced summary
+    set devices [dict get $reduced devices]
+    expect_equal [diffusion_on [lindex $devices 2] K] K
+    set node [diffusion_on [lindex $devices 3] L]
+    expect_near [resistors_between $reduced $node L] 1.01 1e-9
+}
+case "resistor carrying 0.98% dropped and 1.02% kept" {
+    lassign [reduce_case drop] reduced summary
+    set far [diffusion_on [lindex [devices_gated_by $reduced G2] 0] M]
+    expect_equal [resistors_between $reduced $far M] {}
+    set far [diffusion_on [lindex [devices_gated_by $reduced G2] 1] N]
+    expect_near [resistors_between $reduced $far N] 1940.8 1e-6
+}
+case "weak paths dropped only while every resistance to the port rises under 1%" {
+    lassign [reduce_case drift] reduced summary
+    set weak [llength [lsearch -all -index 2 -real -inline [dict get $reduced resistors] 3000.0]]
+    expect_equal [expr {$weak > 0 && $weak < 5}] 1
+    expect_equal [expr {[lindex [dict get $summary worst_change] 0] < 0.01}] 1
+}
+case "two nets coupled by capacitors stay apart" {
+    lassign [reduce_case apart] reduced summary
+    foreach resistor [dict get $reduced resistors] {
+        lassign $resistor a b
+        expect_equal [lindex [split $a _] 0] [lindex [split $b _] 0]
+    }
+    expect_equal [llength [dict get $reduced capacitors]] 3
+}
+case "three fingers merge with m, mult and their mean diffusion" {
+    lassign [reduce_case apart] reduced summary
+    set device [lindex [dict get $reduced devices] 0]
+    set parameters [dict get $device parameters]
+    expect_equal [list [dict get $parameters m] [dict get $parameters mult]] {3 3}
+    expect_near [dict get $parameters ad] 2.0 1e-12
+    expect_near [dict get $parameters pd] 4.0 1e-12
+    expect_near [dict get $parameters as] 0.5 1e-12
+}
+case "total capacitance kept" {
+    foreach name {apart thresholds nearest} {
+        lassign [reduce_case $name] reduced summary
+        lassign [dict get $summary capacitance] before after
+        expect_near $after $before 1e-21
+    }
+}
+case "a fast capacitor node goes to the nearer finger in both orders" {
+    foreach {net gate} {U G1 V G2} {
+        lassign [reduce_case nearest] reduced summary
+        set node [diffusion_on [lindex [devices_gated_by $reduced $gate] [expr {$net eq "U" ? 0 : 1}]] $net]
+        set ends [lmap c [dict get $reduced capacitors] {lrange $c 0 1}]
+        expect_equal [expr {[list $node VSS] in $ends || [list VSS $node] in $ends}] 1
+    }
+}
+case "a missing netlist fails" {
+    expect_error "reduce: no netlist at *" {::reduce::read_netlist tests/cases/reduce/absent.spice}
+}
+case "a value that is not a number fails" {
+    expect_error "reduce: line 4 has no usable value*" {reduce_case garbled}
+}
+case "an element the reduction does not know fails" {
+    expect_error "reduce: line 5 is not understood*" {reduce_case unknown}
+}
+case "a netlist cut before .ends fails" {
+    expect_error "*holds no complete subcircuit" {reduce_case unended}
+}
+case "wiring that reaches no named node fails" {
+    expect_error "reduce: the net of B__t0 has no node named for it" {reduce_case unnamed}
+}
+
+puts "reduced against full extraction"
+source [file join $root reduce compare.tcl]
+set compare_folder [file join $root build tests compare]
+file mkdir $compare_folder
+
+# Write a loop record whose loop gain at each frequency is the product of a two-pole loop and a factor
+# The other three probes are left at zero, so that the probe's vv alone carries T as T / (1 + T).
+proc write_loop_record {path factor} {
+    set channel [open $path w]
+    puts $channel " frequency vv vv iv iv vi vi ii ii"
+    for {set k 0} {$k <= 600} {incr k} {
+        set frequency [expr {1e4 * 10 ** ($k / 100.0)}]
+        lassign [{*}$factor $frequency] scale shift
+        set x1 [expr {$frequency / 2e5}]
+        set x2 [expr {$frequency / 4e8}]
+        set re [expr {1000.0 * (1.0 - $x1 * $x2) / ((1.0 + $x1 * $x1) * (1.0 + $x2 * $x2))}]
+        set im [expr {-1000.0 * ($x1 + $x2) / ((1.0 + $x1 * $x1) * (1.0 + $x2 * $x2))}]
+        set angle [expr {$shift * acos(-1) / 180.0}]
+        set tr [expr {$scale * ($re * cos($angle) - $im * sin($angle))}]
+        set ti [expr {$scale * ($re * sin($angle) + $im * cos($angle))}]
+        set dr [expr {1.0 + $tr}]
+        set size [expr {$dr * $dr + $ti * $ti}]
+        puts $channel [format "%.10e %.10e %.10e 0 0 0 0 0 0" $frequency \
+            [expr {($tr * $dr + $ti * $ti) / $size}] [expr {($ti * $dr - $tr * $ti) / $size}]]
+    }
+    close $channel
+    return $path
+}
+
+proc unchanged {frequency} {
+    return {1.0 0.0}
+}
+proc scaled {frequency} {
+    return {1.05 0.0}
+}
+proc turned {frequency} {
+    return {1.0 -2.0}
+}
+
+# Give a gain error at the band's first point, 204 MHz, its last, 295 MHz, and a larger one at 100 MHz
+proc band_edges {first last frequency} {
+    foreach {point factor} [list 400 1.2 431 $first 447 $last] {
+        if {abs($frequency - 1e4 * 10 ** ($point / 100.0)) < 1e-6 * $frequency} {
+            return [list $factor 0.0]
+        }
+    }
+    return {1.0 0.0}
+}
+
+case "loop gain 5% high reads 0.424 dB and no phase" {
+    set full [write_loop_record $compare_folder/full.txt unchanged]
+    set reduced [write_loop_record $compare_folder/scaled.txt scaled]
+    lassign [::compare::loop_case $full $reduced] gain phase
+    expect_near $gain [expr {20.0 * log10(1.05)}] 1e-6
+    expect_near $phase 0.0 1e-9
+}
+case "loop phase 2 degrees late reads 2 degrees and no gain" {
+    set full [write_loop_record $compare_folder/full.txt unchanged]
+    set reduced [write_loop_record $compare_folder/turned.txt turned]
+    lassign [::compare::loop_case $full $reduced] gain phase full_margin reduced_margin
+    expect_near $phase 2.0 1e-6
+    expect_near $gain 0.0 1e-9
+    expect_near [expr {$full_margin - $reduced_margin}] 2.0 1e-6
+}
+case "largest gain gap taken at either end of the band, never below it" {
+    set full [write_loop_record $compare_folder/full.txt unchanged]
+    set reduced [write_loop_record $compare_folder/first.txt {band_edges 1.02 1.01}]
+    expect_near [lindex [::compare::loop_case $full $reduced] 0] [expr {20.0 * log10(1.02)}] 1e-6
+    set reduced [write_loop_record $compare_folder/last.txt {band_edges 1.01 1.02}]
+    expect_near [lindex [::compare::loop_case $full $reduced] 0] [expr {20.0 * log10(1.02)}] 1e-6
+}
+case "loop records of unequal length or a short line fail" {
+    set full [write_loop_record $compare_folder/full.txt unchanged]
+    set channel [open $compare_folder/cut.txt w]
+    puts $channel [join [lrange [split [read_file $full] \n] 0 30] \n]
+    close $channel
+    expect_error "*has 30 points against 601*" {::compare::loop_case $full $compare_folder/cut.txt}
+    set channel [open $compare_folder/short.txt w]
+    puts $channel " frequency vv vv iv iv vi vi ii ii\n1e4 0.5 0 0 0 0 0 0\n"
+    close $channel
+    expect_error "*short.txt*" {::compare::loop_case $full $compare_folder/short.txt}
+    expect_error "*absent.txt*" {::compare::loop_case $full $compare_folder/absent.txt}
+}
+
+# Write a start-up record with PHI2 high from 10 to 19 ns of each 20 ns cycle and a CM error per hold
+# PHI2 falls through mid-supply at 18.95 ns, so each strobe lies at 18.45 ns into its cycle.
+proc write_hold_record {path errors} {
+    set channel [open $path w]
+    puts $channel " time cm_error v(phi2)"
+    set cycle 0
+    foreach error $errors {
+        set start [expr {$cycle * 20e-9}]
+        foreach {offset phi} {0 0 9.9e-9 0 10e-9 1.8 18.9e-9 1.8 19e-9 0} {
+            puts $channel [format "%.6e %.6e %.3f" [expr {$start + $offset}] $error $phi]
+        }
+        incr cycle
+    }
+    close $channel
+    return $path
+}
+
+case "end-of-hold gap taken at the larger of two holds in both orders" {
+    set full [write_hold_record $compare_folder/hold_full.txt {0.010 0.002}]
+    set reduced [write_hold_record $compare_folder/hold_first.txt {0.013 0.003}]
+    lassign [::compare::hold_case $full $reduced] gap at count
+    expect_near $gap 0.003 1e-9
+    expect_near $at 18.45e-9 1e-12
+    expect_equal $count 2
+    set reduced [write_hold_record $compare_folder/hold_last.txt {0.011 0.005}]
+    lassign [::compare::hold_case $full $reduced] gap at
+    expect_near $gap 0.003 1e-9
+    expect_near $at 38.45e-9 1e-12
+}
+case "start-up records with unequal hold counts fail" {
+    set full [write_hold_record $compare_folder/hold_full.txt {0.010 0.002}]
+    set reduced [write_hold_record $compare_folder/hold_one.txt {0.010}]
+    expect_error "*has 1 hold phases against 2*" {::compare::hold_case $full $reduced}
+}
+
 finish

@@ -1,0 +1,7 @@
+* Reduction case: wiring that reaches no node named for its net
+.subckt unnamed A G VSS
+X0 A__t0 G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+R0 A A__t0 10
+R1 B__t0 B__t1 10
+X1 B__t1 G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+.ends unnamed

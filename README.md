@@ -25,7 +25,7 @@ make test        # build, run the project's tests and both sign-off runs
 make designtime  # the loop, ota_ac and ota_settle benches with the OTA's library cells extracted, outside CI
 ```
 
-`make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
+`make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. It also extracts the OTA into `build/extracted/ota.spice` and reduces it into `build/reduced/ota.spice`. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
 
 ## The primitives
 
@@ -355,6 +355,24 @@ Each output carries the branch current from the pfet cascodes to the nfet cascod
 
 The schematic stays hand-written. A device that the layout draws as several fingers on shared stripes carries each finger's average share of the drawn diffusion in `netlist/ota.spice`, so that the schematic and the extraction close on the same junctions. LVS drops the groups' shorted dummies. The subcircuit that the build writes to `build/spice/ota.spice` lists every finger with its own junctions and is not used by sign-off.
 
+### Reduced extraction
+
+signoff simulates the OTA on `build/reduced/ota.spice`, which `make` writes from signoff's own R-C extraction of the cell with `tclsh reduce/reduce.tcl build/extracted/ota.spice build/reduced/ota.spice`. Magic leaves a node at every finger terminal and puts tens of thousands of resistors on the supplies, and a clocked run of that netlist takes about 34 s a cycle. The reduction keeps every device, port and capacitor and rewrites each net's wiring as a few resistors between groups of pins. It runs in about a minute.
+
+| Step | What it does |
+|---|---|
+| nets | joins nodes through resistors into nets, each of which must hold a node named for the net, its port |
+| groups | gathers a net's pins by the device's model and size, the terminal's role, with drain and source alike, and the nets of the device's other terminals, and splits a group where its pins' resistances to the port spread by more than 10 ohms |
+| capacitor nodes | keeps a node that carries only capacitors if its capacitance times its resistance to the nearest kept node is 1 ps or more, and otherwise moves its capacitors to that node |
+| projection | merges the nodes under each group's pins, and groups that share a node, into one node, eliminates every other node exactly, and puts each group on a node of its own behind a series resistor that brings its resistance to the port up to the one with equal current in each pin |
+| shorts | joins a merged node or a group to the port when it lies under 1 ohm from it |
+| drops | drops, weakest first, each resistor that carries under 1% of the current driven across it, while no node's resistance to its port rises by 1% or more over the exact network's |
+| devices | merges the devices whose four nodes then coincide, with m= and mult= set to the count and the diffusion geometry averaged |
+
+A resistor never joins two nets, all of Magic's capacitance stays, and every port keeps its name. The rise limit in the last step matters on the supplies. Their straps make a mesh of many parallel paths that each carry under 1%, and dropping all of those in one pass raised one VSS node's resistance to its port by 46%. The program prints the sizes before and after, the capacitance kept and the largest rise of a resistance to its port. It stops on a line that it can't read, on a value that is not a number, on a subcircuit without its `.ends` and on wiring that reaches no node named for its net.
+
+In the sign-off, lvs compares the OTA's layout with its schematic, and pex reads the wiring from the reduced netlist and matches it to the schematic. The fault cascode_l_halved therefore rebuilds the reduced netlist from its own layout, while ota_output_short rebuilds only the layout, which lvs judges.
+
 ### Benches
 
 The static benches hold the OTA in unity DC feedback through 1 GH chokes, with DC sources in the chokes that move each output by 0 and by plus and minus 0.4 V, and with the CMFB servo. The clock ports sit in the hold phase.
@@ -449,4 +467,5 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 | sizing/ | the sizing script, its parameters and the design-time margin and settling table |
 | doc/ | the generated sizing page, the hold loop with its parasitics and the design review table |
 | signoff/ | configurations, the locked limit copies and the pending list |
+| reduce/ | the reduction of an extracted netlist and its comparison with the full extraction |
 | tests/ | the runner, its own inputs in cases/ and files taken from elsewhere in fixtures/ |
