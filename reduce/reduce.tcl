@@ -229,7 +229,6 @@ proc ::reduce::net_names {nodes} {
     return [list $port [lsort $named]]
 }
 
-
 # Reduce a netlist and return the reduced one with a summary
 proc ::reduce::reduce {netlist} {
     variable adjacency
@@ -340,9 +339,8 @@ proc ::reduce::reduce {netlist} {
         }
         foreach {na wa} [lindex $ends 0] {
             foreach {nb wb} [lindex $ends 1] {
+                # Leave out a share whose ends meet on one node, which the printed totals then show
                 if {$na eq $nb} {
-                    dict set summary self_capacitance [expr {[value_of $summary self_capacitance]
-                        + $value * $wa * $wb}]
                     continue
                 }
                 set pair [lsort [list $na $nb]]
@@ -491,8 +489,7 @@ proc ::reduce::reduce_net {port nodes labelled} {
     set kept [dict create]
     set capacitive {}
     foreach node $nodes {
-        if {$node eq $port || [dict exists $labelled $node] || [info exists pins_at($node)]
-            || ![info exists adjacency($node)]} {
+        if {$node eq $port || [dict exists $labelled $node] || [info exists pins_at($node)]} {
             dict set kept $node 1
         } elseif {[capacitance_at $node] > 0} {
             lappend capacitive $node

@@ -357,7 +357,7 @@ The schematic stays hand-written. A device that the layout draws as several fing
 
 ### Reduced extraction
 
-signoff simulates the OTA on `build/reduced/ota.spice`, which `make` writes from signoff's own R-C extraction of the cell with `tclsh reduce/reduce.tcl build/extracted/ota.spice build/reduced/ota.spice`. Magic leaves a node at every finger terminal and puts tens of thousands of resistors on the supplies, and a clocked run of that netlist takes about 34 s a cycle. The reduction keeps every device, port and capacitor and rewrites each net's wiring as a few resistors between groups of pins. It runs in about a minute.
+signoff simulates the OTA on `build/reduced/ota.spice`, which `make` writes from signoff's own R-C extraction of the cell with `tclsh reduce/reduce.tcl build/extracted/ota.spice build/reduced/ota.spice`. Magic leaves a node at every finger terminal and puts tens of thousands of resistors on the supplies, and a clocked run of that netlist takes about 25 s a cycle against about 7 s on the reduction (the page on the hold loop with its parasitics gives the runs). The reduction keeps every device, port and capacitor and rewrites each net's wiring as a few resistors between groups of pins. It runs in about a minute.
 
 | Step | What it does |
 |---|---|
@@ -392,7 +392,7 @@ ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The sat
 
 ota_ac's post step, `benches/ota_ac.tcl`, sources ota_op's and divides each booster's input gm by the load that the deck records at 5 GHz. It finds the input devices in `cells.spice` by their nets and sums their gm from the deck's table of the operating point, so that a device split into fingers counts whole. The pfet cascode's booster takes the devices with the gate on FP and the source on VP_T (XVP_S), and the nfet cascode's those with the gate on XP and the source on UP_T (XUP_S), either end taken as the source. It prints tenths of a MHz, because ngspice writes the table and the record to six significant digits. It stops on a missing or garbled table or record, on a booster with no input device in the netlist or one missing from the table, and on a load that is not a positive capacitance.
 
-No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`, which takes the extracted OTA at about 34 s a cycle, or with `--schematic` in about a minute a corner. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
+No row reads ota_startup, so `signoff run` leaves it out and you run it with `signoff sim signoff/sample_hold.toml ota_startup`, which takes the reduced OTA at about 7 s a cycle, or with `--schematic` in about a minute a corner. Its post step, `benches/ota_startup.tcl`, reads the output CM 0.5 ns before each hold phase ends, because the switches' kicks in the gaps and the sample phase move it by more than the 10 mV band.
 
 ota_settle runs the step that the hold loop must settle in each cycle. Each input sits at one end of the range, 0.9 V plus or minus 0.4 V, so the differential output steps by 0.8 V from the reset state, once for each polarity. The CMFB servo sets the operating point and a bench switch opens it at 1 ns, before the first clock edge. PHI1E opens S2, PHI1 opens S1 and S3 150 ps later, and PHI2 closes S4 200 ps after that, each through a clock stage like ota_startup's. S1 is a kit transmission gate of nfet_01v8_lvt 6 x 10/0.15 and pfet_01v8_lvt 12 x 10/0.35, and each side has two replicas of it on the same gates, one held 10 mV above the input and one 10 mV below, so that the difference of their currents gives S1's conductance with the clock feedthrough cancelled. The deck solves with KLU at reltol 1e-5, which keeps the error control well inside the band.
 
@@ -454,7 +454,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. Since the measured entries come from the OTA's whole extraction it reads 8.41 ns against 12.45 ns, 0.68 of the transient, and it is a listed miss. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. Since the measured entries come from the OTA's whole extraction it reads 8.41 ns against 12.45 ns, 0.68 of the transient, and it is a listed miss. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. The reduction cases reduce small netlists in `tests/cases/reduce/` and hold the result to values worked out by hand: a series chain and a parallel pair merged exactly, a finger behind 1 megohm, each threshold just under and just over, weak paths that may not all go, two nets coupled only by capacitors, three fingers merged with m, mult and their mean diffusion, the total capacitance, a capacitor node between two fingers in both orders, and missing or garbled netlists. The comparison cases write loop records with a known gain or phase error and start-up records with known values at the end of each hold. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 

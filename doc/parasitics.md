@@ -215,7 +215,46 @@ The ota_startup deck that `signoff sim signoff/sample_hold.toml ota_startup --co
 | OTA extracted whole | default | 892.9 | 1,496.9 | 302 |
 | same | KLU | 67.2 | 134.2 | 33.5 |
 
-The seconds a cycle are the difference between the two runs over two cycles, which leaves out the operating point and the start. KLU ran the extracted OTA nine times faster. On the schematic at tt the whole ota_startup bench read the same figures with KLU and without it, to the printed digit (cm_settle_ns 218.7 from both), so the clocked decks, ota_startup and ota_settle, now solve with KLU. ngspice refuses .noise under KLU, so ota_op keeps the default solver and is the longest OTA bench after ota_settle. The sign-off run of the sample-and-hold took 37 minutes (231 CPU-minutes) on commit 4c802bd with eight cores, against about 10 minutes when the OTA was held on its schematic. The reduced extraction of the next issue is meant to bring this down.
+The seconds a cycle are the difference between the two runs over two cycles, which leaves out the operating point and the start. KLU ran the extracted OTA nine times faster. On the schematic at tt the whole ota_startup bench read the same figures with KLU and without it, to the printed digit (cm_settle_ns 218.7 from both), so the clocked decks, ota_startup and ota_settle, now solve with KLU. ngspice refuses .noise under KLU, so ota_op keeps the default solver and is the longest OTA bench after ota_settle. The sign-off run of the sample-and-hold took 37 minutes (231 CPU-minutes) on commit 4c802bd with eight cores, against about 10 minutes when the OTA was held on its schematic. The next section gives the reduced netlist's cost.
+
+### Reduced extraction
+
+The benches now run on the reduction of the OTA's extraction that `make` writes to `build/reduced/ota.spice`, described in the README's section on the reduced extraction. On the OTA's extraction as built on commit bead4fb it gives these sizes, with the reduction of commit cab1959.
+
+| Netlist | Devices | Nodes | Resistors | Capacitors | Wiring capacitance |
+|---|---|---|---|---|---|
+| Magic's R-C extraction | 602 | 3,518 | 38,263 | 1,928 | 5,769.4 fF |
+| reduced | 212 | 750 | 6,942 | 1,679 | 5,769.4 fF |
+
+The reduction found 561 groups of pins on 64 nets, split 122 of them by their spread, kept 57 capacitor-only nodes and put 202 groups behind a series resistor. VSS keeps 4,723 resistors and VDD 1,394, because their straps tie most groups to each other through many parallel paths, and no node's resistance to its port rose by more than 1.00%.
+
+To compare the two, both netlists were copied to `build/compare/` and given to signoff in turn with `-D reduced=build/compare/full.spice` and `-D reduced=build/compare/reduced.spice`, with `signoff sim signoff/sample_hold.toml loop ota_settle ota_startup --corner tt -j 1`. `tclsh reduce/compare.tcl loop FULL REDUCED` and `tclsh reduce/compare.tcl hold FULL REDUCED` read the two run folders of a bench.
+
+| Figure at tt | Full extraction | Reduced | Difference |
+|---|---|---|---|
+| loop gain from 200 to 300 MHz, every probe | | | at most 0.151 dB and 0.49 degrees |
+| phase_margin | 58.90 degrees | 58.70 degrees | 0.20 degrees |
+| cm_phase_margin | 72.24 degrees | 72.28 degrees | 0.04 degrees |
+| loop_ugf_mhz | 209.02 | 208.38 | 0.64 MHz |
+| ota_settle, positive step | 12.446 ns | 12.615 ns | 0.17 ns |
+| ota_settle, negative step | 11.012 ns | 11.116 ns | 0.10 ns |
+| error 7.0 ns after S4, worse polarity | 0.156% | 0.083% | |
+| slew rate | 0.203 V/ns | 0.203 V/ns | |
+| differential output at the end of the 100 ns hold | 799.215 and -800.687 mV | 799.275 and -800.629 mV | 0.06 mV |
+| output CM 0.5 ns before each hold phase ends, 30 cycles from the top rail | 0.557 mV at the end | -0.226 mV at the end | at most 3.66 mV, in the first hold |
+
+The error 7.0 ns after S4 falls on the ringing of the step, about 250 MHz, so a shift of a few picoseconds in its phase halves it. The settling time and the end of the hold move far less. The ota_startup run from the bottom rail on the full extraction did not finish within signoff's 30 minutes for one run, so the output CM is compared on the run from the top rail only, with `::compare::hold_case` on the two cm_high records. Its largest gap falls in the first hold, while the output still slews away from the rail, and over the last 15 holds the two stay 0.78 mV apart.
+
+The same comparison cost 17 minutes of one core for the loop bench on the full extraction against 5 on the reduced one, 22 against 8 for ota_settle, and 22 minutes for 30 cycles of ota_startup against 12 minutes for 60, while CI and other simulations shared the machine.
+
+The seconds a cycle were measured as in the table above, on the decks that signoff wrote for the comparison, cut to 2 and 4 cycles from the top rail, with the four runs side by side at a load average of about 4 on eight cores.
+
+| Netlist | Solver | 2 cycles (s) | 4 cycles (s) | s a cycle |
+|---|---|---|---|---|
+| OTA extracted whole, as compared above | KLU | 76.5 | 126.4 | 25.0 |
+| same, reduced | KLU | 24.2 | 38.7 | 7.2 |
+
+The reduced netlist runs 3.5 times faster, well short of the 0.46 s a cycle that the architecture's cost table gives for the reduced library cells. Two things hold it back. The dense meshes of resistors that VDD and VSS keep make each factorisation costly, and with both supplies shorted to their ports, in a diagnostic run of the 2-cycle deck, the factor time fell from 12.4 to 2.2 s of a 25 s transient while other runs shared the machine. The 212 device instances take most of the rest, about 10 s of it, because a device merges with another only when all four of its nodes coincide, and the bulk pins of a row's fingers split into groups as their wiring spreads.
 
 ### Figures that the extraction can't give
 
