@@ -626,7 +626,7 @@ proc ::reduce::reduce_net {port nodes labelled} {
     set cluster_of [dict create $port $port]
     for {set g 0} {$g < $count} {incr g} {
         lassign [lindex $groups $g] kind content
-        set first [root parent "group $g"]
+        root parent "group $g"
         if {$kind eq "node"} {
             set nodes_of_group [list $content]
         } else {
