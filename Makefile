@@ -13,7 +13,7 @@ REDUCED := build/reduced/ota.spice
 
 .PHONY: all test own-tests signoff sizing designtime lock clean
 
-all: $(GDS) $(REDUCED)
+all: $(GDS)
 
 # Draw one cell and write its subcircuit
 build/gds/%.gds: cells/%.tcl $(LIBRARY) cells/build.tcl
@@ -35,12 +35,12 @@ build/reduced/%.spice: build/extracted/%.spice reduce/reduce.tcl
 own-tests: all
 	tclsh tests/run.tcl
 
-test: own-tests build/sizing/sizing.md
+test: own-tests build/sizing/sizing.md $(REDUCED)
 	signoff run signoff/primitives.toml
 	tclsh tests/extracted.tcl
 	signoff run signoff/sample_hold.toml
 
-signoff: all
+signoff: all $(REDUCED)
 	signoff run signoff/primitives.toml
 	signoff run signoff/sample_hold.toml
 

@@ -25,7 +25,7 @@ make test        # build, run the project's tests and both sign-off runs
 make designtime  # the loop, ota_ac and ota_settle benches with the OTA's library cells extracted, outside CI
 ```
 
-`make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. It also extracts the OTA into `build/extracted/ota.spice` and reduces it into `build/reduced/ota.spice`. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
+`make` alone builds every cell into `build/`: the layout as `build/mag/CELL/` and `build/gds/CELL.gds`, and the subcircuit as `build/spice/CELL.spice`. `make test` and `make signoff` also extract the OTA into `build/extracted/ota.spice` and reduce it into `build/reduced/ota.spice`, which the sign-off of the sample-and-hold simulates. `make` alone leaves them out, so that a fault planted in a primitive that the OTA uses can still build. `make lock` copies the locked specification from the shared folder into `signoff/` and compares it. CI never runs it.
 
 ## The primitives
 
@@ -357,7 +357,7 @@ The schematic stays hand-written. A device that the layout draws as several fing
 
 ### Reduced extraction
 
-signoff simulates the OTA on `build/reduced/ota.spice`, which `make` writes from signoff's own R-C extraction of the cell with `tclsh reduce/reduce.tcl build/extracted/ota.spice build/reduced/ota.spice`. Magic leaves a node at every finger terminal and puts tens of thousands of resistors on the supplies, and a clocked run of that netlist takes about 25 s a cycle against about 7 s on the reduction (the page on the hold loop with its parasitics gives the runs). The reduction keeps every device, port and capacitor and rewrites each net's wiring as a few resistors between groups of pins. It runs in about a minute.
+signoff simulates the OTA on `build/reduced/ota.spice`, which `make test` and `make signoff` write from signoff's own R-C extraction of the cell with `tclsh reduce/reduce.tcl build/extracted/ota.spice build/reduced/ota.spice`. Magic leaves a node at every finger terminal and puts tens of thousands of resistors on the supplies, and a clocked run of that netlist takes about 25 s a cycle against about 7 s on the reduction (the page on the hold loop with its parasitics gives the runs). The reduction keeps every device, port and capacitor and rewrites each net's wiring as a few resistors between groups of pins. It runs in about a minute.
 
 | Step | What it does |
 |---|---|
