@@ -414,23 +414,23 @@ The schematic run of `make designtime` read these figures. At the quiescent outp
 
 ### Results
 
-These figures come from `signoff run signoff/sample_hold.toml` on commit 4c802bd, on the OTA's R-C extraction, each at its worst corner. The schematic column gives the same benches on the schematic with each finger's junctions, from the sign-off runs before the cell was laid out.
+These figures come from the CI run of `signoff run signoff/sample_hold.toml` on commit 4127ede, on the OTA's reduced extraction, each at its worst corner. The full extraction's column comes from the sign-off run on commit 4c802bd, on the same layout, and the schematic's from the sign-off runs before the cell was laid out, with each finger's junctions.
 
-| Row | Extracted OTA | Limit | Schematic with junctions |
-|---|---|---|---|
-| ota_gain | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
-| ota_gain_perturbation | 89.1 dB at ff_hot, within 0.02 dB of ota_gain at every corner | at least 70 dB | 88.4 dB at ff_hot |
-| phase_margin | 55.6 degrees at ff_cold | at least 55 degrees | 66.9 degrees at ff_cold |
-| sat_margin | 37.8 mV at ss_hot, not met | at least 50 mV | 56.4 mV at ss_cold |
-| cm_error | 8.7 mV at ff_hot | at most 10 mV | 3.9 mV at ff_hot |
-| cm_phase_margin | 72.1 degrees at ss_cold | at least 45 degrees | 71.5 degrees at ss_hot |
-| ota_settle | 12.45 ns at tt, not met | at most 7.0 ns | 7.18 ns at ss_hot |
+| Row | Reduced extraction | Full extraction | Limit | Schematic with junctions |
+|---|---|---|---|---|
+| ota_gain | 89.1 dB at ff_hot | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
+| ota_gain_perturbation | 89.1 dB at ff_hot, within 0.03 dB of ota_gain at every corner | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
+| phase_margin | 55.4 degrees at ff_cold | 55.6 degrees at ff_cold | at least 55 degrees | 66.9 degrees at ff_cold |
+| sat_margin | 33.6 mV at ss_hot, not met | 37.8 mV at ss_hot, not met | at least 50 mV | 56.4 mV at ss_cold |
+| cm_error | 9.7 mV at ff_hot | 8.7 mV at ff_hot | at most 10 mV | 3.9 mV at ff_hot |
+| cm_phase_margin | 72.2 degrees at ss_cold | 72.1 degrees at ss_cold | at least 45 degrees | 71.5 degrees at ss_hot |
+| ota_settle | 12.62 ns at tt, not met | 12.45 ns at tt, not met | at most 7.0 ns | 7.18 ns at ss_hot |
 
-The extracted OTA draws 3.25 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.43 to 7.16, 7.16 at ff_hot, and its input capacitance 129 to 135 fF. On the schematic it drew 3.29 to 3.41 mA, with a noise factor of 5.16 to 5.99. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why.
+On the reduced extraction the OTA draws 3.25 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.49 to 7.21, 7.21 at ff_hot, and its input capacitance 128.7 to 134.7 fF. On the full extraction it drew the same current, with a noise factor of 6.43 to 7.16 and 129 to 135 fF, and on the schematic 3.29 to 3.41 mA with a noise factor of 5.16 to 5.99. The reduction reads the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
 
 `signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
-`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the extracted OTA the gain only falls from 89.1 to 76.1 dB at ff_hot, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
+`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the reduced extraction the gain only falls from 89.1 to 76.1 dB at ff_hot, as on the full one, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
 
 ## Sizing
 
