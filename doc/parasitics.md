@@ -192,6 +192,8 @@ The sign-off run of commit 4c802bd read these figures on the extraction, beside 
 
 The gain is 89.1 to 94.2 dB, against 88.4 dB at worst on the schematic, and ota_dc agreed with ota_ac within 0.02 dB at every corner. The phase margin passes by 0.55 degrees at ff_cold. In the run on commit 566cdbe, before the output straps, it read 53.4 degrees there and 54.9 at ss_cold, and the output straps with the wider output buses gave back 2.2 to 2.5 degrees at those corners and at tt. The loop's crossover fell by 10 to 13% against the design-time run of the library cells (for instance 162.8 against 181.3 MHz at ss_hot), because each output now carries 573 to 592 fF of wiring, 99 fF of it to the other output, and each folding node 390 to 401 fF. sat_margin misses at four corners, as the section on the outputs explains. The noise factor rose by 1.0 to 1.5 over the schematic's, and the input capacitance by 33 to 34 fF. With these figures and 0.68 pF of output wiring in sizing/params.tcl, `make sizing` reads 149.9 uVrms at ff_hot, inside the 150 uVrms row but over the 145 uVrms that the redesign was to keep, and a two-pole settling of 9.79 ns at ss_hot against 8.0 ns. No point of the present circuit meets noise and settling together on the extraction.
 
+The rows are now judged on the reduced extraction, whose figures the README's results give. On it sat_margin reads 33.6 mV at ss_hot in the nfet cascodes at the low end of the swing and 38.2 to 46.5 mV at the other corners, most of them in the folding sources. At ss_hot the sinks under those cascodes keep 86 mV, so the nfet cascodes' reference stack was shortened from ten devices to nine, which lowers VCN0 and with it VREFN, the voltage at which the boosters hold the sinks' drains. In ota_op on the reduced extraction of that change, with `signoff sim signoff/sample_hold.toml ota_op --corner ss_hot,tt,ff_cold,ss_cold`, ss_hot rose to 51.1 mV and the other three corners to 38.8 to 43.9 mV, all of those now in the folding sources. The change was not kept. In the sign-off run of the same netlist the operating point of ota_ac at ff_cold failed with gmin and source stepping and was still in its transient start after 24 minutes, so the run was stopped. The folding sources need a lower VREFP, from a longer pfet reference stack, but the pfet cascodes at the high end of the swing keep only 60.9 mV at ss_hot, where the folding sources already read 51.1 mV, while ff_cold needs 11.2 mV more on the folding sources. A stack's step also grows at the slow corners, so one VCP0 can't serve both, and the folding sources' own room has to come from the layout, from the 4.5 mV between the two sides (in the run of the shorter stack FN's sources read 38.8 mV and FP's 43.3 mV at ff_cold) and from the supplies, which took about 12 mV of the margin at ss_hot in a diagnostic run of the full extraction with VDD and VSS shorted to their ports.
+
 ### Full-scale settling
 
 | Corner | settle_ns | error at 7 ns (%) | slew (V/ns) | gap (ps) | library cells extracted (ns) |
