@@ -745,6 +745,8 @@ proc ::reduce::reduce_net {port nodes labelled} {
     set impedance [expr {$size ? [invert $reduced] : {}}]
 
     # Drop resistors that carry little of the current driven across them, weakest first
+    # Hold every node's resistance to its port within the same share of the exact one, because a
+    # supply mesh has many parallel paths that each carry under 1% and together carry most of it.
     set candidates {}
     for {set i 0} {$i < $size} {incr i} {
         for {set j -1} {$j < $size} {incr j} {
