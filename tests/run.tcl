@@ -2254,6 +2254,42 @@ case "a fast capacitor node goes to the nearer finger in both orders" {
         expect_equal [expr {[list $node VSS] in $ends || [list VSS $node] in $ends}] 1
     }
 }
+# Return the node voltages of resistors with the port at ground and the given currents injected
+proc network_voltages {resistors port currents} {
+    array unset ::reduce::adjacency
+    array set ::reduce::adjacency {}
+    set nodes {}
+    foreach resistor $resistors {
+        lassign $resistor a b value
+        ::reduce::join_nodes $a $b [expr {1.0 / $value}]
+        lappend nodes $a $b
+    }
+    set nodes [lsearch -all -inline -not -exact [lsort -unique $nodes] $port]
+    return [::reduce::solve [::reduce::factor $port $nodes] $currents $port]
+}
+
+# Each group's series resistor counts its spread toward the port, so current that passes
+# between two interleaved groups on one strap reads far too much drop.
+lappend listed_misses "current between two interleaved groups keeps its drop within 1%"
+case "current between two interleaved groups keeps its drop within 1%" {
+    set full [::reduce::read_netlist [file join tests cases reduce between.spice]]
+    lassign [::reduce::reduce $full] reduced summary
+    set x [network_voltages [dict get $full resistors] W \
+        {W__t0 0.25 W__t2 0.25 W__t4 0.25 W__t6 0.25 W__t1 -0.25 W__t3 -0.25 W__t5 -0.25 W__t7 -0.25}]
+    set exact 0.0
+    foreach {a b} {W__t0 W__t1 W__t2 W__t3 W__t4 W__t5 W__t6 W__t7} {
+        set exact [expr {$exact + ([dict get $x $a] - [dict get $x $b]) / 4.0}]
+    }
+
+    # Each finger's 0.25 A runs through one 1.5 ohm segment to its neighbour, by hand
+    expect_near $exact 0.375 1e-9
+    set a [diffusion_on [lindex [devices_gated_by $reduced GA] 0] W]
+    set b [diffusion_on [lindex [devices_gated_by $reduced GB] 0] W]
+    set y [network_voltages [dict get $reduced resistors] W [list $a 1.0 $b -1.0]]
+    set drop [expr {[dict get $y $a] - [dict get $y $b]}]
+    expect_near $drop $exact [expr {0.01 * $exact}]
+}
+
 case "a missing netlist fails" {
     expect_error "reduce: no netlist at *" {::reduce::read_netlist tests/cases/reduce/absent.spice}
 }

@@ -369,7 +369,7 @@ signoff simulates the OTA on `build/reduced/ota.spice`, which `make test` and `m
 | drops | drops, weakest first, each resistor that carries under 1% of the current driven across it, while no node's resistance to its port rises by 1% or more over the exact network's |
 | devices | merges the devices whose four nodes then coincide, with m= and mult= set to the count and the diffusion geometry averaged |
 
-A resistor never joins two nets, all of Magic's capacitance stays, and every port keeps its name. The rise limit in the last step matters on the supplies. Their straps make a mesh of many parallel paths that each carry under 1%, and dropping all of those in one pass raised one VSS node's resistance to its port by 46%. The program prints the sizes before and after, the capacitance kept and the largest rise of a resistance to its port. It stops on a line that it can't read, on a value that is not a number, on a subcircuit without its `.ends` and on wiring that reaches no node named for its net.
+A resistor never joins two nets, all of Magic's capacitance stays, and every port keeps its name. The rise limit in the last step matters on the supplies. Their straps make a mesh of many parallel paths that each carry under 1%, and dropping all of those in one pass raised one VSS node's resistance to its port by 46%. The series resistors are exact for current that leaves through the port, as on the supplies, but not for current that passes between groups of one net, as on the folding nodes, where the reduced netlist reads the drop too large. The program prints the sizes before and after, the capacitance kept and the largest rise of a resistance to its port. It stops on a line that it can't read, on a value that is not a number, on a subcircuit without its `.ends` and on wiring that reaches no node named for its net.
 
 In the sign-off, lvs compares the OTA's layout with its schematic, and pex reads the wiring from the reduced netlist and matches it to the schematic. The fault cascode_l_halved therefore rebuilds the reduced netlist from its own layout, while ota_output_short rebuilds only the layout, which lvs judges.
 
@@ -454,7 +454,7 @@ The two-pole model misses the boosters' slow doublet, so it reads short. `tclsh 
 
 ## Tests
 
-`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. Since the measured entries come from the OTA's whole extraction it reads 8.41 ns against 12.45 ns, 0.68 of the transient, and it is a listed miss. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. The reduction cases reduce small netlists in `tests/cases/reduce/` and hold the result to values worked out by hand: a series chain and a parallel pair merged exactly, a finger behind 1 megohm, each threshold just under and just over, weak paths that may not all go, two nets coupled only by capacitors, three fingers merged with m, mult and their mean diffusion, the total capacitance, a capacitor node between two fingers in both orders, and missing or garbled netlists. The comparison cases write loop records with a known gain or phase error and start-up records with known values at the end of each hold. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
+`tclsh tests/run.tcl` runs the project's own tests. They cover every parameter check just past its limit, the subcircuit writer against files in `tests/cases/`, the unit interleaving, each figure that a bench post step computes, and each kind of sizing figure, compared with a hand calculation. The offset bench is run once with a planted 2 mV offset to show that it reads both the size and the sign, and the S4 bench is run once at 0.9 V on the schematic against the fingers' own operating point, 1/gds in series with each model's source and drain sheet resistance. The turn-off bench is run once on a stand-in switch, tests/cases/turn_off_known.spice, whose conductance falls from 10 mS 0.3 ns after PHI falls through 0.9 V, by a matched delay line, and the bench must read 0.3 ns within 10 ps and 10 mS on each sample. The ota_op cases read the post step's DUT netlist from `tests/fixtures/ota_op_cells.spice`, a copy of the one signoff wrote for ota_op at tt, and from `tests/cases/ota_op_flat.spice`, a small hand-written flat OTA with renumbered devices, rc pieces and tables of its own. The ota_ac cases work both booster figures out by hand from `tests/cases/ota_ac_cells.spice`, a small OTA with each booster's input devices and their neighbours, and read the same figures from `tests/cases/ota_ac_flat.spice`, where the inputs are renumbered and split into fingers. One reads ngspice's own table, `tests/fixtures/ota_ac_gm.txt`, on ota_op's copied netlist and holds it to the deck's figures at tt. `tclsh tests/extracted.tcl` runs after the primitives' sign-off and reads its tt runs. It compares the extracted unit capacitance of cs_array with the kit's area and perimeter coefficients, and the bare route's coupling with the kit's overlap and fringe capacitances. The junction cases compare a fold_ota cascode finger's and a pair_ota finger's ad, as, pd and ps with the stripes read back from the built layout. The mismatch cases run one nfet_01v8_lvt 4/0.15 with m=20 mult=20, with m=20 alone and as 20 separate fingers over 48 fixed seeds, and pass when mult brings the spread to the separate fingers' within sampling error. The design-time cases feed `sizing/designtime.tcl` runs written in `tests/cases/`. One sizing case works out the full-scale settling at tt by hand, from XT's current in a copy of ota_op's device table, the sizing page's CLeff and the loop's measured crossover and margin, and holds it to ota_settle's transient. Since the measured entries come from the OTA's whole extraction it reads 8.41 ns against 12.45 ns, 0.68 of the transient, and it is a listed miss. The sizing, design-time and settling cases are in `tests/sizing.tcl`, which `tests/run.tcl` runs after the turn-off bench. The settling cases write the ota_settle bench's two records from chosen clock edges, S1's opening and an output that slews and then settles exponentially, and compare the post step's figures with the records' own formula. Two of them write the records at the bench's 10 ps time step, with the exit from the band and S1's opening between samples, and hold the post step to the crossing between them, which it would otherwise read up to a step in the passing direction. The reduction cases reduce small netlists in `tests/cases/reduce/` and hold the result to values worked out by hand: a series chain and a parallel pair merged exactly, a finger behind 1 megohm, each threshold just under and just over, weak paths that may not all go, two nets coupled only by capacitors, three fingers merged with m, mult and their mean diffusion, the total capacitance, a capacitor node between two fingers in both orders, and missing or garbled netlists. One case passes current between two groups interleaved on a strap and holds the drop to the full network's within 1%. The reduced netlist reads 8.75 ohms against 0.375, and the case is a listed miss. The comparison cases write loop records with a known gain or phase error and start-up records with known values at the end of each hold. `make test` runs both. Each runner ends with a line that counts what passed and failed. A case known to fail stays in and is printed as a listed miss.
 
 ## Folders
 

@@ -247,7 +247,7 @@ To compare the two, both netlists were copied to `build/compare/` and given to s
 
 The error 7.0 ns after S4 falls on the ringing of the step, about 250 MHz, so a shift of a few picoseconds in its phase halves it. The settling time and the end of the hold move far less. The ota_startup run from the bottom rail on the full extraction did not finish within signoff's 30 minutes for one run, so the output CM is compared on the run from the top rail only, with `::compare::hold_case` on the two cm_high records. Its largest gap falls in the first hold, while the output still slews away from the rail, and over the last 15 holds the two stay 0.78 mV apart.
 
-The operating point moves more than the loop. In the CI run on commit 4127ede, on the reduced netlist, sat_margin read 3.3 to 4.3 mV lower at each corner than the sign-off run on commit 4c802bd on the full extraction of the same layout, and cm_error up to 1.0 mV higher, 9.7 mV at ff_hot. At tt the folding sources' |Vds| reads 0.2419 V on the reduced netlist against 0.2446 to 0.2461 V on their fingers in the full one, while the boosters' devices and the VREFP replica agree within 0.1 mV. A reduction of the same extraction with no resistor dropped read the folding sources' margins within 0.2 mV of the reduced netlist in ota_op at tt, so the difference comes from merging each group's pins onto one node behind its series resistor, and not from the drops. The merged groups therefore read the saturation rows conservatively, and cm_error is 0.3 mV from its limit on them.
+The operating point moves more than the loop. In the CI run on commit 4127ede, on the reduced netlist, sat_margin read 3.3 to 4.3 mV lower at each corner than the sign-off run on commit 4c802bd on the full extraction of the same layout, and cm_error up to 1.0 mV higher, 9.7 mV at ff_hot. At tt the folding sources' |Vds| reads 0.2419 V on the reduced netlist against 0.2446 to 0.2461 V on their fingers in the full one, while the boosters' devices and the VREFP replica agree within 0.1 mV. A reduction of the same extraction with no resistor dropped read the folding sources' margins within 0.2 mV of the reduced netlist in ota_op at tt, so the difference comes from merging each group's pins onto one node behind its series resistor, and not from the drops. A case in the tests shows the mechanism. Two groups of four fingers interleaved on one strap, with current passing from one to the other and none to the port, read 8.75 ohms between them on the reduced netlist where the strap has 0.375 ohms, because each group's series resistor counts its spread toward the port, and shorting each group's pins puts the strap's segments in parallel. The folding nodes carry their current that way, from the sources to the cascodes and the pair. The case stands as a listed miss. The merged groups therefore read the saturation rows conservatively here, and cm_error is 0.3 mV from its limit on them.
 
 The same comparison cost 17 minutes of one core for the loop bench on the full extraction against 5 on the reduced one, 22 against 8 for ota_settle, and 22 minutes for 30 cycles of ota_startup against 12 minutes for 60, while CI and other simulations shared the machine.
 
