@@ -369,7 +369,7 @@ signoff simulates the OTA on `build/reduced/ota.spice`, which `make test` and `m
 | drops | drops, weakest first, each resistor that carries under 1% of the current driven across it, while no node's resistance to its port rises by 1% or more over the exact network's |
 | devices | merges the devices whose four nodes then coincide, with m= and mult= set to the count and the diffusion geometry averaged |
 
-A resistor never joins two nets, all of Magic's capacitance stays, and every port keeps its name. The rise limit in the last step matters on the supplies. Their straps make a mesh of many parallel paths that each carry under 1%, and dropping all of those in one pass raised one VSS node's resistance to its port by 46%. The series resistors are exact for current that leaves through the port, as on the supplies, but not for current that passes between groups of one net, as on the folding nodes, where the reduced netlist reads the drop too large. The program prints the sizes before and after, the capacitance kept and the largest rise of a resistance to its port. It stops on a line that it can't read, on a value that is not a number, on a subcircuit without its `.ends` and on wiring that reaches no node named for its net.
+A resistor never joins two nets, all of Magic's capacitance stays, and every port keeps its name. The rise limit in the last step matters on the supplies. Their straps make a mesh of many parallel paths that each carry under 1%, and dropping all of those in one pass raised one VSS node's resistance to its port by 46%. Each series resistor gives its group the right resistance to the port, which suits current that leaves through the port, as on the supplies, but not current that passes between groups of one net, as on the folding nodes, where the reduced netlist reads the drop too large. The program prints the sizes before and after, the capacitance kept and the largest rise of a resistance to its port. It stops on a line that it can't read, on a value that is not a number, on a subcircuit without its `.ends` and on wiring that reaches no node named for its net.
 
 In the sign-off, lvs compares the OTA's layout with its schematic, and pex reads the wiring from the reduced netlist and matches it to the schematic. The fault cascode_l_halved therefore rebuilds the reduced netlist from its own layout, while ota_output_short rebuilds only the layout, which lvs judges.
 
