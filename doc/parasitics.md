@@ -221,7 +221,7 @@ The seconds a cycle are the difference between the two runs over two cycles, whi
 
 ### Reduced extraction
 
-The benches now run on the reduction of the OTA's extraction that `make` writes to `build/reduced/ota.spice`, described in the README's section on the reduced extraction. On the OTA's extraction as built on commit bead4fb it gives these sizes, with the reduction of commit cab1959.
+The benches now run on the reduction of the OTA's extraction that `make test` and `make signoff` write to `build/reduced/ota.spice`, described in the README's section on the reduced extraction. On the OTA's extraction as built on commit bead4fb it gives these sizes, with the reduction of commit cab1959.
 
 | Netlist | Devices | Nodes | Resistors | Capacitors | Wiring capacitance |
 |---|---|---|---|---|---|
@@ -260,7 +260,7 @@ The seconds a cycle were measured as in the table above, on the decks that signo
 
 The whole sign-off of the sample-and-hold, `signoff run signoff/sample_hold.toml` with its faults, took 50 CPU-minutes on the reduced netlist (3,007 s user and 10 s system under `/usr/bin/time`, on commit 19c4528, 18 minutes of wall time beside a second sign-off run), against 231 CPU-minutes on the full extraction on commit 4c802bd, so the reduction saves about 180 core-minutes a CI run. The fresh-clone CI run of commit 4127ede took 19 minutes from clone to verdict on eight cores, which two other simulations shared, against 54 minutes for commit 67de8a7 on the full extraction.
 
-The reduced netlist runs 3.5 times faster, well short of the 0.46 s a cycle that the architecture's cost table gives for the reduced library cells. Two things hold it back. The dense meshes of resistors that VDD and VSS keep make each factorisation costly, and with both supplies shorted to their ports, in a diagnostic run of the 2-cycle deck, the factor time fell from 12.4 to 2.2 s of a 25 s transient while other runs shared the machine. The 212 device instances take most of the rest, about 10 s of it, because a device merges with another only when all four of its nodes coincide, and the bulk pins of a row's fingers split into groups as their wiring spreads.
+The reduced netlist runs 3.5 times faster, well short of the 0.46 s a cycle that the cost table gives for the reduced library cells (Rechold architecture, section Build and CI). Two things hold it back. The dense meshes of resistors that VDD and VSS keep make each factorisation costly, and with both supplies shorted to their ports, in a diagnostic run of the 2-cycle deck, the factor time fell from 12.4 to 2.2 s of a 25 s transient while other runs shared the machine. The 212 device instances take most of the rest, about 10 s of it, because a device merges with another only when all four of its nodes coincide, and the bulk pins of a row's fingers split into groups as their wiring spreads.
 
 ### Figures that the extraction can't give
 
