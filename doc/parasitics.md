@@ -206,6 +206,27 @@ The rows are now judged on the reduced extraction, whose figures the README's re
 
 The whole cell's extraction takes 4 to 5 ns more than its library cells alone. At tt the step passes its final value between 4 and 5 ns after S4, overshoots by 3.3% (positive) and 3.8% (negative) at 5.2 ns and rings at about 250 MHz, 0.9% under at 8 ns and 0.2% over at 10 ns, before it settles at 12.45 ns. The slew reads 0.188 to 0.218 V/ns, against 0.21 to 0.27 V/ns on the library cells (Rechold architecture, section Closing the design on its parasitics), which the larger output load would explain. The overshoot is like the library cells' 2.9 to 4.6%, but the ringing takes 4 to 5 ns longer to decay into the band, and it costs most of the time. In an earlier run of the cell with its first supply grid, ota_settle read 11.5 to 12.4 ns, so the supplies and the output straps changed little here. The row's 7.0 ns is far off, and no change for it was tried on the whole cell in this issue.
 
+### Where the whole cell's time goes
+
+Diagnostic runs of ota_settle at tt on copies of the full extraction of commit bead4fb, each with the resistors of some nets shorted or the capacitors of some nets removed and given to signoff through `extracted`, split the 4.8 ns between the library cells alone (7.61 ns in the same runs) and the whole cell (12.45 ns). None of these copies is committed.
+
+| Copy of the extraction | ota_settle (ns) | phase_margin (deg) |
+|---|---|---|
+| as extracted | 12.45 | 58.9 |
+| VDD and VSS resistors shorted | 10.85 | 59.3 |
+| FP and FN resistors shorted | 10.44 | |
+| FP, FN, OUTP and OUTN resistors shorted | 10.28 | 65.7 |
+| every resistor shorted | 9.61 | 66.7 |
+| every resistor shorted, the pfet boosters' inner capacitance removed | 7.58 | 68.3 |
+| the pfet boosters' inner capacitance removed | 9.65 | 61.3 |
+| the same with FP and FN resistors shorted | 7.94 | 64.3 |
+
+About 2.8 ns is wiring resistance, most of it on the folding nodes, which run 73 ohms from the pair's drains to the fold cascodes' sources against about 29 ohms inside the cells. About 2 ns is the capacitance of the pfet cascodes' boosters' inner nets, VP_A, VP_B and VP_D and their VN twins, which each run from one half of the booster to the other through the upper channel's bus and pick up about 35 fF there. In the slew the booster's pair steers its whole tail while its folded branch sources less, so the branch empties and recovers late, and FP overshoots by about 80 mV on the way back. The levers this points to are short jumpers between each booster's halves in the top tier, FP and FN buses as wide as the outputs with metal3 straps from the pair to the fold, and then the supplies. Even all of them would leave the library cells' 7.6 ns at tt, so the row also needs a change in the circuit.
+
+The same runs found one cause of the low saturation margin at ss_hot. The nfet reference stack's fingers are 5 um wide, and their even contact count leaves about 195 ohms between the two fingers on each of N1 to N9 in Magic's extraction. With those shorted, sat_margin at ss_hot rose from 37.8 to 53.8 mV, and with FP and FN shorted as well to 57.7 mV. The folding nodes' wiring takes 16 mV from the folding sources, which limit at the other corners, and the supplies about 12 mV at ss_hot.
+
+The stack's fingers were then drawn 5.1 um wide, for an odd contact count, in the layout and the schematic alike. In `signoff run signoff/sample_hold.toml --only drc,lvs,pex,spec` on the reduced extraction of that layout, sat_margin at ss_hot rose from 33.6 to 49.0 mV, but the folding sources' corners fell by 1.2 to 1.4 mV (36.9 mV at ff_cold), and phase_margin fell from 55.3 to 54.7 degrees at ff_cold, under its 55 degrees, with the crossover at 242.3 against 244.1 MHz. The wider row moves every group of the bottom tier, and the run did not separate that from the lower VREFN, so the change was not kept. It is the third attempt on the saturation margin of the whole cell, after the output straps and the shorter stack above.
+
 ### Cost of a clocked run
 
 The ota_startup deck that `signoff sim signoff/sample_hold.toml ota_startup --corner tt` wrote for an extraction of the OTA with the first supply straps (spines 24 um apart, straps on the sources' and sinks' rails only, 39,317 resistors) was cut to 2 and to 4 cycles from the top rail and run with ngspice on one thread, with and without `.options klu`, while other simulations shared the machine. Each cycle is 20 ns at a maximum step of 50 ps.
