@@ -31,8 +31,7 @@ Ecm servo 0 value={1e6*((v(outp)+v(outn))/2 - v(vcm) + v(xdut.vbn) - v(cmfb))}
 Rcm servo cmfb 1e12
 
 
-* Solve with KLU, which gives the same AC result and runs an extracted OTA several times faster
-.options klu
+* Keep ngspice's default solver, because KLU's operating point failed at ss_cold on one reduced extraction
 .control
 * Write the operating point's device table, from which the post step takes the boosters' input gm
 op

@@ -386,7 +386,7 @@ The static benches hold the OTA in unity DC feedback through 1 GH chokes, with D
 | ota_startup | the same network clocked at 50 MHz with S2, S3 and S4 switching, 30 cycles from each rail with Cc and Cr empty | cm_settle_ns, cm_settle_high_ns, cm_settle_low_ns, cm_final_high_mv, cm_final_low_mv |
 | ota_settle | the same network with a full-scale input of each polarity sampled from the reset state and a hold stretched to 100 ns | settle_ns, error_7ns_pct, slew_v_per_ns, gap_ps |
 
-Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S1, S2 and S3 off in the hold phase, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output. The loop and ota_ac decks solve with KLU, which gave the same margin and crossover as the default solver, to the printed digit, in a check at ff_cold on the schematic, and runs the extracted cells several times faster. ngspice refuses .noise under KLU, so ota_op keeps the default solver.
+Until the sampling network is drawn, the loop bench holds S4 as kit lvt devices at tg_s4's size, Cs as four 19.175 um MIM units a side, Cd as cd_array's two anti-parallel halves, S1, S2 and S3 off in the hold phase, 83 fF on each summing node and 60 fF on each Cs bottom plate for the extracted plate and route parasitics, and 1 pF on each output. The loop and ota_ac decks solve with ngspice's default solver. They ran with KLU, which gave the same margin and crossover to the printed digit in a check at ff_cold on the schematic, until KLU's operating point failed at ss_cold in ota_ac on one reduced extraction in CI, with gmin and source stepping, where the default solver converged and read 94.05 dB. Magic's extraction of the same layout differs a little from run to run (38,243 and 38,263 resistors on two runs), so each CI run reduces a slightly different netlist. ngspice refuses .noise under KLU, so ota_op keeps the default solver too, while the transient decks keep KLU.
 
 ota_op's post step, `benches/ota_op.tcl`, reads ngspice's device tables. The saturation margin is |Vds| - Vdsat over every device of the cell except those that carry under 1 nA, which are the CMFB switches, the mirrors' dummies and the clamps (at ff_hot the clamps leak up to 5 nA and are counted), and the two cascode gate reference stacks, whose lower devices sit in triode by design. The post step finds the stacks and the input pair by their nets in `cells.spice`, the DUT netlist that signoff writes into the run folder, so that the check holds on a flat extracted netlist whose devices are renumbered. It flattens the netlist from the `ota` subcircuit down and gives each kit device the name that ngspice's tables cut to 21 characters. A stack device is one with its drain or source on an inner net of a stack, N1 to N9 or P1 to P7, which takes in each stack's top device as well. A pair device is one with its gate on INP or INN and its source or drain on TAIL. A piece of an rc-extracted net, NET__..., counts as NET. The post step stops when cells.spice is missing or has no `ota`, when no device is on the stacks' nets or on the pair's, when a table names a device that is not in the netlist, and when a cut name could stand for two devices. Vds is taken by its size, because an extracted device may name its drain and source the other way. The noise factor is the input-referred differential noise density at 50 MHz times one side's gm over 8kT, with one side's gm taken as half the pair's.
 
