@@ -18,8 +18,8 @@ proc reference_stack {w top inner bottom} {
 
 set primitive assembly
 set params [dict create ports {INP INN OUTP OUTN CMSP CMSN CMFB VCM PHI1 PHI2 IBIAS VDD VSS} \
-    outputs {OUTP OUTN} centre {sink pair fold} \
-    bus_widths {VDD 1.2 VSS 1.2 OUTP 2.0 OUTN 2.0 FP 0.5 FN 0.5}]
+    outputs {OUTP OUTN} strapped {OUTP OUTN FP FN} centre {sink pair fold} \
+    bus_widths {VDD 1.2 VSS 1.2 OUTP 2.0 OUTN 2.0 FP 2.0 FN 2.0}]
 
 # Input pair, sources and sinks from the library
 dict set params parts pair [dict merge [library_cell pair_ota] \
@@ -69,7 +69,7 @@ dict set params parts bias_n [dict create bulk VSS guard ptap rails {VSS 2.5} ro
     {nfet_01v8 0.5 {{9.1 IBIAS VSS VBP 2}}}
 }]
 dict set params parts tail [dict create bulk VSS guard ptap rails {VSS 2.5} rows {
-    {nfet_01v8 0.5 {{10 NT VSS NT 1} {10 NT VSS TAIL 53}}}
+    {nfet_01v8 0.4 {{10 NT VSS NT 1} {10 NT VSS TAIL 53}}}
 }]
 dict set params parts bias_p [dict create bulk VDD guard nwell rails {VDD 2.5} rows {
     {pfet_01v8 0.5 {{7 VBP VDD NTS 1} {7 VBP VDD NNS 1}}}
@@ -77,9 +77,9 @@ dict set params parts bias_p [dict create bulk VDD guard nwell rails {VDD 2.5} r
     {pfet_01v8 0.3 {{20 VCP0 NTS NT 1} {20 VCP0 NNS VCN0 1} {20 VCP0 VQS VBN 4}}}
 }]
 dict set params parts stack_n [dict create bulk VSS guard ptap rails {VSS 2.5} rows [list \
-    [list nfet_01v8 0.3 [reference_stack 5 VCN0 {N1 N2 N3 N4 N5 N6 N7 N8 N9} VSS]]]]
+    [list nfet_01v8 0.3 [reference_stack 5.1 VCN0 {N1 N2 N3 N4 N5 N6 N7 N8 N9} VSS]]]]
 dict set params parts stack_p [dict create bulk VDD guard nwell rails {VDD 2.5} rows [list \
-    [list pfet_01v8 0.3 [reference_stack 10 VCP0 {P1 P2 P3 P4 P5 P6 P7} VDD]]]]
+    [list pfet_01v8 0.3 [reference_stack 9.4 VCP0 {P1 P2 P3 P4 P5 P6 P7} VDD]]]]
 
 # Common-mode sense and refresh switches, each A, B and its clock
 dict set params parts cmfb_switch [dict create params {n_w 1 n_l 0.15 n_fingers 1} per_row 4 switches {

@@ -8,6 +8,7 @@ namespace eval ::rechold::assembly {
         arrays {}
         ports required
         outputs {}
+        strapped {}
         bus_widths {VDD 0.6 VSS 0.6}
     }
 }
@@ -213,8 +214,16 @@ proc ::rechold::assembly::plan {cell params} {
         lappend arrays [dict create plan $sub nets [dict get $array nets]]
     }
     set halves [lmap name $placed {dict get $parts $name}]
-    return [dict create cell $cell primitive assembly params $params ports [dict get $params ports] \
+    set plan [dict create cell $cell primitive assembly params $params ports [dict get $params ports] \
         halves $halves arrays $arrays tiers [dict get $params tiers]]
+
+    # Check that each strapped net joins two parts or more
+    foreach net [dict get $params strapped] {
+        if {[user_count $plan $net] < 2} {
+            error "strapped: net $net joins fewer than two parts"
+        }
+    }
+    return $plan
 }
 
 # Return the subcircuit lines of every part and array, numbered through, with each well on its net

@@ -8,7 +8,7 @@ namespace eval ::rechold::assembly {
     variable column_half 40
     variable stack_reach 340
     variable spine_pitch 1200
-    variable output_straps 6
+    variable track_straps 6
     variable spine_half 200
 }
 
@@ -292,8 +292,10 @@ proc ::rechold::assembly::draw {plan} {
         }
     }
 
-    # Join each output's tracks straight through metal3, since the branch current runs between them
-    set columns [concat $stacks [output_straps $parts [dict get $plan params outputs]]]
+    # Join the tracks of each strapped net straight through metal3, since the branch current runs between them
+    set straps [track_straps $parts [dict get $plan params strapped]]
+    set columns [concat $stacks [lmap strap $straps {lindex $strap 0}]]
+    set joins {}
 
     # Join each net's two buses through a metal3 column near its users
     foreach net $lower {
@@ -319,6 +321,7 @@ proc ::rechold::assembly::draw {plan} {
             error "$cell: no column joins the two buses of $net clear of the risers"
         }
         lappend columns $x
+        lappend joins $x
         set half [expr {max($column_half, [bus_half $plan $net])}]
         bus_stack $x $ya met3
         bus_stack $x $yb met3
@@ -371,7 +374,7 @@ proc ::rechold::assembly::draw {plan} {
     # Tie the supplies together over the parts, and feed them from metal5
     set parts_box [list $left [tcl::mathfunc::min {*}[lmap part $parts {lindex [dict get $part @outline] 1}]] \
         $right [tcl::mathfunc::max {*}[lmap part $parts {lindex [dict get $part @outline] 3}]]]
-    foreach {net box} [supply_grid $parts $columns $keep_out $parts_box] {
+    foreach {net box} [supply_grid $parts [concat $stacks $joins] $straps $keep_out $parts_box] {
         dict set labels $net [list metal5 {*}$box]
     }
 
@@ -458,9 +461,9 @@ proc ::rechold::assembly::place_array {cell array buses risers stacks left right
 # Strap every part's wide supply rails on metal4 and join the straps through metal5 spines
 # Magic keeps one contact a plane, so no via may sit on another. Each strap steps up from its rail
 # through a via2 and a via3 set 140 apart, in two rows off the rail's middle, where the row engine
-# puts its via1s, every 3 um and clear of the metal3 columns, and each spine drops a via4 onto a
-# strap of its net where no via3 stands.
-proc ::rechold::assembly::supply_grid {parts columns keep_out box} {
+# puts its via1s, every 3 um and clear of the metal3 columns and of the track straps' spans, and each
+# spine drops a via4 onto a strap of its net where no via3 stands.
+proc ::rechold::assembly::supply_grid {parts columns straps keep_out box} {
     variable spine_pitch
     variable spine_half
     lassign $box left bottom right top
@@ -501,6 +504,12 @@ proc ::rechold::assembly::supply_grid {parts columns keep_out box} {
                     set near 0
                     foreach c $columns {
                         if {abs($c + 140 - $x - 70) < 450} {
+                            set near 1
+                        }
+                    }
+                    foreach strap $straps {
+                        lassign $strap c y1 y2
+                        if {abs($c + 140 - $x - 70) < 450 && $y + 300 > $y1 && $y - 300 < $y2} {
                             set near 1
                         }
                     }
@@ -551,15 +560,15 @@ proc ::rechold::assembly::supply_grid {parts columns keep_out box} {
     return $labels
 }
 
-# Join the tracks of each output that stand over one another with metal3 straps
+# Join the tracks of each strapped net that stand over one another with metal3 straps
 # A strap lands on each track through a via2 midway between two of the track's via1s, because
-# Magic keeps one contact a plane, and it is returned as a column for other metal3 to keep clear of.
-proc ::rechold::assembly::output_straps {parts outputs} {
-    variable output_straps
+# Magic keeps one contact a plane, and it is returned with its span for other metal3 to keep clear of.
+proc ::rechold::assembly::track_straps {parts nets} {
+    variable track_straps
     variable ::rechold::magdir
     set taken {}
     set index 0
-    foreach net $outputs {
+    foreach net $nets {
         set tracks {}
         foreach part $parts {
             if {![dict exists $part $net]} {
@@ -583,7 +592,7 @@ proc ::rechold::assembly::output_straps {parts outputs} {
         }
         set tracks [lsort -integer -index 2 $tracks]
 
-        # Strap neighbouring tracks where they overlap, each output's straps apart from the other's
+        # Strap neighbouring tracks where they overlap, each net's straps apart from the others'
         foreach low [lrange $tracks 0 end-1] high [lrange $tracks 1 end] {
             lassign $low lx1 lx2 ly lh lvias
             lassign $high hx1 hx2 hy hh hvias
@@ -592,9 +601,9 @@ proc ::rechold::assembly::output_straps {parts outputs} {
             if {$x2 - $x1 < 2000} {
                 continue
             }
-            set step [expr {($x2 - $x1) / $output_straps}]
-            for {set k 0} {$k < $output_straps} {incr k} {
-                set want [expr {$x1 + $k * $step + $index * $step / 2}]
+            set step [expr {($x2 - $x1) / $track_straps}]
+            for {set k 0} {$k < $track_straps} {incr k} {
+                set want [expr {$x1 + $k * $step + $index * $step / [llength $nets]}]
                 set x ""
                 for {set try 0} {$try < 400 && $x eq ""} {incr try} {
                     set probe [expr {$want + ($try % 2 ? 1 : -1) * ($try + 1) / 2 * 10}]
@@ -605,7 +614,7 @@ proc ::rechold::assembly::output_straps {parts outputs} {
                         }
                     }
                     foreach other $taken {
-                        if {abs($other + 140 - $probe) < 300} {
+                        if {abs([lindex $other 0] + 140 - $probe) < 300} {
                             set clear 0
                         }
                     }
@@ -619,7 +628,7 @@ proc ::rechold::assembly::output_straps {parts outputs} {
                 ::rechold::via_up met2 $x $ly
                 ::rechold::via_up met2 $x $hy
                 ::rechold::paint_rect metal3 [expr {$x - 50}] [expr {$ly - 50}] [expr {$x + 50}] [expr {$hy + 50}]
-                lappend taken [expr {$x - 140}]
+                lappend taken [list [expr {$x - 140}] $ly $hy]
             }
         }
         incr index

@@ -8,10 +8,10 @@
 
 * Reference current and tail
 XB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XB1 NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XB1 NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XB1S NTS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XB1C NT VCP0 NTS VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XT TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=1.477 as=1.477 pd=10.48 ps=10.48 m=53 mult=53
+XT TAIL NT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.4 ad=1.477 as=1.477 pd=10.48 ps=10.48 m=53 mult=53
 
 * Input pair
 XPAIR FP FN INP INN TAIL VSS pair_ota
@@ -28,26 +28,26 @@ XQC VBN VCP0 VQS VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=2.9 as=4.35 pd=20.29 
 * Cascode gate references
 * Each is a stack of short devices with one gate, so that its threshold matches
 * the cascodes' own and VREFN and VREFP follow the sinks' and sources' Vdsat.
-XN0 VCN0 VCN0 N1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN1 N1 VCN0 N2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN2 N2 VCN0 N3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN3 N3 VCN0 N4 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN4 N4 VCN0 N5 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN5 N5 VCN0 N6 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN6 N6 VCN0 N7 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN7 N7 VCN0 N8 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN8 N8 VCN0 N9 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN9 N9 VCN0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN0 VCN0 VCN0 N1 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN1 N1 VCN0 N2 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN2 N2 VCN0 N3 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN3 N3 VCN0 N4 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN4 N4 VCN0 N5 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN5 N5 VCN0 N6 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN6 N6 VCN0 N7 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN7 N7 VCN0 N8 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN8 N8 VCN0 N9 VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
+XN9 N9 VCN0 VSS VSS sky130_fd_pr__nfet_01v8 w=5.1 l=0.3 ad=1.479 as=1.479 pd=10.78 ps=10.78
 XNS NNS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XNC VCN0 VCP0 NNS VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP0 VCP0 VCP0 P1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP1 P1 VCP0 P2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP2 P2 VCP0 P3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP3 P3 VCP0 P4 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP4 P4 VCP0 P5 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP5 P5 VCP0 P6 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP6 P6 VCP0 P7 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP7 P7 VCP0 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP0 VCP0 VCP0 P1 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP1 P1 VCP0 P2 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP2 P2 VCP0 P3 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP3 P3 VCP0 P4 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP4 P4 VCP0 P5 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP5 P5 VCP0 P6 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP6 P6 VCP0 P7 VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
+XP7 P7 VCP0 VDD VDD sky130_fd_pr__pfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38
 XPI VCP0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * Booster for the nfet cascode under OUTN

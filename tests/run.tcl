@@ -697,6 +697,11 @@ case "assembly parts stand once in three tiers" {
     }
     expect_error "colour: unknown parameter of assembly" {rechold::assembly::plan a [dict merge $small {colour red}]}
 }
+case "assembly straps only a net that joins two parts" {
+    rechold::assembly::plan a [dict merge $small {strapped {X Y}}]
+    expect_error "strapped: net NB joins fewer than two parts" {rechold::assembly::plan a [dict merge $small {strapped {X NB}}]}
+    expect_error "strapped: net Q joins fewer than two parts" {rechold::assembly::plan a [dict merge $small {strapped {Q}}]}
+}
 case "assembly part nets and rows are checked" {
     set parts $small_parts
     dict set parts pair nets {DA X DB Y GA INP GB INN S T}

@@ -217,6 +217,7 @@ An assembly builds a cell of many groups, such as the OTA, from a dictionary of 
 | arrays | capacitor arrays, each a cap_array cell with its plates' nets | none |
 | ports | the cell's ports, in order | required |
 | outputs | nets taken out on metal3 at the right edge | none |
+| strapped | nets whose tracks in parts that stand over one another are joined by metal3 straps | none |
 | bus_widths | bus widths in um by net | VDD and VSS 0.6 |
 
 A row of a plain part is a device, a length and its entries, each entry a finger width, gate, source, drain, finger count and repeat count. One row holds one finger width. A part that names a rail wider than 1.25 um on VDD or VSS gets the metal4 strap and the spines' via4s that the OTA's layout section describes.
@@ -351,7 +352,7 @@ Each group stands in its own guard ring, and its tracks leave it on metal2 riser
 
 The supplies do not run through the channels alone. Every wide VDD or VSS rail of a group carries a metal4 strap with via stacks every 3 um, and metal5 spines over the whole cell, alternately VDD and VSS, drop a via4 onto every strap of their net. The VDD spines hang from a metal5 bar above the cell and the VSS spines from a bar below, which carry the two ports. With the supplies fed only through the channels, an operating point of the first extracted layout at tt sagged to 1.663 V at the far folding sources and rose to 71 mV on the tail. With straps on the folding sources' and sinks' rails and spines 24 um apart, the same point read 1.781 V and 19.6 mV at worst, and with a 2.5 um rail and its strap on every group that carries current and spines 12 um apart, as drawn now, 1.792 V and 8.4 mV.
 
-Each output carries the branch current from the pfet cascodes to the nfet cascodes, so six metal3 straps an output join sink_ota's output track straight to fold_ota's over the pair. Each lands on a track through a via2 midway between two of the track's via1s, because Magic keeps one contact a plane. The outputs' buses are 2.0 um wide.
+Each output carries the branch current from the pfet cascodes to the nfet cascodes, so six metal3 straps an output join sink_ota's output track straight to fold_ota's over the pair. Each folding node carries the pair's drain current into the fold cascodes' sources, so six metal3 straps a node join the pair's drain track to fold_ota's inner track in the same way. Each strap lands on a track through a via2 midway between two of the track's via1s, because Magic keeps one contact a plane. The supplies' via stacks keep clear of a strap only over the height that it spans. The buses of the outputs and of the folding nodes are 2.0 um wide.
 
 The schematic stays hand-written. A device that the layout draws as several fingers on shared stripes carries each finger's average share of the drawn diffusion in `netlist/ota.spice`, so that the schematic and the extraction close on the same junctions. LVS drops the groups' shorted dummies. The subcircuit that the build writes to `build/spice/ota.spice` lists every finger with its own junctions and is not used by sign-off.
 
