@@ -32,11 +32,11 @@ holds it.
        boosters of an nfet pair, since the boosters must reach 0.43 V at
        ss_cold. On the OTA schematic in `signoff run
        signoff/sample_hold.toml`, ota_op's least saturation margin over
-       every biased device, boosters included, is 56.4 mV at ss_cold, and
-       ota_ac's gain is 88.4 dB at ff_hot. On the extracted OTA in the
-       sign-off run on commit 4c802bd the gain is 89.1 dB at ff_hot and
-       passes, and the margin is 37.8 mV at ss_hot, which waits under
-       sample_hold:spec:sat_margin.
+       every biased device, boosters included, is 54.99 mV at ss_hot, and
+       ota_ac's gain is 88.2 dB at ff_hot, in `signoff sim` of the
+       schematic on commit d93a108. On the OTA's reduced extraction in the
+       sign-off run on the same commit the gain is 87.8 dB at ff_hot and
+       the margin 50.65 mV at ff_cold, and both rows pass.
    * - O2
      - high
      - With folding sources weaker than the tail, a full slew cuts off one
@@ -299,10 +299,11 @@ holds it.
        whose cascode gates come from stacks of ten nfet and eight pfet 0.3
        um devices, so each reference follows its device's Vdsat plus 60 to
        70 mV. `make sizing` prints both stacks at both ends of the swing
-       (0.460 V and 0.479 V against 0.5 V at ss_hot). On the schematic,
-       ota_op's least margin is 56.4 mV at ss_cold over the quiescent point
-       and both ends of the swing. On the extracted OTA it is 37.8 mV at
-       ss_hot, and the row waits under sample_hold:spec:sat_margin.
+       (0.460 V and 0.479 V against 0.5 V at ss_hot). The layout draws the
+       nfet stack's fingers 5.1 um and the pfet stack's 9.4 um wide. On the
+       schematic, ota_op's least margin over the quiescent point and both
+       ends of the swing is 54.99 mV at ss_hot, and on the reduced
+       extraction 50.65 mV at ff_cold, both on commit d93a108.
    * - P2
      - high
      - A continuous-time CMFB can't bias its sense pairs at ss_cold, because
@@ -411,9 +412,9 @@ holds it.
      - The nfet cascodes are 24 fingers of 19.6/0.3 a side. `make sizing`
        gives a nfet stack of 0.459 V at ss_hot and an nfet cascode margin
        of 90.9 mV at a 0.49 V output. On the schematic ota_op's least
-       margin at either end of the swing is 56.4 mV (ss_cold). On the
-       extracted OTA the nfet cascodes read 37.8 mV at ss_hot, at the low
-       end of the swing, and the row waits under sample_hold:spec:sat_margin.
+       margin at either end of the swing is 54.99 mV (ss_hot) on commit
+       d93a108. On its reduced extraction the least margin is 50.65 mV at
+       ff_cold, in the folding sources, and the nfet cascodes keep more.
    * - E1
      - high
      - The hold loop loses about 21 degrees to its parasitics, 63.1 on the

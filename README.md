@@ -321,7 +321,7 @@ The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair,
 | Part | Devices | Bias |
 |---|---|---|
 | input pair | pair_ota, 20 x 4/0.15 a side | 0.5 mA a side |
-| tail | nfet_01v8 53 x 10/0.5 | about 1.0 mA, mirrored from 20 uA |
+| tail | nfet_01v8 53 x 10/0.4 | about 1.0 mA, mirrored from 20 uA |
 | folding sources | fold_ota, pfet_01v8 44 x 10/0.5 a side, gate VBP | 1.25 mA a side |
 | pfet cascodes | fold_ota, pfet_01v8 44 x 19.6/0.3 a side | 0.75 mA a side |
 | nfet cascodes | sink_ota, nfet_01v8 24 x 19.6/0.3 a side | 0.75 mA a side |
@@ -331,7 +331,7 @@ The OTA is a fully differential folded cascode with an nfet_01v8_lvt input pair,
 | clamps | nfet_01v8_lvt 1/0.5 from VDD on each nfet cascode gate, pfet_01v8_lvt 1/0.5 to VSS on each pfet cascode gate, each on the side that would cut its cascode off | off in normal operation |
 | CMFB | Cc of 0.2 pF from each sense input to CMFB, Cr of 0.2 pF a side, nfet_01v8_lvt 1/0.15 switches | none |
 
-The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5/0.3 devices and a stack of eight pfet_01v8 10/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
+The input branches of fold_ota and sink_ota are the bias replicas. Each carries its mirror's unit current through one unit and one cascode, with the mirror gate tied to the cascode drain. That sets VBP for the folding sources and VBN, the sink bias that the refresh capacitors are charged against, and the replica's inner node is the reference VREFP or VREFN that the boosters hold the sources' and sinks' drains at. The replica cascodes' gates come from a stack of ten nfet_01v8 5.1/0.3 devices and a stack of eight pfet_01v8 9.4/0.3 devices, each at 20 uA with one gate. A stack behaves like one long device whose threshold is that of the 0.3 um cascodes, so the references sit near each device's Vdsat plus 60 to 70 mV at every corner, where a single narrow diode moved by 50 mV between ss_hot and ff_hot. The pfet cascodes' boosters are folded cascodes because an nfet pair at VREFP can't pull a pfet_01v8 cascode gate down to the 0.43 V that it needs at ss_cold.
 
 The pfet cascodes' boosters set the hold loop's margin. Each drives about 1.5 pF of cascode gate from a high-impedance output, so above the booster's unity-gain frequency the gate follows the folding node through Cgs and the cascode's transconductance falls. The booster's folded branch therefore has a single 20/0.3 cascode and a 2/0.5 mirror load, which keep its own poles well above the loop's crossover, and its input pair is 2 x 10/0.3, which puts little capacitance on the folding node. A larger pair lowers the noise factor and costs margin, and a capacitor on the booster's output raises the margin but leaves a slow settling tail. The page "The hold loop with its parasitics" in doc/ gives the runs behind these choices.
 
@@ -415,23 +415,23 @@ The schematic run of `make designtime` read these figures. At the quiescent outp
 
 ### Results
 
-These figures come from the CI run of `signoff run signoff/sample_hold.toml` on commit 4127ede, on the OTA's reduced extraction, each at its worst corner. The full extraction's column comes from the sign-off run on commit 4c802bd, on the same layout, and the schematic's from the sign-off runs before the cell was laid out, with each finger's junctions.
+These figures come from `signoff run signoff/sample_hold.toml` on commit d93a108, on the OTA's reduced extraction, and from `signoff sim signoff/sample_hold.toml ota_ac ota_dc loop ota_op ota_settle --schematic` on the same circuit, with each finger's junctions, each at its worst corner. The full extraction's column comes from the sign-off run on commit 4c802bd, on the layout before the folding-node straps and the bias changes of the page on the hold loop with its parasitics.
 
-| Row | Reduced extraction | Full extraction | Limit | Schematic with junctions |
+| Row | Reduced extraction | Limit | Schematic with junctions | Full extraction, earlier layout |
 |---|---|---|---|---|
-| ota_gain | 89.1 dB at ff_hot | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
-| ota_gain_perturbation | 89.1 dB at ff_hot, within 0.03 dB of ota_gain at every corner | 89.1 dB at ff_hot | at least 70 dB | 88.4 dB at ff_hot |
-| phase_margin | 55.4 degrees at ff_cold | 55.6 degrees at ff_cold | at least 55 degrees | 66.9 degrees at ff_cold |
-| sat_margin | 33.6 mV at ss_hot, not met | 37.8 mV at ss_hot, not met | at least 50 mV | 56.4 mV at ss_cold |
-| cm_error | 9.7 mV at ff_hot | 8.7 mV at ff_hot | at most 10 mV | 3.9 mV at ff_hot |
-| cm_phase_margin | 72.2 degrees at ss_cold | 72.1 degrees at ss_cold | at least 45 degrees | 71.5 degrees at ss_hot |
-| ota_settle | 12.62 ns at tt, not met | 12.45 ns at tt, not met | at most 7.0 ns | 7.18 ns at ss_hot |
+| ota_gain | 87.8 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
+| ota_gain_perturbation | 87.8 dB at ff_hot, within 0.003 dB of ota_gain at every corner | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
+| phase_margin | 57.9 degrees at ff_cold | at least 55 degrees | 67.8 degrees at ff_cold | 55.6 degrees at ff_cold |
+| sat_margin | 50.65 mV at ff_cold | at least 50 mV | 54.99 mV at ss_hot | 37.8 mV at ss_hot, not met |
+| cm_error | 7.4 mV at ff_hot | at most 10 mV | 4.8 mV at ss_cold | 8.7 mV at ff_hot |
+| cm_phase_margin | 71.7 degrees at ss_cold | at least 45 degrees | 71.4 degrees at ss_hot | 72.1 degrees at ss_cold |
+| ota_settle | 11.67 ns at ff_hot, not met | at most 7.0 ns | 7.13 ns at ss_hot, not met | 12.45 ns at tt, not met |
 
-On the reduced extraction the OTA draws 3.25 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.49 to 7.21, 7.21 at ff_hot, and its input capacitance 128.7 to 134.7 fF. On the full extraction it drew the same current, with a noise factor of 6.43 to 7.16 and 129 to 135 fF, and on the schematic 3.29 to 3.41 mA with a noise factor of 5.16 to 5.99. The reduction reads the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
+On the reduced extraction the OTA draws 3.24 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.39 to 7.06, 7.06 at ff_hot, and its input capacitance 127.2 to 132.1 fF. On the schematic it draws 3.29 to 3.40 mA with a noise factor of 5.16 to 5.92. The reduction read the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt on the earlier layout, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
 
 `signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
-`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the reduced extraction the gain only falls from 89.1 to 76.1 dB at ff_hot, as on the full one, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
+`tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the reduced extraction the gain only falls from 87.8 to 75.4 dB at ff_hot in the sign-off run on commit d93a108, as on the full one, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
 
 ## Sizing
 

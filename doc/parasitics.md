@@ -164,7 +164,7 @@ The cell ota is drawn by `cells/ota.tcl` from the library's primitives, and `sig
 
 ### Size and extraction
 
-The cell is 283.11 um by 187.31 um, 53,028 um2 by the lvs check's figure on commit 4c802bd, against the architecture's budget of 12,000 um2. The library cells alone take most of the budget, fold_ota 6,636 um2, sink_ota 4,260 um2 and pair_ota 672 um2 by their own bounding boxes, and the two bus channels, the risers beside each group and the middle tier, which holds only the pair, the tail and the bias, take most of the rest. The budget is not met, and the core_area stretch row can't be met with this OTA.
+The cell is 281.61 um by 190.31 um, 53,592 um2 by the lvs check's figure on commit d93a108 (53,028 um2 on commit 4c802bd), against the architecture's budget of 12,000 um2. The library cells alone take most of the budget, fold_ota 6,636 um2, sink_ota 4,260 um2 and pair_ota 672 um2 by their own bounding boxes, and the two bus channels, the risers beside each group and the middle tier, which holds only the pair, the tail and the bias, take most of the rest. The budget is not met, and the core_area stretch row can't be met with this OTA.
 
 `signoff extract signoff/sample_hold.toml ota` took 43 s on commit 4c802bd while other simulations shared the machine, and the pex item of the sign-off run 27 s. The flat netlist holds 598 transistors, 4 MIM capacitors, 38,243 resistors, 1,928 capacitors and 3,521 nodes. VDD and VSS carry 35,148 of the resistors, because every tap contact of every ring and every via of the supply straps is a resistor of its own.
 
@@ -192,7 +192,7 @@ The sign-off run of commit 4c802bd read these figures on the extraction, beside 
 
 The gain is 89.1 to 94.2 dB, against 88.4 dB at worst on the schematic, and ota_dc agreed with ota_ac within 0.02 dB at every corner. The phase margin passes by 0.55 degrees at ff_cold. In the run on commit 566cdbe, before the output straps, it read 53.4 degrees there and 54.9 at ss_cold, and the output straps with the wider output buses gave back 2.2 to 2.5 degrees at those corners and at tt. The loop's crossover fell by 10 to 13% against the design-time run of the library cells (for instance 162.8 against 181.3 MHz at ss_hot), because each output now carries 573 to 592 fF of wiring, 99 fF of it to the other output, and each folding node 390 to 401 fF. sat_margin misses at four corners, as the section on the outputs explains. The noise factor rose by 1.0 to 1.5 over the schematic's, and the input capacitance by 33 to 34 fF. With these figures and 0.68 pF of output wiring in sizing/params.tcl, `make sizing` reads 149.9 uVrms at ff_hot, inside the 150 uVrms row but over the 145 uVrms that the redesign was to keep, and a two-pole settling of 9.79 ns at ss_hot against 8.0 ns. No point of the present circuit meets noise and settling together on the extraction.
 
-The rows are now judged on the reduced extraction, whose figures the README's results give. On it sat_margin reads 33.6 mV at ss_hot in the nfet cascodes at the low end of the swing and 38.2 to 46.5 mV at the other corners, most of them in the folding sources. At ss_hot the sinks under those cascodes keep 86 mV, so the nfet cascodes' reference stack was shortened from ten devices to nine, which lowers VCN0 and with it VREFN, the voltage at which the boosters hold the sinks' drains. In ota_op on the reduced extraction of that change, with `signoff sim signoff/sample_hold.toml ota_op --corner ss_hot,tt,ff_cold,ss_cold`, ss_hot rose to 51.1 mV and the other three corners to 38.8 to 43.9 mV, all of those now in the folding sources. The change was not kept. In the sign-off run of the same netlist the operating point of ota_ac at ff_cold failed with gmin and source stepping and was still in its transient start after 24 minutes, so the run was stopped. The folding sources need a lower VREFP, from a longer pfet reference stack, but the pfet cascodes at the high end of the swing keep only 60.9 mV at ss_hot, where the folding sources already read 51.1 mV, while ff_cold needs 11.2 mV more on the folding sources. A stack's step also grows at the slow corners, so one VCP0 can't serve both, and the folding sources' own room has to come from the layout, from the 4.5 mV between the two sides (in the run of the shorter stack FN's sources read 38.8 mV and FP's 43.3 mV at ff_cold) and from the supplies, which took about 12 mV of the margin at ss_hot in a diagnostic run of the full extraction with VDD and VSS shorted to their ports.
+The rows are now judged on the reduced extraction, whose figures the README's results give. On it sat_margin reads 33.6 mV at ss_hot in the nfet cascodes at the low end of the swing and 38.2 to 46.5 mV at the other corners, most of them in the folding sources. At ss_hot the sinks under those cascodes keep 86 mV, so the nfet cascodes' reference stack was shortened from ten devices to nine, which lowers VCN0 and with it VREFN, the voltage at which the boosters hold the sinks' drains. In ota_op on the reduced extraction of that change, with `signoff sim signoff/sample_hold.toml ota_op --corner ss_hot,tt,ff_cold,ss_cold`, ss_hot rose to 51.1 mV and the other three corners to 38.8 to 43.9 mV, all of those now in the folding sources. The change was not kept. In the sign-off run of the same netlist the operating point of ota_ac at ff_cold failed with gmin and source stepping and was still in its transient start after 24 minutes, so the run was stopped. The folding sources need a lower VREFP, from a longer pfet reference stack, but the pfet cascodes at the high end of the swing keep only 60.9 mV at ss_hot, where the folding sources already read 51.1 mV, while ff_cold needs 11.2 mV more on the folding sources. A stack's step also grows at the slow corners, so one VCP0 can't serve both, and the folding sources' own room has to come from the layout, from the 4.5 mV between the two sides (in the run of the shorter stack FN's sources read 38.8 mV and FP's 43.3 mV at ff_cold) and from the supplies, which took about 12 mV of the margin at ss_hot in a diagnostic run of the full extraction with VDD and VSS shorted to their ports. The section on the folding-node straps and the reference stacks below gives the layout and bias changes that then met the row.
 
 ### Full-scale settling
 
@@ -225,7 +225,28 @@ About 2.8 ns is wiring resistance, most of it on the folding nodes, which run 73
 
 The same runs found one cause of the low saturation margin at ss_hot. The nfet reference stack's fingers are 5 um wide, and their even contact count leaves about 195 ohms between the two fingers on each of N1 to N9 in Magic's extraction. With those shorted, sat_margin at ss_hot rose from 37.8 to 53.8 mV, and with FP and FN shorted as well to 57.7 mV. The folding nodes' wiring takes 16 mV from the folding sources, which limit at the other corners, and the supplies about 12 mV at ss_hot.
 
-The stack's fingers were then drawn 5.1 um wide, for an odd contact count, in the layout and the schematic alike. In `signoff run signoff/sample_hold.toml --only drc,lvs,pex,spec` on the reduced extraction of that layout, sat_margin at ss_hot rose from 33.6 to 49.0 mV, but the folding sources' corners fell by 1.2 to 1.4 mV (36.9 mV at ff_cold), and phase_margin fell from 55.3 to 54.7 degrees at ff_cold, under its 55 degrees, with the crossover at 242.3 against 244.1 MHz. The wider row moves every group of the bottom tier, and the run did not separate that from the lower VREFN, so the change was not kept. It is the third attempt on the saturation margin of the whole cell, after the output straps and the shorter stack above.
+The stack's fingers were then drawn 5.1 um wide, for an odd contact count, in the layout and the schematic alike. In `signoff run signoff/sample_hold.toml --only drc,lvs,pex,spec` on the reduced extraction of that layout, sat_margin at ss_hot rose from 33.6 to 49.0 mV, but the folding sources' corners fell by 1.2 to 1.4 mV (36.9 mV at ff_cold), and phase_margin fell from 55.3 to 54.7 degrees at ff_cold, under its 55 degrees, with the crossover at 242.3 against 244.1 MHz. The wider row moves every group of the bottom tier, and the run did not separate that from the lower VREFN, so the change was not kept. It is the third attempt on the saturation margin of the whole cell, after the output straps and the shorter stack above. With the folding-node straps of the next section the phase margin rose instead, and the wider fingers were kept.
+
+### Folding-node straps and the reference stacks
+
+Four changes took sat_margin over its 50 mV at every corner on the reduced extraction and took 0.4 to 1.8 ns off ota_settle. Each step was run on its reduced extraction with `signoff sim signoff/sample_hold.toml ota_op ota_settle --corner tt,ss_hot,ff_cold`, the marked ones with every spec row at five corners (`signoff run signoff/sample_hold.toml --only spec`), and the last in the whole sign-off run of commit d93a108.
+
+| Layout | sat_margin (mV) | ota_settle (ns) | phase_margin at ff_cold (deg) | cm_error (mV) |
+|---|---|---|---|---|
+| as on commit b9eacd2, CI run, five corners | 34.26 at ss_hot | 11.88 to 12.62 | 55.34 | 9.71 at ff_hot |
+| FP and FN buses 2.0 um in place of 0.5 um | 34.00 at ss_hot | 11.78 to 12.46 | | 5.07 at ff_cold |
+| and six metal3 straps a folding node from the pair's drain track to fold_ota's inner track | 24.00 at ss_hot | 11.04 to 11.82 | | 10.15 at ff_cold |
+| the same, with the supplies' via stacks kept clear of each strap only over its span, five corners | 35.31 at ss_hot | 11.13 to 11.93 | 56.76 | 8.95 at ff_hot |
+| and the nfet stack's fingers 5.1 um wide, five corners | 40.77 at ss_cold | 11.12 to 11.94 | 57.11 | 8.69 at ff_hot |
+| and the pfet stack's fingers 9.3 um wide, ota_op only, five corners | 50.10 at ss_cold | | | 8.33 at ff_hot |
+| and the tail at 0.4 um, five corners | 50.09 at ss_hot | 10.84 to 11.65 | 57.94 | 7.33 at ff_hot |
+| the pfet stack at 9.4 um, sign-off run of commit d93a108 | 50.65 at ff_cold | 10.86 to 11.67 | 57.90 | 7.38 at ff_hot |
+
+The straps carry the pair's drain current into the fold cascodes' sources the way the output straps carry the branch current, and they took most of the settling gain. Their first form cost 11 mV of margin and doubled the CM error, because the supply grid left out every via stack within 4.5 um of a strap's column over the whole height of the cell, which took the metal4 straps off most of fold_ota's and sink_ota's rails. Keeping the stacks clear only over each strap's span gave them back. The nfet stack's 5.1 um fingers remove Magic's 195 ohm reading between each pair of its fingers (the README's section on finger widths), which raised the margin at ss_hot, where the nfet cascodes limited, from 35.3 to 52.9 mV. The phase margin at ff_cold rose with it to 57.1 degrees, where the same change on the earlier layout had taken it from 55.3 to 54.7 degrees.
+
+The folding sources then limited at every corner but ss_hot, at 40.8 mV, while the pfet cascodes at the high end of the swing kept 67.2 mV at ss_hot. A narrower pfet stack lowers VCP0 and with it VREFP, which moves margin from the cascodes to the sources. A ninth device of the same width, tried by editing the reduced netlist and the schematic, moved about 20 mV and left the cascodes 42.2 mV at ss_hot. A ninth device of two fingers, drawn, widened the stack's row and moved the top tier sideways. It left the least margin at 47.8 mV in the tail at ss_cold, and its noise factor rose to 7.60 at ff_cold and ff_hot, against 7.04 and 7.21 before it and 6.72 and 6.93 with the one-finger device of the edited netlist. The rise was not traced, and the change was not kept. Fingers of 9.3 um keep the row's width and an odd contact count, 27. At 9.3 um the tail limited at ss_cold with 50.1 mV. A 0.4 um tail and its diode, at the same width and ratio, lower its Vdsat and read 63.0 mV there. Fingers of 9.4 um then balanced the folding sources at ff_cold, 50.65 mV, against the pfet cascodes at ss_hot, 52.28 mV.
+
+The margin is thin at three corners, 50.65 mV at ff_cold, 50.95 at ss_cold and 52.28 at ss_hot. Four extractions of the final layout gave two netlists after reduction, and their ota_op runs at ss_cold, ss_hot and ff_cold agreed within 0.03 mV. On the schematic the same circuit keeps 54.99 mV at ss_hot, and its other rows stay met, with ota_settle at 5.66 to 7.13 ns against 6.15 to 7.18 ns before, still over 7.0 ns at ss_hot.
 
 ### Cost of a clocked run
 
