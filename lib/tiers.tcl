@@ -292,7 +292,7 @@ proc ::rechold::assembly::draw {plan} {
         }
     }
 
-    # Join the tracks of each strapped net straight through metal3, since the branch current runs between them
+    # Join the tracks of each strapped net straight through metal3, since its current runs from one part to the other
     set straps [track_straps $parts [dict get $plan params strapped]]
     set columns [concat $stacks [lmap strap $straps {lindex $strap 0}]]
     set joins {}
