@@ -59,7 +59,7 @@ foreach side {P N} {
             [list nfet_01v8 0.5 [list [list 2 $d VSS $d 1] [list 2 $d VSS $g 1 2] [list 2 $d VSS $d 1]]]]]
     dict set params parts v[string tolower $side]_source [dict create bulk VDD guard nwell rails {VDD 2.5} rows [list \
         [list pfet_01v8 0.5 [list [list 17.5 VBP VDD $a 2] [list 17.5 VBP VDD $b 2]]] \
-        [list pfet_01v8 0.3 [list [list 20 VCP0 $a $d 1] [list 20 VCP0 $b $g 1]]] \
+        [list pfet_01v8 0.3 [list [list 19.6 VCP0 $a $d 1] [list 19.6 VCP0 $b $g 1]]] \
         [list pfet_01v8_lvt 0.5 [list [list 1 VCP0 $g VSS 1]]]]]
 }
 

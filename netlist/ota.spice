@@ -72,8 +72,8 @@ XVP_R VP_A VREFP VP_T VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20
 XVP_S VP_B FP VP_T VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 XVP_A VP_A VBP VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 ad=2.538 as=5.075 pd=17.79 ps=35.58 m=2 mult=2
 XVP_B VP_B VBP VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 ad=2.538 as=5.075 pd=17.79 ps=35.58 m=2 mult=2
-XVP_C VP_D VCP0 VP_A VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVP_E GPP VCP0 VP_B VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVP_C VP_D VCP0 VP_A VDD sky130_fd_pr__pfet_01v8 w=19.6 l=0.3 ad=5.684 as=5.684 pd=39.78 ps=39.78
+XVP_E GPP VCP0 VP_B VDD sky130_fd_pr__pfet_01v8 w=19.6 l=0.3 ad=5.684 as=5.684 pd=39.78 ps=39.78
 XVP_D VP_D VP_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XVP_M GPP VP_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XVP_K VSS VCP0 GPP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,8 +84,8 @@ XVN_R VN_A VREFP VN_T VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20
 XVN_S VN_B FN VN_T VSS sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 XVN_A VN_A VBP VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 ad=2.538 as=5.075 pd=17.79 ps=35.58 m=2 mult=2
 XVN_B VN_B VBP VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.5 ad=2.538 as=5.075 pd=17.79 ps=35.58 m=2 mult=2
-XVN_C VN_D VCP0 VN_A VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVN_E GPN VCP0 VN_B VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVN_C VN_D VCP0 VN_A VDD sky130_fd_pr__pfet_01v8 w=19.6 l=0.3 ad=5.684 as=5.684 pd=39.78 ps=39.78
+XVN_E GPN VCP0 VN_B VDD sky130_fd_pr__pfet_01v8 w=19.6 l=0.3 ad=5.684 as=5.684 pd=39.78 ps=39.78
 XVN_D VN_D VN_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XVN_M GPN VN_D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XVN_K VSS VCP0 GPN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
