@@ -34,9 +34,9 @@ holds it.
        signoff/sample_hold.toml`, ota_op's least saturation margin over
        every biased device, boosters included, is 54.99 mV at ss_hot, and
        ota_ac's gain is 88.2 dB at ff_hot, in `signoff sim` of the
-       schematic on commit d93a108. On the OTA's reduced extraction in the
-       sign-off run on the same commit the gain is 87.8 dB at ff_hot and
-       the margin 50.65 mV at ff_cold, and both rows pass.
+       schematic on commit b4a25ca. On the OTA's reduced extraction in the
+       spec run of the same layout the gain is 87.9 dB at ff_hot and the
+       margin 50.65 mV at ff_cold, and both rows pass.
    * - O2
      - high
      - With folding sources weaker than the tail, a full slew cuts off one
@@ -303,7 +303,7 @@ holds it.
        nfet stack's fingers 5.1 um and the pfet stack's 9.4 um wide. On the
        schematic, ota_op's least margin over the quiescent point and both
        ends of the swing is 54.99 mV at ss_hot, and on the reduced
-       extraction 50.65 mV at ff_cold, both on commit d93a108.
+       extraction 50.65 mV at ff_cold, both on commit b4a25ca.
    * - P2
      - high
      - A continuous-time CMFB can't bias its sense pairs at ss_cold, because
@@ -413,7 +413,7 @@ holds it.
        gives a nfet stack of 0.459 V at ss_hot and an nfet cascode margin
        of 90.9 mV at a 0.49 V output. On the schematic ota_op's least
        margin at either end of the swing is 54.99 mV (ss_hot) on commit
-       d93a108. On its reduced extraction the least margin is 50.65 mV at
+       b4a25ca. On its reduced extraction the least margin is 50.65 mV at
        ff_cold, in the folding sources, and the nfet cascodes keep more.
    * - E1
      - high

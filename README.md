@@ -415,19 +415,19 @@ The schematic run of `make designtime` read these figures. At the quiescent outp
 
 ### Results
 
-These figures come from `signoff run signoff/sample_hold.toml` on commit d93a108, on the OTA's reduced extraction, and from `signoff sim signoff/sample_hold.toml ota_ac ota_dc loop ota_op ota_settle --schematic` on the same circuit, with each finger's junctions, each at its worst corner. The full extraction's column comes from the sign-off run on commit 4c802bd, on the layout before the folding-node straps and the bias changes of the page on the hold loop with its parasitics.
+These figures come from `signoff run signoff/sample_hold.toml --only spec` on the layout of commit b4a25ca, on the OTA's reduced extraction, and from `signoff sim signoff/sample_hold.toml ota_ac ota_dc loop ota_op ota_settle --schematic` on the same commit, with each finger's junctions, each at its worst corner. The full extraction's column comes from the sign-off run on commit 4c802bd, on the layout before the folding-node straps and the bias changes of the page on the hold loop with its parasitics.
 
 | Row | Reduced extraction | Limit | Schematic with junctions | Full extraction, earlier layout |
 |---|---|---|---|---|
-| ota_gain | 87.8 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
-| ota_gain_perturbation | 87.8 dB at ff_hot, within 0.003 dB of ota_gain at every corner | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
-| phase_margin | 57.9 degrees at ff_cold | at least 55 degrees | 67.8 degrees at ff_cold | 55.6 degrees at ff_cold |
+| ota_gain | 87.9 dB at ff_hot | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
+| ota_gain_perturbation | 87.9 dB at ff_hot, within 0.002 dB of ota_gain at every corner | at least 70 dB | 88.2 dB at ff_hot | 89.1 dB at ff_hot |
+| phase_margin | 58.2 degrees at ff_cold | at least 55 degrees | 67.8 degrees at ff_cold | 55.6 degrees at ff_cold |
 | sat_margin | 50.65 mV at ff_cold | at least 50 mV | 54.99 mV at ss_hot | 37.8 mV at ss_hot, not met |
-| cm_error | 7.4 mV at ff_hot | at most 10 mV | 4.8 mV at ss_cold | 8.7 mV at ff_hot |
-| cm_phase_margin | 71.7 degrees at ss_cold | at least 45 degrees | 71.4 degrees at ss_hot | 72.1 degrees at ss_cold |
-| ota_settle | 11.67 ns at ff_hot, not met | at most 7.0 ns | 7.13 ns at ss_hot, not met | 12.45 ns at tt, not met |
+| cm_error | 6.9 mV at ff_hot | at most 10 mV | 4.8 mV at ss_cold | 8.7 mV at ff_hot |
+| cm_phase_margin | 71.8 degrees at ss_cold | at least 45 degrees | 71.4 degrees at ss_hot | 72.1 degrees at ss_cold |
+| ota_settle | 11.52 ns at ff_hot, not met | at most 7.0 ns | 7.12 ns at ss_hot, not met | 12.45 ns at tt, not met |
 
-On the reduced extraction the OTA draws 3.24 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.39 to 7.06, 7.06 at ff_hot, and its input capacitance 127.2 to 132.1 fF. On the schematic it draws 3.29 to 3.40 mA with a noise factor of 5.16 to 5.92. The reduction read the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt on the earlier layout, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
+On the reduced extraction the OTA draws 3.24 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.40 to 7.06, 7.06 at ff_hot, and its input capacitance 126.5 to 132.1 fF. On the schematic it draws 3.29 to 3.40 mA with a noise factor of 5.16 to 5.92. The reduction read the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt on the earlier layout, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
 
 `signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 

@@ -229,7 +229,7 @@ The stack's fingers were then drawn 5.1 um wide, for an odd contact count, in th
 
 ### Folding-node straps and the reference stacks
 
-Four changes took sat_margin over its 50 mV at every corner on the reduced extraction and took 0.4 to 1.8 ns off ota_settle. Each step was run on its reduced extraction with `signoff sim signoff/sample_hold.toml ota_op ota_settle --corner tt,ss_hot,ff_cold`, the marked ones with every spec row at five corners (`signoff run signoff/sample_hold.toml --only spec`), and the last in the whole sign-off run of commit d93a108.
+Five changes took sat_margin over its 50 mV at every corner on the reduced extraction and took 0.5 to 1.9 ns off ota_settle. Each step was run on its reduced extraction with `signoff sim signoff/sample_hold.toml ota_op ota_settle --corner tt,ss_hot,ff_cold`, the marked ones with every spec row at five corners (`signoff run signoff/sample_hold.toml --only spec`), and the pfet stack at 9.4 um in the whole sign-off run of commit d93a108.
 
 | Layout | sat_margin (mV) | ota_settle (ns) | phase_margin at ff_cold (deg) | cm_error (mV) |
 |---|---|---|---|---|
@@ -241,12 +241,15 @@ Four changes took sat_margin over its 50 mV at every corner on the reduced extra
 | and the pfet stack's fingers 9.3 um wide, ota_op only, five corners | 50.10 at ss_cold | | | 8.33 at ff_hot |
 | and the tail at 0.4 um, five corners | 50.09 at ss_hot | 10.84 to 11.65 | 57.94 | 7.33 at ff_hot |
 | the pfet stack at 9.4 um, sign-off run of commit d93a108 | 50.65 at ff_cold | 10.86 to 11.67 | 57.90 | 7.38 at ff_hot |
+| and the pfet boosters' cascodes 19.6 um wide, layout of commit b4a25ca, five corners | 50.65 at ff_cold | 10.03 to 11.52 | 58.23 | 6.92 at ff_hot |
 
 The straps carry the pair's drain current into the fold cascodes' sources the way the output straps carry the branch current, and they took most of the settling gain. Their first form cost 11 mV of margin and doubled the CM error, because the supply grid left out every via stack within 4.5 um of a strap's column over the whole height of the cell, which took the metal4 straps off most of fold_ota's and sink_ota's rails. Keeping the stacks clear only over each strap's span gave them back. The nfet stack's 5.1 um fingers remove Magic's 195 ohm reading between each pair of its fingers (the README's section on finger widths), which raised the margin at ss_hot, where the nfet cascodes limited, from 35.3 to 52.9 mV. The phase margin at ff_cold rose with it to 57.1 degrees, where the same change on the earlier layout had taken it from 55.3 to 54.7 degrees.
 
 The folding sources then limited at every corner but ss_hot, at 40.8 mV, while the pfet cascodes at the high end of the swing kept 67.2 mV at ss_hot. A narrower pfet stack lowers VCP0 and with it VREFP, which moves margin from the cascodes to the sources. A ninth device of the same width, tried by editing the reduced netlist and the schematic, moved about 20 mV and left the cascodes 42.2 mV at ss_hot. A ninth device of two fingers, drawn, widened the stack's row and moved the top tier sideways. It left the least margin at 47.8 mV in the tail at ss_cold, and its noise factor rose to 7.60 at ff_cold and ff_hot, against 7.04 and 7.21 before it and 6.72 and 6.93 with the one-finger device of the edited netlist. The rise was not traced, and the change was not kept. Fingers of 9.3 um keep the row's width and an odd contact count, 27. At 9.3 um the tail limited at ss_cold with 50.1 mV. A 0.4 um tail and its diode, at the same width and ratio, lower its Vdsat and read 63.0 mV there. Fingers of 9.4 um then balanced the folding sources at ff_cold, 50.65 mV, against the pfet cascodes at ss_hot, 52.28 mV.
 
-The margin is thin at three corners, 50.65 mV at ff_cold, 50.95 at ss_cold and 52.28 at ss_hot. Four extractions of the final layout gave two netlists after reduction, and their ota_op runs at ss_cold, ss_hot and ff_cold agreed within 0.03 mV. On the schematic the same circuit keeps 54.99 mV at ss_hot, and its other rows stay met, with ota_settle at 5.66 to 7.13 ns against 6.15 to 7.18 ns before, still over 7.0 ns at ss_hot.
+The pfet boosters' cascodes in vp_source and vn_source were single 20 um fingers, whose 58 contact cuts left Magic's reading of about 230 ohms between VP_A and its cascode in an extraction of the layout of commit d93a108, as much on VP_B and VN_A, and 1,417 ohms on VN_B. At 19.6 um, 57 cuts, no resistor on those nets reads over 46 ohms, ota_settle fell by 0.13 to 1.23 ns, most at ff_cold, and the phase margin rose by 0.25 to 0.44 degrees. The bias group's three 20 um cascodes carry only DC and were left as drawn.
+
+The margin is thin at three corners, 50.65 mV at ff_cold, 50.95 at ss_cold and 51.76 at ss_hot. Four extractions of the layout of commit d93a108 gave two netlists after reduction, and their ota_op runs at ss_cold, ss_hot and ff_cold agreed within 0.03 mV. On the full extraction of the layout of commit b4a25ca, `signoff sim signoff/sample_hold.toml ota_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -D reduced=` reads 55.03 to 57.32 mV, 55.03 at ff_cold, and cm_error 6.56 mV at most, at ff_hot. The reduced netlist reads the margin 0.4 to 5.3 mV lower at four corners and 2.1 mV higher at ff_hot, where both limit in the sinks.
 
 ### Cost of a clocked run
 
