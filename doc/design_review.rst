@@ -322,11 +322,14 @@ holds it.
        cycles at tt, ss_cold or ff_hot, partly because the nfet_01v8_lvt
        refresh switches pass no more than about 1.06 V from an output near
        the top rail (a diagnostic run at ss_cold), so Cr is 0.2 pF, as
-       large as Cc. The output CM then comes within 10 mV and stays there
-       by 358.7 ns at worst (ss_cold, from the bottom rail) against the
-       startup row's 400 ns. cm_error and cm_phase_margin pass on the
-       extracted OTA, and the startup row waits under
-       sample_hold:spec:startup, on the sample_hold cell's own bench.
+       large as Cc. From the rail states that the bench sets with .ic, the
+       output CM then comes within 10 mV and stays there by 358.7 ns at
+       worst (ss_cold, from the bottom rail) against the startup row's
+       400 ns. A start from a supply ramp takes longer, and the project has
+       not run one.
+       cm_error and cm_phase_margin pass on the extracted OTA, and the
+       startup row waits under sample_hold:spec:startup, on the
+       sample_hold cell's own bench.
    * - P3
      - high
      - A bootstrap capacitor charged to exactly VDD is kicked to 1.81 to
@@ -338,14 +341,17 @@ holds it.
        clock ports through kit-device inverters.
      - Cb is charged through a diode-connected pfet_01v8_lvt to VDD less
        its threshold, 1.23 to 1.53 V in hold at the five corners on the
-       extracted cell. Every device that PHI drives sits on the cell's own
-       rails VH and VL, inside the supplies, because the kit inverters in
-       the bench overshoot the rails on a lightly loaded port. boot_stress
-       prints each edge's worst pair and margin and the least steady margin
-       of every pair. In `signoff sim signoff/primitives.toml boot_stress`
+       extracted cell, in steady clocking only. The diode conducts below
+       its threshold, so after a long hold with PHI low Cb sits closer to
+       VDD, and the first cycle then exceeds 1.8 V. Every device that PHI
+       drives sits on the cell's own rails VH and VL, inside the supplies,
+       because the kit inverters in the bench overshoot the rails on a
+       lightly loaded port. boot_stress prints each edge's worst pair and
+       margin and the least steady margin of every pair from the second
+       clock cycle on. In `signoff sim signoff/primitives.toml boot_stress`
        the worst pair is 1.789 V at ss_hot and the least steady margin
-       152.0 mV at ss_hot (VH to VSS) on the extracted cell, and 1.785 V and
-       134.0 mV on the subcircuit.
+       152.0 mV at ss_hot (VH to VSS) on the extracted cell, and 1.785 V
+       and 134.0 mV on the subcircuit.
        The block's switch_stress still waits under
        sample_hold:spec:switch_stress.
    * - P4

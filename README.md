@@ -149,7 +149,7 @@ Keep switch fingers at widths whose licon rows have an odd count of cuts, as the
 
 ### Bootstrapped switches
 
-The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted by the bootstrap capacitor Cb while PHI is high. During hold, Cb charges through a diode-connected pfet_01v8_lvt to VDD less that device's threshold, with its bottom plate CB pulled to VSS. When PHI rises, a pfet joins Cb's top plate CT to G, and G turns on the nfets that carry CB to IN, so G settles about Cb's voltage above IN. S1's bulk follows IN while the switch is on and is tied to VSS while it is off.
+The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted by the bootstrap capacitor Cb while PHI is high. During hold, Cb charges through a diode-connected pfet_01v8_lvt with its bottom plate CB pulled to VSS. In steady clocking it reaches about VDD less that device's threshold. The diode still conducts below its threshold, so while PHI stays low Cb goes on charging toward VDD. When PHI rises, a pfet joins Cb's top plate CT to G, and G turns on the nfets that carry CB to IN, so G settles about Cb's voltage above IN. S1's bulk follows IN while the switch is on and is tied to VSS while it is off.
 
 | Port | Use it for |
 |---|---|
@@ -197,7 +197,7 @@ You get these from `signoff sim signoff/primitives.toml boot_stress boot_ron boo
 
 The boost is G less IN 0.2 ns before PHI falls, at IN 0.5 V and 1.3 V, from boot_stress. The steady margin is the least margin under 1.8 V of any pair in the steady state before each clock edge. The turn-off delay runs from PHI falling through 0.9 V at the port until S1's conductance is a hundredth of its value at the end of track, the worst of IN at 0.5, 0.9 and 1.3 V.
 
-In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.785 V on the subcircuit and 1.789 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
+In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.785 V on the subcircuit and 1.789 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. boot_stress reads from the second clock cycle on, so these figures hold in steady clocking only. The first cycle after PHI has stayed low for about a microsecond or longer, after power-up or a pause of the clock, fails the 1.8 V limit on the subcircuit, and after a long hold on the extracted cell too. Cb has then charged closer to VDD through its diode, and the next boost takes pairs of the pfet that joins CT to G and of the nfet that pulls its gate to CB over 1.8 V. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
 
 The input current is the charge that the source gives while PB pulls CB down and the nfets that hold CB at IN are still on, from 0.2 ns before each falling edge of PHI to 3 ns after it. It does not enter the sample, because S2 has already opened and frozen the charge on Cs. The driver must settle it before the next track phase ends, as it settles the 2.4 pC of a full-scale step on 3 pF each sample, so budget about 1.4 pC a side at each hold edge for the driver.
 
@@ -293,10 +293,10 @@ set params {
 | tg_s3_ron | tg_s3_ron | worst on-resistance of S3 from 0.5 V to 1.3 V | at most 400 ohm |
 | sw_s2_ron | sw_s2_ron | on-resistance of S2 at VCM, the only level it sees | at most 100 ohm |
 | boot_ron | boot_ron | worst S1 resistance from 0.5 V to 1.3 V in a clocked run | at most 160 ohm |
-| boot_stress | boot_stress | largest terminal-pair voltage of any device or MIM unit over a clocked run | at most 1.8 V |
+| boot_stress | boot_stress | largest terminal-pair voltage of any device or MIM unit over a clocked run, from the second clock cycle on | at most 1.8 V |
 | boot_steady_margin | boot_stress | least margin under 1.8 V of any pair in the steady state before each clock edge | at least 50 mV |
 
-The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch. boot_ron does the same in a clocked run, with IN one level higher on each sample and the current flowing only while PHI is high, and reads each level at the end of its track phase. The boot benches drive PHI through two kit inverters, as the clock generator's last stage will, each transistor with the kit's junction estimate for one finger of its width. In boot_stress, IN holds each end of its range through the opening of S1 and steps 5 ns after PHI falls, alternating between 0.5 V and 1.3 V, and OUT holds 3 pF, so every sample starts from the previous one. Its post step takes the terminal pairs of every device and MIM unit in the subcircuit, prints the worst pair and its margin under VDD at every clock edge, the least margin of any pair in the steady state before each edge that follows one, and the worst pair of the run. boot_turn_off holds OUT of one cell 10 mV above IN and OUT of a second cell 10 mV below, and takes S1's conductance from the difference of their currents, so that the clock feedthrough cancels. `make sizing` takes the worst measured Ron of S1 and S2 from these rows (`r_s1` and `r_s2` in `sizing/params.tcl`).
+The Ron benches hold A at each level, push 100 uA into B and divide the rise of B by that current. The 260 ohm sampling budget for Ron1 + Ron2 is split as 100 ohm for S2 and 160 ohm for the bootstrapped input switch. boot_ron does the same in a clocked run, with IN one level higher on each sample and the current flowing only while PHI is high, and reads each level at the end of its track phase. The boot benches drive PHI through two kit inverters, as the clock generator's last stage will, each transistor with the kit's junction estimate for one finger of its width. In boot_stress, IN holds each end of its range through the opening of S1 and steps 5 ns after PHI falls, alternating between 0.5 V and 1.3 V, and OUT holds 3 pF, so every sample starts from the previous one. Its post step takes the terminal pairs of every device and MIM unit in the subcircuit, prints the worst pair and its margin under VDD at every clock edge, the least margin of any pair in the steady state before each edge that follows one, and the worst pair from 15 ns on. The clock starts 1 ns into the run, so the post step never reads the first cycle. boot_turn_off holds OUT of one cell 10 mV above IN and OUT of a second cell 10 mV below, and takes S1's conductance from the difference of their currents, so that the clock feedthrough cancels. `make sizing` takes the worst measured Ron of S1 and S2 from these rows (`r_s1` and `r_s2` in `sizing/params.tcl`).
 
 The summing node may carry 150 fF besides the input pair's gate, and the sizing page counts exactly that. The rows split it as 75 fF for the Cs top plate, 25 fF for the route, and 50 fF left for S2's drain, the input pair's Miller capacitance and the OTA's own wiring. A 1.8 V clock edge coupled onto 3 pF must stay under a quarter LSB, 0.39 mV at 10 bits and 1.6 V, so one clock line may couple at most 0.65 fF into the summing node, and each crossing gets a tenth of that. The route_coupling bench prints the bare route's coupling beside the shielded one.
 
@@ -376,7 +376,7 @@ In the sign-off, lvs compares the OTA's layout with its schematic, and pex reads
 
 ### Benches
 
-The static benches hold the OTA in unity DC feedback through 1 GH chokes, with DC sources in the chokes that move each output by 0 and by plus and minus 0.4 V, and with the CMFB servo. The clock ports sit in the hold phase.
+The static benches hold the OTA in unity DC feedback through 1 GH chokes, with the CMFB servo. In ota_op and loop, DC sources in the chokes move each output by 0 and by plus and minus 0.4 V. ota_ac reads the gain at the quiescent output only, and ota_dc moves each output by only plus and minus 20 mV around it, so the ota_gain and ota_gain_perturbation figures hold at the quiescent output, and no bench reads the gain at the ends of the swing. The clock ports sit in the hold phase.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -429,7 +429,7 @@ These figures come from `signoff run signoff/sample_hold.toml --only spec` on th
 
 On the reduced extraction the OTA draws 3.24 to 3.37 mA in ota_op, 3.37 mA at ss_hot, its noise factor is 6.40 to 7.06, 7.06 at ff_hot, and its input capacitance 126.5 to 132.1 fF. On the schematic it draws 3.29 to 3.40 mA with a noise factor of 5.16 to 5.92. The reduction read the folding sources' saturation margin 3.3 to 3.5 mV lower than the full extraction at tt on the earlier layout, and the output CM error 1 mV higher at ff_hot. The page "The hold loop with its parasitics" in doc/ gives what the layout moved and why, and the reduction's comparison with the full extraction.
 
-`signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
+`signoff sim signoff/sample_hold.toml ota_startup --schematic` brings the output CM within 10 mV to stay by 358.7 ns at worst (ss_cold, from the bottom rail) and by 178.7 to 238.7 ns at the other corners, against the 400 ns that the sample_hold cell's startup row will ask. These times start from the rail states that the bench sets with .ic, the outputs, CMFB and both plates of each Cr at one rail. A start from a supply ramp, which is the power-up that you see, takes longer, and the project has not run one. Cr is as large as Cc for that. With Cr / Cc = 0.25 the CM had not settled after 30 cycles at tt, ss_cold or ff_hot. Part of the reason, seen in a diagnostic run at ss_cold, is that the refresh switches, nfet_01v8_lvt devices, pass no more than about 1.06 V from an output near the top rail, so each refresh moves CMFB only a little.
 
 `tests/faults/cascode_l_halved.patch` draws both cascode mirrors' cascodes at 0.15 um and expects ota_gain on the extracted OTA to fail. A one-finger unit has no stripe between gates, so the patch also puts the folding nodes back on the outer stripes. On the reduced extraction the gain only falls from 87.8 to 75.4 dB at ff_hot in the sign-off run on commit d93a108, as on the full one, because the boosters hold most of it, so the fault stays a listed miss in `signoff/pending`. `tests/faults/ota_output_short.patch` joins OUTP to INN on metal4 in the layout, and lvs catches it.
 
