@@ -149,7 +149,7 @@ Keep switch fingers at widths whose licon rows have an odd count of cuts, as the
 
 ### Bootstrapped switches
 
-The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted by the bootstrap capacitor Cb while PHI is high. During hold, Cb charges through a diode-connected pfet_01v8_lvt with its bottom plate CB pulled to VSS. In steady clocking it reaches about VDD less that device's threshold. The diode still conducts below its threshold, so while PHI stays low Cb goes on charging toward VDD. When PHI rises, a pfet joins Cb's top plate CT to G, and G turns on the nfets that carry CB to IN, so G settles about Cb's voltage above IN. S1's bulk follows IN while the switch is on and is tied to VSS while it is off.
+The bootstrapped switch S1 is an nfet_01v8 from IN to OUT whose gate G is lifted by the bootstrap capacitor Cb while PHI is high. During hold, Cb charges through a diode-connected pfet_01v8_lvt with its bottom plate CB pulled to VSS. In steady clocking it reaches about VDD less that device's threshold. While PHI stays low it goes on charging toward VDD, because the diode still conducts below its threshold. When PHI rises, a pfet joins Cb's top plate CT to G, and G turns on the nfets that carry CB to IN, so G settles about Cb's voltage above IN. S1's bulk follows IN while the switch is on and is tied to VSS while it is off.
 
 | Port | Use it for |
 |---|---|
@@ -197,7 +197,7 @@ You get these from `signoff sim signoff/primitives.toml boot_stress boot_ron boo
 
 The boost is G less IN 0.2 ns before PHI falls, at IN 0.5 V and 1.3 V, from boot_stress. The steady margin is the least margin under 1.8 V of any pair in the steady state before each clock edge. The turn-off delay runs from PHI falling through 0.9 V at the port until S1's conductance is a hundredth of its value at the end of track, the worst of IN at 0.5, 0.9 and 1.3 V.
 
-In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.785 V on the subcircuit and 1.789 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. boot_stress reads from the second clock cycle on, so these figures hold in steady clocking only. The first cycle after PHI has stayed low for about a microsecond or longer, after power-up or a pause of the clock, fails the 1.8 V limit on the subcircuit, and after a long hold on the extracted cell too. Cb has then charged closer to VDD through its diode, and the next boost takes pairs of the pfet that joins CT to G and of the nfet that pulls its gate to CB over 1.8 V. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
+In boot_stress the worst pair on both netlists is PB to VSS at ss_hot, 1.785 V on the subcircuit and 1.789 V on the extracted cell, when PHI rises and its edge couples onto PB while PB is still at VH. boot_stress reads from the second clock cycle on, so these figures hold in steady clocking only. The first cycle after PHI has stayed low for about a microsecond or longer, after power-up or a pause of the clock, fails the 1.8 V limit on the subcircuit, and after a long hold on the extracted cell too, because the next boost starts from Cb's higher charge and takes pairs of the pfet that joins CT to G and of the nfet that pulls its gate to CB over 1.8 V. The least steady margin is on VH to VSS at ss_hot. On the extracted cell the wiring slows the edges and lowers the boost by 0.11 to 0.17 V, which raises Ron by 40 to 62%.
 
 The input current is the charge that the source gives while PB pulls CB down and the nfets that hold CB at IN are still on, from 0.2 ns before each falling edge of PHI to 3 ns after it. It does not enter the sample, because S2 has already opened and frozen the charge on Cs. The driver must settle it before the next track phase ends, as it settles the 2.4 pC of a full-scale step on 3 pF each sample, so budget about 1.4 pC a side at each hold edge for the driver.
 
